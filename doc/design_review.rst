@@ -1,0 +1,101 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had only the requirements and the plan. Each finding was shown with a failing case, taken from schematic ngspice runs at the starting sizes (nfet 0.42/0.15, pfet 0.84/0.15, hvt for P1 and the DC pair) or from the PDK's rules, and the plan was changed as stated below. The table keeps the result, with the test or run that covers each finding. Where that test belongs to a later part, the table says which part adds it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 32 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - DR-1
+     - zi_dc_maj3_1 was modelled as X = VPHI & maj. With maj = 1, X tracks VPHI down only until its hvt load pfet turns off, and then floats at 0.90 V (tt, 27 C), 1.09 V (ss, -40 C) or 0.64 V (ff, 125 C). The model expects 0, so signoff logic fails, and the falling arc never reaches 10 percent.
+     - blocker
+     - DC outputs are three-state, driven while VPHI is high and z otherwise. VPHI has three_state_enable and three_state_disable arcs, the input arcs hold while VPHI is high, and the output capacitance is measured with the driver off.
+     - signoff logic and arcs on zi_dc_maj3_1 at every CI corner, added with that cell
+   * - DR-2
+     - The stated swing of 1.5 / 0.4 V came from a single 200 MHz run. With a 4 MHz power clock the held levels close in to 1.33 / 0.52 V (tt, 27 C) and 1.18 / 0.59 V (ff, 125 C), so the plan's own 1 MHz data bench would fail.
+     - major
+     - The datasheet swing is the envelope over the corners and 4 to 400 MHz, and every input is characterised at it. R2-1 widens the envelope to every make-corners point.
+     - swing bench over the range and signoff levels, added with the benches of zi_mq_inv_1
+   * - DR-3
+     - At ff and 125 C the first stage of zi_rs_buf_1 draws 5.1 uA with its input at 1.18 V and 2.7 uA at 0.59 V. That is about 4.6 pJ for each buffer and operation at 1 MHz data, where the plan assumed that the hvt pull-up prevents crowbar current.
+     - major
+     - Static current at the envelope levels is a specification row, the buffer is sized to it, and its energy counts in the energy per operation.
+     - restore bench at ff, 125 C, 4 MHz, added with zi_rs_buf_1
+   * - DR-4
+     - At 200 MHz an MQSERL chain settles 3 stages in one E at tt, 27 C and only 2 at ss, -40 C, and the later stages are left between 0.78 and 1.25 V. STA sees the A to Y arc as if VPHI were a DC supply and would pass chains of tens of stages.
+     - major
+     - The maximum MQSERL depth in one E is a stated library figure, set by a chain bench, and every block keeps within it.
+     - chain bench at ss, -40 C, 200 and 400 MHz, added with the benches of zi_mq_inv_1
+   * - DR-5
+     - At ss and -40 C the starting inverter reaches only 0.41 V at the VPHI peak with 100 fF at 200 MHz, and 1.15 to 1.25 V with 20 fF at 400 MHz. Under the sign-off half-cosine edge, with VPHI then held high, the same case gives a finite 1.84 ns arc, so no check would catch the miss.
+     - major
+     - A full-sine bench runs every table point. max_capacitance is the largest load that passes at the worst CI corner, and the load index stops there. The full 10 to 100 fF and 1 to 100 MHz sweeps stay as benches with their misses listed, and larger loads go to higher drives.
+     - full-sine bench, and the energy bench with its misses in signoff/pending, added with the benches of zi_mq_inv_1
+   * - DR-6
+     - On the same sine as its MQSERL drivers, zi_dc_maj3_1 starts from the stranded level of its rails before the drivers open at about 1.2 V, so it first resolves on the old inputs. Each carry change then costs 33 to 91 fJ from VPHI and flips only at the peak.
+     - major
+     - Composition rule 2 requires DC inputs to stay steady through E. The cost of a change is measured with MQSERL drivers on the same sine and carried into the comparison.
+     - dc same sine bench, added with zi_dc_maj3_1
+   * - DR-7
+     - With A = 0001, B = 1111, SUB = 0 and CI = 0, the operand stage (B ^ SUB and the complement rails) takes the first E and the carry then moves one slice in each E. The carry out arrives in the fifth E of a four-period operation.
+     - major, next release
+     - Rule 5 counts the operand stage. How the macro holds the carry, and on which phase, is decided with the next release against this vector at 200 and 400 MHz (see R2-2).
+     - carry bench on the macro, next release
+   * - DR-8
+     - A tests/all.tcl that ends in runAllTests exits 0 under Tcl 8.6.16 when a test fails or a test file cannot load, so CI would pass with failing tests.
+     - major
+     - The driver counts failed tests, files that cannot load and files that end without reporting their counts. It prints the totals as its last line and exits non-zero on any failure. The return value of runAllTests alone is not used, because it misses a file that ends without reporting.
+     - tests/all_driver.test, in CI
+   * - DR-9
+     - Characterisation at 7 slews by 6 loads, with 20 constraint tables found by bisection, is about 24,700 runs over three corners. That takes 33 minutes on 2 cores and brings CI to 68 minutes.
+     - blocker for CI
+     - Delay tables of 5 by 5, constraint tables of 3 by 3 with each bisection seeded from its neighbour, and both edges in one run. CI time is budgeted as runs times the measured seconds for each run.
+     - CI stage times printed by .ci/run, entered in CI time budget (section Measured)
+   * - DR-10
+     - The nfet bands ended 0.105 um from the n-well, where diff/tap.9 requires 0.34 um, and 0.17 um power-clock tracks cannot take an mcon or a via1.
+     - major
+     - Nfet diffusion stays within y 0.3 to 0.965 um and 4.475 to 5.14 um. Tracks are at least 0.23 um wide and widened where a via lands.
+     - signoff drc and abutment on every cell
+   * - DR-11
+     - The hand estimate (pi^2/8)(RC/T)CV^2 gives 5.8 to 11 fJ for zi_mq_inv_1 at 20 fF and 200 MHz, against 46.5 fJ simulated, because the loss comes from the step from the held level when P1 or N1 opens. A check against the estimate would let a factor of 2 through.
+     - minor
+     - The RC formula only checks the energy integrator, on a plain RC bench. The Liberty energy of each cell is compared at one point with a second, full-sine simulation. The plan no longer says that the clocks return most of the energy (35 percent is returned at 20 fF and 200 MHz).
+     - energy integrator test and Liberty energy test, added with the characteriser
+
+The review found these parts of the plan sound: the VPHI slew index (10 to 90 percent of a sine is 0.295 of its period), the 5.44 um height and the rail positions, the mirrored power-clock tracks on the met1 grid, the n-well extent and pfet enclosure, the leakage droop over a 125 ns hold (under 10 mV at ff and 125 C), R0-only stacking of the slices, and the gates named for the three planted faults.
+
+Second review
+-------------
+
+A second reading of the changed plan and the specification raised three more cases, found on paper with no simulation. We ran the shortest simulation that could show R2-1, and it holds (Held-level swing of zi_mq_inv_1). The other two concern parts that are not built yet, so their rules are written into those parts' rows of signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 32 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R2-1
+     - The datasheet swing was to be the envelope over the CI corners only, but the stated swing must hold at every make-corners point. Our schematic run of zi_mq_inv_1 at a 4 MHz power clock and 5 fF holds 1.164 / 0.611 V over the fifteen corners (fs 125 C and sf 125 C set the bounds) against 1.218 / 0.557 V over the CI corners, so every cell would miss its stated swing at four corners. The restore bench of zi_rs_buf_1 would also drive levels that never arrive, and would under-report the static current.
+     - major
+     - The stated swing, the signoff levels and the restore bench inputs come from the envelope over all fifteen make-corners points and 4 to 400 MHz, committed as figures that CI uses.
+     - benches/swing_study.tcl (Held-level swing of zi_mq_inv_1) shows the case. The swing and restore benches follow with the benches of zi_mq_inv_1 and with zi_rs_buf_1, listed in signoff/pending
+   * - R2-2
+     - Under composition rules 1, 2, 3 and 5 the 4-bit carry cannot finish in four power-clock periods. At ss, -40 C and 200 MHz, with A = 0001 and B changing to 1111, B' is ready after E1, C1 is captured in E2, C2 in E3, C3 in E4 and C4 in E5, and the XOR and register of S3 still follow.
+     - major
+     - Decided with the datapath macro in the next release. Alternate slices run on opposite power clocks, so each held carry is steady through the E of the next slice. Every half period is budgeted through to the register, and DC inputs are characterised at held levels.
+     - carry bench on the macro (next release), listed in signoff/pending
+   * - R2-3
+     - zi_dc_maj3_1 would have no setup or hold in Liberty, although rule 2 needs its inputs steady through E. An operand that changes in the middle of E passes both STA and signoff.
+     - major
+     - Setup of every DC input rail to VPHI rising and hold to VPHI falling, as non-sequential constraints in Liberty and in the specify block, reported in the STA of the block.
+     - added with zi_dc_maj3_1, listed in signoff/pending

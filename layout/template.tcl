@@ -1,0 +1,160 @@
+# Magic procedures for the ZIRAD double-height template
+#
+# Coordinates are in um, in the unflipped cell. Every cell is 5.44 um high
+# on the zi_dbl site and a whole number of 0.46 um sites wide.
+
+source [file join [file dirname [info script]] params.tcl]
+
+namespace eval zi {
+    variable track_half 0.115
+    variable rail_half 0.24
+    variable vphib_y 1.53
+    variable vpwr_y 2.72
+    variable vphi_y 3.91
+    variable nwell_y0 1.305
+    variable nwell_y1 4.135
+    variable nwell_overhang 0.19
+    variable width 0
+    variable port_index 0
+}
+
+proc zi::set_box {x0 y0 x1 y1} {
+    box values ${x0}um ${y0}um ${x1}um ${y1}um
+}
+
+proc zi::draw {layer x0 y0 x1 y1} {
+    zi::set_box $x0 $y0 $x1 $y1
+    paint $layer
+}
+
+# square cut of 0.17 um centred on (x, y)
+proc zi::cut {layer x y} {
+    zi::draw $layer [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+}
+
+proc zi::begin {name width} {
+    variable port_index 0
+    variable implant_bands {}
+    set zi::width $width
+    catch {drc off}
+    # the standard-cell device types are locked in the tech file
+    tech unlock *
+    cellname rename (UNNAMED) $name
+    load $name
+}
+
+# ports are numbered in the order they are made, which follows the schematic
+proc zi::make_port {name layer x0 y0 x1 y1 class use} {
+    variable port_index
+    zi::set_box $x0 $y0 $x1 $y1
+    label $name c $layer
+    select area label
+    # a label that is not yet a port makes Magic print a warning here
+    if {[catch {port $name index} existing] || $existing eq "" || $existing < 0} {
+        incr port_index
+        port make $port_index
+    } else {
+        port make $existing
+    }
+    port class $class
+    port use $use
+    select clear
+}
+
+proc zi::frame {} {
+    variable width
+    variable track_half
+    variable rail_half
+
+    # supply rails
+    zi::draw metal1 0 [expr {-$rail_half}] $width $rail_half
+    zi::draw metal1 0 [expr {$zi::cell_height - $rail_half}] $width [expr {$zi::cell_height + $rail_half}]
+    zi::draw metal1 0 [expr {$zi::vpwr_y - $rail_half}] $width [expr {$zi::vpwr_y + $rail_half}]
+
+    # power-clock tracks
+    zi::draw metal1 0 [expr {$zi::vphib_y - $track_half}] $width [expr {$zi::vphib_y + $track_half}]
+    zi::draw metal1 0 [expr {$zi::vphi_y - $track_half}] $width [expr {$zi::vphi_y + $track_half}]
+
+    # one n-well for the pfet bands, overhanging the sides so that an end
+    # tap still encloses its n-tap
+    zi::draw nwell [expr {-$zi::nwell_overhang}] $zi::nwell_y0 [expr {$width + $zi::nwell_overhang}] $zi::nwell_y1
+}
+
+proc zi::frame_ports {} {
+    variable width
+    variable track_half
+    variable rail_half
+    zi::make_port VPHI metal1 0 [expr {$zi::vphi_y - $track_half}] $width [expr {$zi::vphi_y + $track_half}] input clock
+    zi::make_port VPHIB metal1 0 [expr {$zi::vphib_y - $track_half}] $width [expr {$zi::vphib_y + $track_half}] input clock
+    zi::make_port VPWR metal1 0 [expr {$zi::vpwr_y - $rail_half}] $width [expr {$zi::vpwr_y + $rail_half}] inout power
+    zi::make_port VGND metal1 0 [expr {-$rail_half}] $width $rail_half inout ground
+    zi::make_port VGND metal1 0 [expr {$zi::cell_height - $rail_half}] $width [expr {$zi::cell_height + $rail_half}] inout ground
+}
+
+# li1 stripe of a signal pin, from the cell's parameter file
+proc zi::pin_stripe {params name} {
+    set pin [dict get $params pins $name]
+    set x [dict get $pin x]
+    zi::draw locali [expr {$x - $zi::pin_half}] [dict get $pin y0] [expr {$x + $zi::pin_half}] [dict get $pin y1]
+}
+
+proc zi::pin_port {params name} {
+    set pin [dict get $params pins $name]
+    set x [dict get $pin x]
+    zi::make_port $name locali [expr {$x - $zi::pin_half}] [dict get $pin y0] [expr {$x + $zi::pin_half}] [dict get $pin y1] \
+        [dict get $pin class] signal
+}
+
+# transistor gate: the poly must already be drawn across the diffusion
+proc zi::gate {type x0 y0 x1 y1} {
+    zi::draw $type $x0 $y0 $x1 $y1
+}
+
+# Implant bands run the full cell width, so that neighbours merge and never
+# leave a sliver under the 0.38 um implant spacing. Each band is
+# {layer y0 y1} in um, on the 0.01 um grid that Magic reads the hints in.
+proc zi::implants {bands} {
+    variable implant_bands
+    foreach band $bands {
+        foreach y [lrange $band 1 2] {
+            if {![zi::on_grid $y 0.01]} {
+                error "zi: implant band edge $y um is off the 0.01 um grid"
+            }
+        }
+    }
+    set implant_bands $bands
+}
+
+proc zi::finish {name site {class CORE}} {
+    variable width
+    select top cell
+    # FIXED_BBOX is read in lambda (0.01 um), not in internal units
+    property FIXED_BBOX [format "0 0 %d %d" [expr {round($width * 100)}] [expr {round($zi::cell_height * 100)}]]
+    property LEFclass $class
+    property LEFsite $site
+    property LEFsymmetry "X Y"
+    variable implant_bands
+    foreach layer {NSDM PSDM} {
+        set rects {}
+        foreach band $implant_bands {
+            lassign $band band_layer y0 y1
+            if {[string toupper $band_layer] eq $layer} {
+                lappend rects 0 [expr {round($y0 * 100)}] [expr {round($width * 100)}] [expr {round($y1 * 100)}]
+            }
+        }
+        if {[llength $rects]} {
+            property MASKHINTS_$layer $rects
+        }
+    }
+    select clear
+}
+
+proc zi::write_views {name folder} {
+    file mkdir [file join $folder mag] [file join $folder gds]
+    # save by plain name, because a saved path becomes the cell name
+    set previous [pwd]
+    cd [file join $folder mag]
+    save $name
+    cd $previous
+    gds write [file join $folder gds $name.gds]
+}
