@@ -33,7 +33,7 @@ Measured
 
 ``.ci/run`` runs three timed stages and prints ``stage NAME: N s`` after each. The build stage holds the build, the block and the characterisation, and the sign-off stage holds our own benches, because they run as sign-off bench rows. It also prints the number of cores first, because times taken on a machine with more cores do not carry over to the 2-core budget.
 
-The measured stage times are entered here from the first green CI run.
+The first measured run is CI on the first two cells (zi_mq_inv_1 and zi_tap_1), taken with ``.ci/run`` on a fresh clone pinned to 2 cores (``taskset -c 0,1``). The sign-off stage covers DRC, abutment, LVS, extraction, LEF, originality and the logic runs of zi_mq_inv_1 at three corners. Characterisation and benches are not built yet, so those budgets are still unmeasured.
 
 .. list-table::
    :header-rows: 1
@@ -41,13 +41,17 @@ The measured stage times are entered here from the first green CI run.
 
    * - Stage
      - Budget
-     - Seconds
+     - Seconds on 2 cores
    * - Build
      - 23 min
-     - not yet measured
+     - 3
    * - Tests
      - 2 min
-     - not yet measured
+     - under 1
    * - Sign-off
      - 30 min
-     - not yet measured
+     - 11
+
+With two cells the sign-off run takes about 5 s for each cell on 2 cores, so
+the drawn checks of the five first-release cells and the tap stay well inside
+the budget. The models checks and the routed block will set the real figure.

@@ -1,0 +1,133 @@
+Cell template
+=============
+
+Every ZIRAD cell is drawn on one double-height template, so that any two cells
+abut in either orientation and sit on the sky130_fd_sc_hd rows with the kit's
+own cells. A cell is 5.44 um high (16 met1 pitches of 0.34 um) and a whole
+number of 0.46 um sites wide, on the site zi_dbl. The generators in cells/
+draw on the procedures in layout/template.tcl, and every cell reads its width
+and signal pins from its own parameter file (cells/NAME/NAME.params), which
+layout/params.tcl checks before anything is drawn.
+
+Rails, tracks and bands
+-----------------------
+
+The rows of the template, in the unflipped cell (um):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 25 45
+
+   * - Feature
+     - y
+     - Notes
+   * - VGND rail, met1
+     - -0.24 to 0.24
+     - shared with the row below
+   * - Lower nfet band
+     - 0.3 to 0.965
+     - nsdm band 0.19 to 0.98
+   * - VPHIB track, met1
+     - 1.415 to 1.645
+     - on the met1 track at 1.53
+   * - n-well
+     - 1.305 to 4.135
+     - overhangs each side by 0.19
+   * - Lower pfet band
+     - 1.5 to 2.35
+     -
+   * - VPWR rail, met1
+     - 2.48 to 2.96
+     - the n-well tap of zi_tap_1 lies under it
+   * - Upper pfet band
+     - 3.09 to 3.94
+     - psdm band 2.96 to 4.07
+   * - VPHI track, met1
+     - 3.795 to 4.025
+     - on the met1 track at 3.91
+   * - Upper nfet band
+     - 4.475 to 5.14
+     -
+   * - VGND rail, met1
+     - 5.2 to 5.68
+     - shared with the row above
+
+The tracks mirror about VPWR, so a row flipped about x has VPHI at 1.53 and
+VPHIB at 3.91. All cells of one row share its orientation, so the tracks still
+line up. Every cell carries both tracks and all three rails across its full
+width, including cells that use neither power clock (zi_tap_1).
+
+Implants are drawn as full-width bands through Magic's MASKHINTS properties,
+so that neighbours merge instead of leaving an implant sliver under the
+0.38 um spacing. Magic reads the hints in 0.01 um steps, so band edges must
+lie on that grid. A 5 nm notch between a hint and the implant that Magic grows
+from the diffusion is enough to fail the kit's psdm.1 rule.
+
+Pins
+----
+
+Signal pins are vertical li1 stripes at least 0.17 um wide, centred on
+x = 0.23 + 0.46 k, and tall enough to offer the router several free met1
+tracks. A contact may widen a stripe locally. VPHI and VPHIB are pins on their
+tracks with LEF USE CLOCK, and VPWR and VGND are the power and ground pins.
+
+Keep-outs at the cell edges
+---------------------------
+
+These distances are what lets a cell meet any other cell, itself mirrored, and
+the rows above and below without a DRC error. They come from the abutment runs
+of signoff on zi_mq_inv_1 and zi_tap_1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Layer
+     - Distance (um)
+     - Reason
+   * - Diffusion from the left and right edges
+     - 0.165
+     - zi_tap_1 keeps its taps 0.145 from its edges, and diff/tap.3 needs 0.27
+   * - Poly from the left and right edges
+     - 0.105
+     - poly spacing of 0.21 against a mirrored neighbour
+   * - Poly contact from the left and right edges
+     - 0.235
+     - npc grows 0.1 around it and needs 0.27 to the neighbour's
+   * - li1 from the left and right edges
+     - 0.085
+     - li1 spacing of 0.17
+   * - li1 from the top and bottom edges
+     - 0.255
+     - zi_tap_1 centres its rail contacts on the edge, so its li1 reaches 0.085 into the next row
+   * - Poly contact from pfet diffusion
+     - 0.235
+     - licon.9 with psdm.5a, stricter than the 0.19 of licon.14
+
+zi_mq_inv_1
+-----------
+
+The inverter is four sites wide (1.84 um). The pull-down pair (MN, then N1)
+sits in the lower nfet band and the pull-up pair (MP, then P1) in the upper
+pfet band, both with the shared gate A in the left column, so neither stack
+needs a contact on its inner node. Gate A leaves through a pad above the pfet
+band, under the A pin. N1 and P1 share the second gate column. N1's gate
+reaches a pad in the empty lower pfet band and climbs the third column to the
+VPHI track, joining P1's source. P1's gate leaves through a pad under the VPWR
+rail and drops to the VPHIB track in the fourth column, which N1's source
+reaches from below. Both pfets are hvt, because P1 and MP share one diffusion
+with no contact between them and a mixed stack would need 0.36 um between the
+gates for hvtp.
+
+The fourth column is why the cell is 10.01 um2, against 7.51 um2 for twice
+sky130_fd_sc_hd__inv_1. That miss is listed in signoff/pending.
+
+zi_tap_1
+--------
+
+The tap is one site wide. It holds a substrate tap under each VGND rail and an
+n-well tap under VPWR, each contacted up to its rail. The rail contacts are
+centred on the top and bottom edges, so that a tap meets the mirrored tap of
+the next row contact on contact instead of 0.07 um apart. Row cells rely on
+zi_tap_1 for their wells and substrate, because the kit has no tap for the
+zi_dbl site.
