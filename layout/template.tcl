@@ -61,6 +61,18 @@ proc zi::make_port {name layer x0 y0 x1 y1 class use} {
     select clear
 }
 
+# read a generator's parameter file, start its cell and draw the frame
+proc zi::open_cell {script} {
+    set name [file rootname [file tail $script]]
+    set params [zi::read_params [file rootname $script].params]
+    if {[dict get $params cell] ne $name} {
+        error "zi: [file rootname $script].params describes [dict get $params cell], not $name"
+    }
+    zi::begin $name [dict get $params width]
+    zi::frame
+    return $params
+}
+
 proc zi::frame {} {
     variable width
     variable track_half

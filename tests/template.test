@@ -75,6 +75,10 @@ test template-4.5 {a pin with a word for a coordinate fails} -body {
     case text_y
 } -returnCodes error -match glob -result {*pin A y0 'half' is not a number*}
 
+test template-4.6 {a parameter file naming another cell fails} -body {
+    zi::open_cell [file join $cases good.tcl]
+} -returnCodes error -match glob -result {*good.params describes case_good, not good*}
+
 test template-5.1 {implant bands on the 0.01 um grid are kept} -body {
     zi::implants {{nsdm 0.19 0.98} {psdm 2.96 4.07}}
     set zi::implant_bands

@@ -6,12 +6,9 @@
 # it through their own pads, N1 upward to the VPHI track and P1 sideways to
 # a column that drops to the VPHIB track.
 
-set here [file dirname [info script]]
-source [file join $here .. .. layout template.tcl]
-set params [zi::read_params [file join $here zi_mq_inv_1.params]]
+source [file join [file dirname [info script]] .. .. layout template.tcl]
+set params [zi::open_cell [info script]]
 set name [dict get $params cell]
-zi::begin $name [dict get $params width]
-zi::frame
 
 # nfet band: Y | MN (A) | n | N1 (VPHI) | VPHIB
 zi::draw ndiff 0.165 0.36 1.205 0.78

@@ -5,12 +5,9 @@
 # on the cell edge so that a tap meets the mirrored tap of the next row
 # contact on contact.
 
-set here [file dirname [info script]]
-source [file join $here .. .. layout template.tcl]
-set params [zi::read_params [file join $here zi_tap_1.params]]
+source [file join [file dirname [info script]] .. .. layout template.tcl]
+set params [zi::open_cell [info script]]
 set name [dict get $params cell]
-zi::begin $name [dict get $params width]
-zi::frame
 
 # substrate tap, lower row
 zi::draw psubdiff 0.145 0.32 0.315 0.77
