@@ -13,7 +13,13 @@ LEF := $(CELLS:%=$(BUILD)/lef/%.lef)
 
 all: build signoff
 
-check: build test signoff
+# each stage timed, so that CI can hold them to the budget
+check:
+	@for stage in build test signoff; do \
+	    start=$$(date +%s); \
+	    $(MAKE) --no-print-directory $$stage || exit 1; \
+	    echo "stage $$stage: $$(( $$(date +%s) - start )) s"; \
+	done
 
 build: $(GDS) $(LEF)
 
