@@ -31,9 +31,9 @@ The stages add up to 55 minutes, which leaves 5 minutes for setting up the machi
 Measured
 --------
 
-``.ci/run`` runs ``make check``, which times its three stages and prints ``stage NAME: N s`` after each. The build stage holds the build, the block and the characterisation, and the sign-off stage holds our own benches, because they run as sign-off bench rows. It also prints the number of cores first, because times taken on a machine with more cores do not carry over to the 2-core budget.
+``.ci/run`` runs ``make check``, which times its three stages and prints ``stage NAME: N s`` after each. The build stage holds the build, the block and the characterisation, and the sign-off stage holds our own benches, because they run as sign-off bench rows. ``.ci/run`` also prints the number of cores first, because times taken on a machine with more cores do not carry over to the 2-core budget.
 
-The first measured run is CI on the first two cells (zi_mq_inv_1 and zi_tap_1), taken with ``.ci/run`` on a fresh clone pinned to 2 cores (``taskset -c 0,1``). The sign-off stage covers DRC, abutment, LVS, extraction, LEF, originality and the logic runs of zi_mq_inv_1 at three corners. Characterisation and benches are not built yet, so those budgets are still unmeasured.
+The first measured run is CI on the first two cells (zi_mq_inv_1 and zi_tap_1), taken with ``.ci/run`` on a fresh clone pinned to 2 cores (``taskset -c 0,1``). The sign-off stage covers the lock, DRC, abutment, LVS, extraction, LEF, originality, the rebuilt views and the logic runs of zi_mq_inv_1 at three corners. Characterisation and benches are not built yet, so those budgets are still unmeasured.
 
 .. list-table::
    :header-rows: 1
@@ -47,7 +47,7 @@ The first measured run is CI on the first two cells (zi_mq_inv_1 and zi_tap_1), 
      - 3
    * - Tests
      - 2 min
-     - under 1
+     - 1
    * - Sign-off
      - 30 min
      - 11
