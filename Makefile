@@ -36,7 +36,8 @@ $(BUILD)/lef/%.lef: $(BUILD)/gds/%.gds layout/write_lef.tcl layout/lef_post.tcl
 	$(MAGIC) layout/write_lef.tcl $* $(BUILD) </dev/null >$(BUILD)/lef_$*.log 2>&1 || { cat $(BUILD)/lef_$*.log; exit 1; }
 	tclsh layout/lef_post.tcl $(BUILD)/lef/$*.raw.lef $@ $*
 
-# copy rebuilt abstracts over the committed ones, after a reviewed layout change
+# copy rebuilt abstracts over the committed ones after a layout change, so that
+# the rebuilt check holds the new ones
 views: $(LEF)
 	cp $(LEF) lef/
 

@@ -89,7 +89,7 @@ Figures
      - signoff run signoff/zirad.toml (pex)
    * - Stated swing, held low / held high
      - at most 0.62 V / at least 1.16 V
-     - benches/swing_study.tcl on the schematic, 15 corners, 4 to 400 MHz, 5 and 20 fF
+     - benches/swing_study.tcl on the schematic, 15 corners, 4, 200 and 400 MHz, 5 and 20 fF
    * - Input levels
      - 0.62 V / 1.16 V
      - the stated swing of the driving MQSERL cell
