@@ -75,8 +75,9 @@ Keep-outs at the cell edges
 ---------------------------
 
 These distances are what lets a cell meet any other cell, itself mirrored, and
-the rows above and below without a DRC error. They come from the abutment runs
-of signoff on zi_mq_inv_1 and zi_tap_1.
+the rows above and below without a DRC error. They come from the kit's rules,
+and the implant, tap and contact entries from failures seen in the abutment
+runs of signoff on zi_mq_inv_1 and zi_tap_1.
 
 .. list-table::
    :header-rows: 1
