@@ -1,14 +1,22 @@
 # ZIRAD library build
 
 CELLS := zi_mq_inv_1 zi_tap_1
+# cells with Liberty, characterised at the CI corners
+CHAR_CELLS := zi_mq_inv_1
+CORNERS := tt_027C_1v80 ss_n40C_1v80 tt_125C_1v80
 BUILD := $(CURDIR)/build
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG := signoff/zirad.toml
 
 GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
 LEF := $(CELLS:%=$(BUILD)/lef/%.lef)
+NETLISTS := $(CELLS:%=$(BUILD)/extracted/%.spice)
+LIB := $(CORNERS:%=$(BUILD)/lib/zirad__%.lib)
+VERILOG := $(CHAR_CELLS:%=$(BUILD)/verilog/%.v)
+CHAR := char/characterise.tcl char/queue.tcl char/measure.tcl char/config.tcl \
+	char/edges.tcl char/decks.tcl char/mqserl.tcl char/liberty.tcl char/specify.tcl
 
-.PHONY: all build check test signoff corners views extract clean
+.PHONY: all build check test signoff corners views extract lib clean
 .DELETE_ON_ERROR:
 
 all: build signoff
@@ -21,7 +29,7 @@ check:
 	    echo "stage $$stage: $$(( $$(date +%s) - start )) s"; \
 	done
 
-build: $(GDS) $(LEF)
+build: $(GDS) $(LEF) lib
 
 LAYOUT_LIBRARY := layout/template.tcl layout/params.tcl layout/run_cell.tcl layout/build_cell.sh
 
@@ -36,10 +44,24 @@ $(BUILD)/lef/%.lef: $(BUILD)/gds/%.gds layout/write_lef.tcl layout/lef_post.tcl
 	$(MAGIC) layout/write_lef.tcl $* $(BUILD) </dev/null >$(BUILD)/lef_$*.log 2>&1 || { cat $(BUILD)/lef_$*.log; exit 1; }
 	tclsh layout/lef_post.tcl $(BUILD)/lef/$*.raw.lef $@ $*
 
-# copy rebuilt abstracts over the committed ones after a layout change, so that
-# the rebuilt check holds the new ones
-views: $(LEF)
+# netlists that the characteriser and sign-off simulate
+$(NETLISTS) &: $(GDS) $(foreach cell,$(CELLS),cells/$(cell)/$(cell).cdl) $(CONFIG) signoff/library.toml
+	signoff extract $(CONFIG) >$(BUILD)/extract.log 2>&1 || { cat $(BUILD)/extract.log; exit 1; }
+
+# Liberty at the CI corners and Verilog with specify blocks
+lib: $(LIB) $(VERILOG)
+
+$(LIB) $(VERILOG) &: $(NETLISTS) $(CHAR) $(foreach cell,$(CHAR_CELLS),cells/$(cell)/$(cell).char) \
+		$(foreach cell,$(CHAR_CELLS),cells/$(cell)/$(cell).v) $(CHAR_CELLS:%=lef/%.lef) signoff/library.toml
+	tclsh char/characterise.tcl $(CHAR_CELLS)
+
+# copy rebuilt views over the committed ones after a change, so that the
+# rebuilt check holds the new ones
+views: $(LEF) $(LIB) $(VERILOG)
 	cp $(LEF) lef/
+	mkdir -p lib verilog
+	cp $(LIB) lib/
+	cp $(VERILOG) verilog/
 
 test:
 	tclsh tests/all.tcl
@@ -51,8 +73,7 @@ signoff: build
 corners: build
 	signoff run signoff/zirad_corners.toml
 
-extract: build
-	signoff extract $(CONFIG)
+extract: $(NETLISTS)
 
 clean:
 	rm -rf $(BUILD)

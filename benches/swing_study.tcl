@@ -2,6 +2,7 @@
 # Held levels of zi_mq_inv_1 over the fifteen corners, run as tclsh benches/swing_study.tcl
 
 set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root char queue.tcl]
 set deck [file join $root benches swing_study.sp]
 set build [file join $root build swing_study]
 
@@ -17,10 +18,6 @@ set frequencies {4e6 200e6 400e6}
 set loads {5e-15 20e-15}
 set ci_corners {{tt 27} {ss -40} {tt 125}}
 set measures {high_early high_late low_early low_late high_one low_one peak_high peak_low}
-set max_jobs 4
-
-# one ngspice thread per run
-set ::env(OMP_NUM_THREADS) 1
 
 # The deck names the cell netlist relative to the repository root, and ngspice
 # searches NGSPICE_INPUT_DIR for include files it cannot find otherwise.
@@ -40,13 +37,7 @@ proc run_name {process temperature frequency load} {
 # bjt, diode, resistor, capacitor and legacy models, which the cell never uses.
 proc write_run_folder {dir process temperature frequency load} {
     global models
-    file mkdir $dir
-
-    set init [open [file join $dir .spiceinit] w]
-    puts $init "set ngbehavior=hsa"
-    puts $init "set ng_nomodcheck"
-    puts $init "set num_threads=1"
-    close $init
+    runqueue::prepare $dir
 
     set out [open [file join $dir conditions.spice] w]
     puts $out "* $process, $temperature C"
@@ -65,7 +56,7 @@ proc write_run_folder {dir process temperature frequency load} {
     close $out
 }
 
-# run queue
+# runs
 set queue {}
 foreach process $processes {
     foreach temperature $temperatures {
@@ -74,56 +65,25 @@ foreach process $processes {
                 set name [run_name $process $temperature $frequency $load]
                 set dir [file join $build $name]
                 write_run_folder $dir $process $temperature $frequency $load
-                lappend queue [list $name $dir]
+                lappend queue [list $name $dir $deck]
             }
         }
     }
 }
+set outcome [runqueue::run $queue]
 
-set active 0
 set failures {}
-
-proc launch {} {
-    global queue active max_jobs deck root output running
-    while {$active < $max_jobs && [llength $queue] > 0} {
-        set queue [lassign $queue job]
-        lassign $job name dir
-
-        # The child takes its working folder from ours at spawn time, and
-        # ngspice reads .spiceinit and conditions.spice from there.
-        cd $dir
-        set chan [open |[list ngspice -b $deck 2>@1] r]
-        cd $root
-
-        fconfigure $chan -blocking 0
-        set output($name) ""
-        set running($name) $dir
-        fileevent $chan readable [list collect $chan $name]
-        incr active
+dict for {name run} $outcome {
+    lassign $run status log
+    if {$status ne "ok"} {
+        lappend failures "$name: $status"
+        continue
     }
-    if {$active == 0} {
-        set ::finished 1
-    }
-}
-
-proc collect {chan name} {
-    global output running active failures measures result
-    append output($name) [read $chan]
-    if {![eof $chan]} {
-        return
-    }
-    fconfigure $chan -blocking 1
-    set status ok
-    if {[catch {close $chan} message]} {
-        set status $message
-    }
-
-    set log [open [file join $running($name) ngspice.log] w]
-    puts -nonewline $log $output($name)
-    close $log
-
+    set chan [open $log r]
+    set text [read $chan]
+    close $chan
     set values [dict create]
-    foreach line [split $output($name) \n] {
+    foreach line [split $text \n] {
         if {[regexp {^\s*(\w+)\s*=\s*(\S+)} $line -> key value]
                 && $key in $measures && [string is double -strict $value]} {
             dict set values $key $value
@@ -135,22 +95,11 @@ proc collect {chan name} {
             lappend missing $key
         }
     }
-
-    if {$status ne "ok"} {
-        lappend failures "$name: ngspice failed ([lindex [split $status \n] 0])"
-    } elseif {[llength $missing] > 0} {
+    if {[llength $missing] > 0} {
         lappend failures "$name: no value for [join $missing {, }]"
     } else {
         set result($name) $values
     }
-
-    incr active -1
-    launch
-}
-
-launch
-if {$active > 0} {
-    vwait finished
 }
 
 # results

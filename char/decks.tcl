@@ -1,0 +1,118 @@
+# ngspice decks for MQSERL cells
+
+namespace eval deck {
+    variable vdd 1.8
+    # 10 to 90 percent time of the preset edges that put a cell in its start state
+    variable preset_slew 50e-12
+    variable options ".option noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=8e-10"
+}
+
+# tt_027C_1v80 -> process tt, temperature 27
+proc deck::corner {name} {
+    if {![regexp {^(tt|ff|ss|sf|fs)_(n?)(\d+)C_(\d)v(\d\d)$} $name -> process sign degrees volts hundredths]} {
+        error "deck: corner name $name is not PROCESS_TEMPERATUREC_VOLTAGE"
+    }
+    set temperature [expr {[scan $degrees %d] * ($sign eq "n" ? -1 : 1)}]
+    return [dict create name $name process $process temperature $temperature \
+        vdd [expr {$volts + $hundredths / 100.0}]]
+}
+
+# Kit models from libs.tech/combined, which load in a fraction of a second
+proc deck::header {title corner netlist} {
+    set models [file join $::env(PDK_ROOT) sky130A libs.tech combined]
+    set process [dict get $corner process]
+    set text "* $title\n"
+    foreach name {MC_MM_SWITCH MC_PR_SWITCH} {
+        append text ".param $name=0\n"
+    }
+    foreach name {corner_factor process_mc_factor mismatch_factor} {
+        append text ".param $name=1\n"
+    }
+    foreach file [list continuous/parameters_fet_$process continuous/parameters_res_nom \
+                      continuous/parameters_cap_nom continuous/models_global \
+                      continuous/models_fet continuous/models_bjt continuous/models_diodes \
+                      continuous/models_resistors continuous/models_capacitors \
+                      corners/$process corners/$process/specialized_cells \
+                      rescap/res_typical__cap_typical rescap/res_typical__cap_typical__lin] {
+        append text ".include $models/$file.spice\n"
+    }
+    append text ".temp [dict get $corner temperature]\n"
+    append text ".include \"$netlist\"\n"
+    return $text
+}
+
+# Port order of a subcircuit, from its .subckt line
+proc deck::ports {netlist cell} {
+    if {![file isfile $netlist]} {
+        error "deck: no netlist $netlist"
+    }
+    set chan [open $netlist r]
+    set text [read $chan]
+    close $chan
+    regsub -all {\n\+} $text " " text
+    foreach line [split $text \n] {
+        if {[regexp -nocase "^\\.subckt\\s+$cell\\s+(.*)$" $line -> ports]} {
+            return [regexp -all -inline {[^\s=]+(?=\s|$)} [regsub -all {\S+=\S+} $ports ""]]
+        }
+    }
+    error "deck: no subcircuit $cell in $netlist"
+}
+
+proc deck::instance {name cell ports nets} {
+    set line "$name"
+    foreach port $ports {
+        if {![dict exists $nets $port]} {
+            error "deck: port $port of $cell has no net"
+        }
+        append line " " [dict get $nets $port]
+    }
+    return "$line $cell"
+}
+
+# Every input vector as a dict, and the output value of each
+proc deck::vectors {inputs} {
+    set vectors {{}}
+    foreach pin $inputs {
+        set longer {}
+        foreach vector $vectors {
+            lappend longer [dict merge $vector [dict create $pin 0]]
+            lappend longer [dict merge $vector [dict create $pin 1]]
+        }
+        set vectors $longer
+    }
+    return $vectors
+}
+
+# Function in Liberty notation (!, &, |, ^ and parentheses) at one vector
+proc deck::evaluate {function vector} {
+    set expression $function
+    dict for {pin value} $vector {
+        regsub -all "\\m$pin\\M" $expression $value expression
+    }
+    if {[regexp {[A-Za-z_]} $expression]} {
+        error "deck: function $function names a pin outside [dict keys $vector]"
+    }
+    return [expr "($expression) ? 1 : 0"]
+}
+
+proc deck::level {levels pin value} {
+    return [lindex [dict get $levels $pin] $value]
+}
+
+proc deck::vector_name {vector} {
+    set name ""
+    dict for {pin value} $vector {
+        append name $pin$value
+    }
+    return $name
+}
+
+# One tran line with its step count fixed: at least steps points over stop
+proc deck::tran {stop resolution {steps 2000}} {
+    set step [expr {min($resolution, $stop / $steps)}]
+    return [format "tran %.6g %.9g 0 %.6g" [expr {$step / 10.0}] $stop $step]
+}
+
+proc deck::number {value} {
+    return [format %.6g $value]
+}

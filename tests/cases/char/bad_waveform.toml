@@ -1,0 +1,2 @@
+[models]
+waveform = [[0, 0], [0.5, half], [1, 1]]

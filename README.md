@@ -2,16 +2,17 @@
 
 ZIRAD is an adiabatic standard-cell library for SKY130, and the 4-bit adder datapath that will be built from it. The cells take their energy from two complementary sinusoidal power clocks, VPHI and VPHIB, at 1.8 V peak to peak, and give part of it back as the clocks fall. The logic cells are MQSERL gates after Performance Analysis of Modified QSERL Circuit (Section 2), with static P and N networks between a charging pfet gated by VPHIB and a discharging nfet gated by VPHI. The carry gate is a dual-rail differential cascode with cross-coupled pfet loads on VPHI, as in ECRL. The nominal workload runs the power clock at 200 MHz and the data at 50 MHz.
 
-Every cell is 5.44 um high on its own double-height site, zi_dbl, with ground on both outer met1 rails, VPWR on the middle rail and each power clock on its own met1 track. Our rows sit on the sky130_fd_sc_hd rows, so kit cells and ours share one floorplan. Each layout is drawn by a Magic Tcl generator and checked against a schematic written by hand. Liberty comes from our own ngspice runs on the extracted netlist, because the kit's characterisation assumes a DC supply. In Liberty, VPHI is the enable of a latch for MQSERL cells and of a three-state driver for DC cells.
+Every cell is 5.44 um high on its own double-height site, zi_dbl, with ground on both outer met1 rails, VPWR on the middle rail and each power clock on its own met1 track. Our rows sit on the sky130_fd_sc_hd rows, so kit cells and ours share one floorplan. Each layout is drawn by a Magic Tcl generator and checked against a schematic written by hand. Liberty comes from our own ngspice runs on the extracted netlist (char/, described in doc/characterisation.rst), because the kit's characterisation assumes a DC supply. In Liberty, VPHI is the enable of a latch for MQSERL cells and of a three-state driver for DC cells, and internal power is the energy drawn from VPHI, VPHIB and VPWR less the energy returned to them.
 
 ## Building and checking
 
 | Command | What it does |
 |---|---|
 | `make` | Builds the library and the routed block (once there is one), then runs the sign-off |
+| `make lib` | Extracts the cells with `signoff extract` and characterises them at the three CI corners into build/lib and build/verilog (part of the build) |
 | `make check` | Runs the tests (`tclsh tests/all.tcl`) and the sign-off on a fresh build. CI runs this through `.ci/run`, one timed stage at a time |
 | `make corners` | Runs the sign-off at all fifteen corners (signoff/zirad_corners.toml), outside CI |
-| `make views` | Copies the rebuilt LEF over the committed one after a layout change, which the rebuilt check then holds |
+| `make views` | Copies the rebuilt LEF, Liberty and Verilog over the committed ones after a change, which the rebuilt check then holds |
 
 Sign-off is `signoff`, the machine's sign-off command, which the project configures in signoff/zirad.toml. Its last line is the verdict. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, and that file lists every figure not met yet and every cell, row and fault of the specification that is not built yet. CI prints the file at the end of every run, whether the run passed or not.
 
@@ -64,7 +65,7 @@ Build output goes to build/ and is never committed, nor are GDS, extraction file
 
 | Cell | Function | State |
 |---|---|---|
-| zi_mq_inv_1 | Y = !A, MQSERL | drawn |
+| zi_mq_inv_1 | Y = !A, MQSERL | drawn, characterised at the CI corners |
 | zi_tap_1 | well and substrate tap for the zi_dbl site | drawn |
 | zi_mq_nand2_1 | Y = !(A & B), MQSERL | not yet |
 | zi_mq_xor2_1 | Y = A ^ B, MQSERL | not yet |
