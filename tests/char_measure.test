@@ -8,7 +8,7 @@ source [file join $root char measure.tcl]
 set cases [file join $root tests cases measure]
 
 proc read_case {name {optional {}}} {
-    measure::read [file join $::cases $name.log] {p0 p1} {delay_t0 slew_t0} $optional
+    measure::read [file join $::cases $name.out] {p0 p1} {delay_t0 slew_t0} $optional
 }
 
 test char_measure-1.1 {every expected measure is read} -body {
@@ -21,7 +21,7 @@ test char_measure-1.2 {an optional measure may be left out} -body {
 
 test char_measure-2.1 {a line with an extra field fails} -body {
     read_case garbled
-} -returnCodes error -match glob -result {measure: garbled result line 6 of *garbled.log: result p1 slew_t0*}
+} -returnCodes error -match glob -result {measure: garbled result line 6 of *garbled.out: result p1 slew_t0*}
 
 test char_measure-2.2 {a value that is no number fails} -body {
     read_case garbled_value
@@ -33,7 +33,7 @@ test char_measure-2.3 {a nan fails} -body {
 
 test char_measure-3.1 {a missing measure fails} -body {
     read_case missing
-} -returnCodes error -match glob -result {measure: no value for slew_t0 at point p1 in *missing.log}
+} -returnCodes error -match glob -result {measure: no value for slew_t0 at point p1 in *missing.out}
 
 test char_measure-3.2 {a failed measure fails} -body {
     read_case failed
@@ -45,10 +45,10 @@ test char_measure-3.3 {a failed optional measure fails as well} -body {
 
 test char_measure-3.4 {a missing output file fails} -body {
     read_case no_such_run
-} -returnCodes error -match glob -result {measure: no output file *no_such_run.log}
+} -returnCodes error -match glob -result {measure: no output file *no_such_run.out}
 
 test char_measure-3.5 {a missing point fails} -body {
-    measure::read [file join $cases good.log] {p0 p1 p2} {delay_t0} {}
+    measure::read [file join $cases good.out] {p0 p1 p2} {delay_t0} {}
 } -returnCodes error -match glob -result {measure: no value for delay_t0 at point p2*}
 
 cleanupTests

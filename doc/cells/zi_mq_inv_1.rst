@@ -99,6 +99,69 @@ The worst held levels at a 4 MHz power clock are 1.164 V high (fs, 125 C) and
 to the stated swing, with A driven at the same levels, at the three CI corners
 in CI and at all fifteen corners from ``make corners``.
 
-Delay, constraints, pin capacitance and energy per cycle come with the
-characteriser, and the swing bench on the extracted cell behind a real MQSERL
-driver is not built yet. Both are listed in signoff/pending.
+Timing and power
+----------------
+
+The Liberty in lib/ models the cell as a latch open while VPHI is high
+(doc/characterisation.rst). The figures below are read from it at the 200 MHz
+point, a VPHI and A slew of 1.48 ns, with A at 0.62 / 1.16 V. They come from
+``make lib`` on the netlist of ``signoff extract``, and ``signoff run
+signoff/zirad.toml`` re-simulates the delays, slews, constraints, capacitances
+and leakage (arcs). Energy is not re-simulated by sign-off.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt_027C_1v80
+     - ss_n40C_1v80
+     - tt_125C_1v80
+   * - VPHI to Y rise / fall, 10 fF (ns)
+     - 1.59 / 1.10
+     - 3.48 / 1.30
+     - 1.24 / 1.07
+   * - VPHI to Y rise / fall, 20 fF (ns)
+     - 2.25 / 1.35
+     - 5.73 / 1.65
+     - 1.66 / 1.33
+   * - A to Y rise / fall, 10 fF (ns)
+     - 1.22 / 0.46
+     - 3.23 / 0.79
+     - 0.83 / 0.50
+   * - setup of A rise / fall to VPHI falling (ns)
+     - 1.02 / 1.53
+     - 1.34 / 2.57
+     - 1.02 / 1.13
+   * - hold of A rise / fall to VPHI falling (ns)
+     - -0.77 / -1.18
+     - -0.98 / -1.78
+     - -0.79 / -0.81
+   * - capacitance of A / VPHI / VPHIB (fF)
+     - 2.99 / 3.83 / 3.72
+     - 2.75 / 3.74 / 3.54
+     - 3.08 / 3.57 / 4.20
+   * - energy of a Y rise / fall over VPHI, 20 fF (fJ)
+     - 6.4 / 20.1
+     - 0.7 / 10.9
+     - 14.4 / 20.7
+   * - energy of a period with Y unchanged, A low / high, 20 fF (fJ)
+     - 7.3 / 2.1
+     - 3.4 / 3.6
+     - 5.5 / 3.8
+
+The energies of a Y edge are per output edge, over and above the energy of a
+period with Y unchanged, which Liberty charges on VPHI. With A at the stated
+swing the pull-up is weak: in the energy runs at 200 MHz and 20 fF, Y rises
+from its held low to only 0.77 V in one period at tt 27 C, and further in the
+next. The low rise energy at ss -40 C comes from such an unfinished edge. The
+full-sine bench, which sets max_capacitance, is not built yet, so
+max_capacitance is the nominal 20 fF for now and is listed in signoff/pending.
+
+While the cell is open with A at its held level, the device on the far side
+is partly on and draws a static current: 671 nW with A at 0.62 V and 166 nW
+with A at 1.16 V at tt 27 C, and up to 2.7 uW at tt 125 C. A closed cell
+leaks under 0.1 nW.
+
+The swing bench on the extracted cell behind a real MQSERL driver is not built
+yet and is listed in signoff/pending.

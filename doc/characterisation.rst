@@ -1,0 +1,100 @@
+Characterisation
+================
+
+The kit's characterisation assumes a DC supply, so we characterise our cells ourselves. ``make lib`` extracts every cell with ``signoff extract`` and runs ``char/characterise.tcl`` on those netlists, which are the ones that sign-off simulates again. The characteriser writes ngspice decks, runs them through the run queue in ``char/queue.tcl`` (one folder and one ngspice thread for each run, as many runs at once as there are cores), reads back the measures and writes one Liberty file for each CI corner (``build/lib/zirad__CORNER.lib``) and the Verilog of each cell with its specify block (``build/verilog/CELL.v``). ``make views`` copies both into ``lib/`` and ``verilog/``, and the rebuilt check holds the committed files to the rebuilt ones.
+
+The decks include the kit's device models from ``libs.tech/combined`` (the continuous model files and ``corners/PROCESS.spice``), as sign-off does. Many grid points run in one ngspice process, each with ``alterparam`` and ``reset``, and every run is limited by its step count, never by time.
+
+The model
+---------
+
+An MQSERL cell is modelled as a latch that is open while VPHI is high. Its output has the latch's ``IQ`` as function, and the latch takes the cell's function as ``data_in`` and VPHI as ``enable``. The Liberty of zi_mq_inv_1 therefore holds these groups:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Group
+     - Index
+     - Measured as
+   * - VPHI to Y, ``rising_edge``
+     - VPHI slew by load
+     - the cell evaluates the old input while open, is closed by a sharp VPHI edge, its input moves, and VPHI rises again with the table slew
+   * - A to Y, ``combinational``
+     - A slew by load
+     - VPHI held high, the slower of two histories (open throughout, or closed and opened again 5 ns before the edge)
+   * - setup and hold of A, ``setup_falling`` and ``hold_falling``
+     - VPHI slew by A slew
+     - the least offset at which the held output lands within 10 percent of vdd of a reference run (see below)
+   * - pin capacitance of A, VPHI and VPHIB
+     - none
+     - charge over swing, open and closed, the greatest of the states
+   * - leakage, one state for each input and VPHI level
+     - none
+     - DC power of all sources, inputs at their stated levels
+   * - internal power of Y, related to VPHI
+     - VPHI slew by load
+     - energy of the period in which Y changes, less the energy of the next period, in which Y is evaluated again
+   * - internal power of VPHI, one state for each input value
+     - VPHI slew
+     - energy of a period in which Y is evaluated again
+
+The grids are the plan's. The VPHI and input slews are 0.74, 1.48, 2.95, 14.8 and 73.8 ns (a sine at 400, 200, 100, 20 and 4 MHz), and the loads run in five steps from 1 fF to the cell's max_capacitance. Constraint tables use 0.74, 1.48 and 73.8 ns on both axes. The specify block takes its delays at 1.48 ns and the middle load (10 fF), and its limits at 1.48 ns on both pins, as minimum, typical and maximum over the three corners, where typical is tt_027C_1v80.
+
+Edges, levels and thresholds
+----------------------------
+
+Every input edge is half a cosine, drawn from the ``[models] waveform`` points in ``signoff/library.toml``, so that the characteriser and sign-off drive the same edge. Its 10 to 90 percent time is 0.592 of its duration. Inputs swing between the levels that the same file gives for the cell (0.62 and 1.16 V for zi_mq_inv_1), which are the stated swing of a driving MQSERL cell. Sharp edges that only set a start state have a 50 ps slew.
+
+Delays run from the input's 50 percent point (the middle of its swing for A, 0.9 V for VPHI) to 0.9 V on the output. Slews run between 10 and 90 percent of vdd. A held output creeps by leakage, and at 125 C or 73.8 ns a held low can pass 0.18 V before VPHI rises. In that case the slew runs between 10 and 90 percent of the way from the output's start level to the rail. The cell is held for 4.5 ns plus half the VPHI edge's duration before the edge starts, so a slower clock holds it longer, as a sine would.
+
+For the A to Y arc we also simulated a third history, with the cell opened on the old input after it was closed on the new one. At no CI corner and grid point did it exceed the slower of the other two by more than 0.1 percent or 2 ps, so we dropped it to keep within the CI time budget (see CI time budget).
+
+Setup and hold
+--------------
+
+An MQSERL cell captures A as VPHI falls, and a late A leaves the output held part of the way. For setup, A moves to its new level a time s before VPHI falls through 0.9 V. For hold, A moves from the level it held a time h after VPHI falls. The reference run moves A long before VPHI starts to fall (setup) or long after it has fallen (hold), and the cell works when the held output at the end of the run lies within 10 percent of vdd of the reference. The hold reference is a late move and not an A that never moves, because a move after closing still shares charge between the held output and the stack. Against an A that never moved, the held level differed by more than 1 percent of vdd at every h we tried.
+
+Each search starts from a bracket whose failing end is checked first, narrows it around the result of the previous grid point, and then takes false-position steps with the Illinois rule until the bracket is 2 ps wide. It stops after 40 steps, and a bracket that fails to hold or to close is a failed measure. A search takes about 13 runs.
+
+Energy
+------
+
+Internal power is energy as the specification defines it: the energy drawn from VPHI, VPHIB and VPWR less the energy returned to them, integrated over whole periods of a sine power clock whose 10 to 90 percent time is the table slew. Each run drives the input through old, new, new, old and old values, one period each, with the input moving at the VPHI trough. Periods 2 and 4 hold the two output edges and periods 3 and 5 the same output evaluated again. The energy stored in the load at the end of a period less that at its start is taken out of each period, as Liberty leaves the load to the tool. The second period of each pair goes on VPHI in that input state, and the edge period less the second goes on the output arc.
+
+Sign-off's own energy check counts the supplies alone, which miss the power clocks, so ``signoff/library.toml`` tells it with ``[models] differs`` that our energy follows this definition, and it does not compare energy. The integrator is held to a hand calculation instead: a 1 kOhm, 100 fF RC driven by one period of a 20 ns sine dissipates 7.99 fJ by (pi^2/8)(RC/T)CV^2 for each half period, and the integrator gives 7.99 fJ (tests/char_energy.test). That formula is no model of the cell, whose loss comes mostly from the step from the held level when P1 or N1 opens. Each cell's Liberty energy is compared with a full-sine bench with the benches of that cell.
+
+Capacitance and leakage
+-----------------------
+
+Pin capacitance is the charge that the pin's source delivers over one edge, divided by the swing. The static current that flows through an open cell at the end of the window is taken out first, because at 125 C it would otherwise add several femtofarads. Each input is moved with the cell open and closed, and both power clocks are moved together at every input value. The Liberty value is the greatest of these.
+
+Leakage is the DC power of every source (VPWR, VPHI, VPHIB and the inputs) at each input value with VPHI high and low. An open cell whose input sits at its held level draws a crowbar current through the partly-on device of the opposite side. This is the largest static term of the cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - zi_mq_inv_1, leakage (nW)
+     - tt_027C_1v80
+     - ss_n40C_1v80
+     - tt_125C_1v80
+   * - open, A at 0.62 V
+     - 671
+     - 13.9
+     - 2355
+   * - open, A at 1.16 V
+     - 166
+     - 0.41
+     - 2677
+   * - closed, either A
+     - 0.013
+     - 0.012
+     - 0.067
+
+These figures come from the committed Liberty, made by ``make lib``.
+
+Tests
+-----
+
+tests/char_measure.test, tests/char_liberty.test, tests/char_config.test, tests/char_specify.test and tests/char_energy.test cover the measure reader, the table writer and its bounds, the values read from the sign-off configuration, the specify writer and the energy integrator. The 125 C table fault (tests/faults/scale_125c_table.tcl) scales one delay table of the committed tt_125C_1v80 Liberty by 1.2, and the faults check of ``signoff run`` expects arcs to fail on it.
