@@ -1,9 +1,4 @@
 # Characterisation decks of MQSERL cells, modelled as latches open while VPHI is high
-#
-# A cell is a dict: name, netlist, ports, inputs, output, function, levels
-# (pin -> {low high}), corner (from deck::corner) and waveform. Each builder
-# returns a dict with the deck text, the points and measure names that the
-# deck echoes, the number of analyses it runs and what each name means.
 
 namespace eval mqserl {
     # preset events: open cell settles, closes, inputs move, and the measured edge starts
@@ -123,6 +118,9 @@ proc mqserl::grid_points {first second} {
     }
     return $points
 }
+
+# Each builder takes the cell dict of char/characterise.tcl and returns the
+# deck text, the points and measure names that it echoes, and its runs.
 
 # VPHI rising to the output. The cell evaluates the old vector while open,
 # is closed by a sharp VPHI edge, its inputs move to the new vector, and VPHI

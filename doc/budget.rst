@@ -3,55 +3,83 @@ CI time budget
 
 CI must end within 60 minutes on a machine with 2 cores. We budget time as the number of runs times the measured seconds for each run, and every change that adds cells or corners measures it again. Each ngspice run uses one thread and is limited by its step count, never by time.
 
+``.ci/run`` runs ``make check``, which has three stages and prints ``stage NAME: N s`` after each. The build stage holds the cells, their extraction, the characterisation and, later, the routed block. The sign-off stage holds our own benches, because they run as sign-off bench rows. ``.ci/run`` also prints the number of cores first, because times taken on a machine with more cores do not carry over to the 2-core budget.
+
 .. list-table::
    :header-rows: 1
-   :widths: 25 20 55
+   :widths: 14 42 14 30
 
    * - Stage
+     - Contents and budget of each part
      - Budget on 2 cores
-     - Basis
-   * - Build and block
-     - 8 min
-     -
-   * - Characterisation
-     - 15 min
-     - about 0.1 to 0.3 s for each point at 500 steps a period, delay tables of 25 points, constraint tables of 3 by 3, three corners
-   * - Own benches in CI
-     - 5 min
-     - the other benches run from make corners
-   * - Sign-off
-     - 25 min
-     - measured on the first cell and scaled
+     - Measured on 2 cores
+   * - Build
+     - cells, extraction and routed block (8 min), characterisation (15 min)
+     - 23 min
+     - 69 s, of which 64 s characterisation
    * - Tests
+     - tclsh tests/all.tcl
      - 2 min
-     -
+     - 1 s
+   * - Sign-off
+     - signoff run (25 min), our own benches (5 min)
+     - 30 min
+     - 24 s
 
-The stages add up to 55 minutes, which leaves 5 minutes for setting up the machine.
+The stages add up to 55 minutes, which leaves 5 minutes for setting up the machine. The measured column is CI on zi_mq_inv_1 and zi_tap_1, taken with ``.ci/run`` on a fresh clone pinned to 2 cores (``taskset -c 0,1``).
 
-Measured
---------
+Characterisation
+----------------
 
-``.ci/run`` runs ``make check``, which times its three stages and prints ``stage NAME: N s`` after each. The build stage holds the build, the block and the characterisation, and the sign-off stage holds our own benches, because they run as sign-off bench rows. ``.ci/run`` also prints the number of cores first, because times taken on a machine with more cores do not carry over to the 2-core budget.
-
-The first measured run is CI on the first two cells (zi_mq_inv_1 and zi_tap_1), taken with ``.ci/run`` on a fresh clone pinned to 2 cores (``taskset -c 0,1``). The sign-off stage covers the lock, DRC, abutment, LVS, extraction, LEF, originality, the rebuilt views and the logic runs of zi_mq_inv_1 at three corners. Characterisation and benches are not built yet, so those budgets are still unmeasured.
+``char/characterise.tcl`` prints the seconds of ngspice and the number of ngspice runs for each corner, and writes the wall time of every deck to ``build/char/times.txt``. For zi_mq_inv_1 in the CI run above:
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 30 40
+   :widths: 40 30 30
 
-   * - Stage
-     - Budget
-     - Seconds on 2 cores
-   * - Build
-     - 23 min
-     - 3
-   * - Tests
-     - 2 min
-     - 1
-   * - Sign-off
-     - 30 min
-     - 11
+   * - Corner
+     - ngspice runs
+     - Seconds of ngspice
+   * - tt_027C_1v80
+     - 545
+     - 41
+   * - ss_n40C_1v80
+     - 546
+     - 45
+   * - tt_125C_1v80
+     - 509
+     - 40
 
-With two cells the sign-off run takes about 5 s for each cell on 2 cores, so
-the drawn checks of the five first-release cells and the tap stay well inside
-the budget. The models checks and the routed block will set the real figure.
+That is 126 s of ngspice in 1,600 runs, or 64 s of wall time on 2 cores. Run alone on one core, each corner of zi_mq_inv_1 takes about 4 s for the VPHI arcs, 8 s for the input arcs, 5 s for energy, 24 s for the four constraint searches and 1 s for capacitance and leakage.
+
+We project the five first-release cells from these figures, scaling each part by the number of instances or decks that the cell needs: output transitions for the VPHI arcs, sensitised pins and side states for the input arcs and constraint searches, and transition pairs for energy. zi_dc_maj3_1 is counted with setup and hold of each input pair in both side states, and zi_rs_buf_1 with one input arc and no power clock.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Cell
+     - Scale against zi_mq_inv_1
+     - Seconds of ngspice, three corners
+   * - zi_mq_inv_1
+     - measured
+     - 126
+   * - zi_mq_nand2_1
+     - 3 times the transitions, 2 times the searches
+     - 280
+   * - zi_mq_xor2_1
+     - 4 times the transitions and the searches
+     - 500
+   * - zi_dc_maj3_1
+     - about 4 times the arcs, 6 times the searches
+     - 740
+   * - zi_rs_buf_1
+     - one input arc
+     - 15
+
+The five cells come to about 1,660 s of ngspice, which is 14 minutes on 2 cores, inside the 15 minutes of the characterisation budget with little to spare. The constraint searches are the largest part, so they are the first place to cut grid points when a cell is measured over its share. To fit, the A to Y tables already run two histories instead of three (doc/characterisation.rst).
+
+Earlier stages
+--------------
+
+The first measured run, on the first two cells before the characteriser existed, took 3 s to build, 1 s for the tests and 11 s for the sign-off on 2 cores. The sign-off then covered the lock, DRC, abutment, LVS, extraction, LEF, originality, the rebuilt views and the logic runs of zi_mq_inv_1 at three corners, about 5 s for each cell.

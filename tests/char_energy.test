@@ -7,7 +7,6 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 foreach part {queue measure decks mqserl} {
     source [file join $root char $part.tcl]
 }
-testConstraint ngspice [expr {![catch {exec which ngspice}]}]
 
 # A plain RC charged and discharged by one period of a sine from 0 to vdd.
 # Each half period is a half-cosine ramp of duration T, which dissipates
@@ -41,13 +40,13 @@ proc hand {resistance capacitance period} {
     return [expr {2 * $pi * $pi / 8.0 * $resistance * $capacitance / $ramp * $capacitance * 1.8 * 1.8}]
 }
 
-test char_energy-1.1 {drawn less returned over a period matches the hand figure within 3 percent} -constraints ngspice -body {
+test char_energy-1.1 {drawn less returned over a period matches the hand figure within 3 percent} -body {
     set simulated [rc_energy 1000 100e-15 20e-9]
     set ratio [expr {$simulated / [hand 1000 100e-15 20e-9]}]
     expr {$ratio > 0.97 && $ratio < 1.03 ? "ok" : "ratio $ratio"}
 } -result ok
 
-test char_energy-1.2 {the loss falls as the period grows, as RC/T says} -constraints ngspice -body {
+test char_energy-1.2 {the loss falls as the period grows, as RC/T says} -body {
     set fast [rc_energy 1000 100e-15 20e-9]
     set slow [rc_energy 1000 100e-15 40e-9]
     set ratio [expr {$fast / $slow}]
