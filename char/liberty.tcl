@@ -47,21 +47,6 @@ proc liberty::worst {kind candidates} {
     return $result
 }
 
-# Least of the candidates, for figures where the smaller one is worse
-proc liberty::least {kind candidates} {
-    if {[llength $candidates] == 0} {
-        error "liberty: no $kind values to choose from"
-    }
-    set result {}
-    foreach value $candidates {
-        check $kind $value
-        if {$result eq "" || $value < $result} {
-            set result $value
-        }
-    }
-    return $result
-}
-
 proc liberty::number {kind value} {
     variable scale
     return [format %.6g [expr {$value * [dict get $scale $kind]}]]

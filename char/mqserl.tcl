@@ -192,7 +192,7 @@ proc mqserl::vphi_deck {cell slews loads} {
     append text ".endc\n.end\n"
 
     return [dict create text $text points $points names [edge_names $tags] \
-        runs $number tags $tags grid [grid_points $slews $loads]]
+        runs $number tags $tags]
 }
 
 proc mqserl::edge_names {tags} {
@@ -303,7 +303,7 @@ proc mqserl::input_deck {cell slews loads} {
     append text ".endc\n.end\n"
 
     return [dict create text $text points $points names [edge_names $tags] \
-        runs $number tags $tags grid [grid_points $slews $loads]]
+        runs $number tags $tags]
 }
 
 # One probe of a constraint search: simulate at offset $trial and set margin
@@ -451,8 +451,7 @@ proc mqserl::constraint_deck {cell kind pin side value vphi_slews input_slews} {
     append text "echo \"result all runs \$&runs\"\n"
     append text ".endc\n.end\n"
 
-    return [dict create text $text points $points names [list $kind] runs 0 \
-        grid [grid_points $vphi_slews $input_slews]]
+    return [dict create text $text points $points names [list $kind] runs 0]
 }
 
 # Charge over swing on every input and on both power clocks, open and closed,
@@ -676,8 +675,7 @@ proc mqserl::energy_deck {cell slews loads} {
             lappend names e${cycle}_$tag y${cycle}_$tag
         }
     }
-    return [dict create text $text points $points names $names runs $number \
-        tags $tags grid [grid_points $slews $loads]]
+    return [dict create text $text points $points names $names runs $number tags $tags]
 }
 
 # 10 to 90 percent of a sine's rising half, as a share of its period

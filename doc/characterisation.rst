@@ -37,7 +37,7 @@ An MQSERL cell is modelled as a latch that is open while VPHI is high. Its outpu
      - energy of the period in which Y changes, less the energy of the next period, in which Y is evaluated again
    * - internal power of VPHI, one state for each input value
      - VPHI slew
-     - energy of a period in which Y is evaluated again
+     - energy of a period in which Y is evaluated again, the greatest over the loads, because an input pin's table has no load axis
 
 The grids are the plan's. The VPHI and input slews are 0.74, 1.48, 2.95, 14.8 and 73.8 ns (a sine at 400, 200, 100, 20 and 4 MHz), and the loads run in five steps from 1 fF to the cell's max_capacitance. Constraint tables use 0.74, 1.48 and 73.8 ns on both axes. The specify block takes its delays at 1.48 ns and the middle load (10 fF), and its limits at 1.48 ns on both pins, as minimum, typical and maximum over the three corners, where typical is tt_027C_1v80.
 

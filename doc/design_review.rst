@@ -66,7 +66,7 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - The hand estimate (pi^2/8)(RC/T)CV^2 gives 5.8 to 11 fJ for zi_mq_inv_1 at 20 fF and 200 MHz, against 46.5 fJ simulated, because the loss comes from the step from the held level when P1 or N1 opens. A check against the estimate would let a factor of 2 through.
      - minor
      - The RC formula only checks the energy integrator, on a plain RC bench. The Liberty energy of each cell is compared at one point with a second, full-sine simulation. The plan no longer says that the clocks return most of the energy (35 percent is returned at 20 fF and 200 MHz).
-     - tests/char_energy.test holds the integrator to the RC formula (7.99 fJ simulated and by hand). The Liberty energy test follows with the benches of zi_mq_inv_1, listed in signoff/pending
+     - tests/char_energy.test holds the integrator to the RC formula (7.99 fJ simulated, 7.99 fJ from the formula). The Liberty energy test follows with the benches of zi_mq_inv_1, listed in signoff/pending
 
 The review found these parts of the plan sound: the VPHI slew index (10 to 90 percent of a sine is 0.295 of its period), the 5.44 um height and the rail positions, the mirrored power-clock tracks on the met1 grid, the n-well extent and pfet enclosure, the leakage droop over a 125 ns hold (under 10 mV at ff and 125 C), R0-only stacking of the slices, and the gates named for the three planted faults.
 

@@ -18,10 +18,6 @@ test char_liberty-1.3 {a negative delay can be the worst} -body {
     list [liberty::worst delay {-2e-9 -3e-9}] [liberty::worst delay {-3e-9 -2e-9}]
 } -result {-2e-9 -2e-9}
 
-test char_liberty-1.4 {the least of two, in both orders} -body {
-    list [liberty::least constraint {4e-10 3e-10}] [liberty::least constraint {3e-10 4e-10}]
-} -result {3e-10 3e-10}
-
 test char_liberty-1.5 {no candidates fails} -body {
     liberty::worst transition {}
 } -returnCodes error -result {liberty: no transition values to choose from}
