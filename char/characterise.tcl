@@ -15,6 +15,15 @@ namespace eval characterise {
     variable nominal_load_index 2
 }
 
+# The decks drive every supply and level at deck::vdd
+proc characterise::check_corners {corners} {
+    foreach corner $corners {
+        if {[dict get [deck::corner $corner] vdd] != $::deck::vdd} {
+            error "characterise: corner $corner is not at the $::deck::vdd V that the decks drive"
+        }
+    }
+}
+
 # Five loads from 1 fF to the cell's max_capacitance
 proc characterise::loads {max_capacitance} {
     set loads {}
@@ -329,6 +338,7 @@ proc characterise::main {arguments} {
         error "characterise: signoff/zirad.limits.toml names no corner"
     }
     set build [file join $root build]
+    check_corners $corners
 
     # decks of every cell at every corner, in one queue
     set jobs {}
@@ -386,8 +396,7 @@ proc characterise::main {arguments} {
                     lappend failures "$name $corner $job: $status"
                     continue
                 }
-                set optional [expr {[dict exists $deck optional] ? [dict get $deck optional] : {}}]
-                if {[catch {measure::read $log [dict get $deck points] [dict get $deck names] $optional} values]} {
+                if {[catch {measure::read $log [dict get $deck points] [dict get $deck names]} values]} {
                     lappend failures "$name $corner $job: $values"
                     continue
                 }

@@ -69,7 +69,7 @@ proc deck::instance {name cell ports nets} {
     return "$line $cell"
 }
 
-# Every input vector as a dict, and the output value of each
+# Every input vector as a dict of pin values
 proc deck::vectors {inputs} {
     set vectors {{}}
     foreach pin $inputs {

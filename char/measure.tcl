@@ -5,9 +5,8 @@ namespace eval measure {}
 # Decks print one line for each measure: result POINT NAME VALUE. A measure
 # that ngspice could not take leaves VALUE empty, so a short line is a failed
 # measure and never a zero. Returns a dict POINT -> NAME -> VALUE holding the
-# expected points and names, or stops with an error. Names in optional may be
-# left out by the deck, never given empty.
-proc measure::read {file points names {optional {}}} {
+# expected points and names, or stops with an error.
+proc measure::read {file points names} {
     if {![file isfile $file]} {
         error "measure: no output file $file"
     }
@@ -47,11 +46,10 @@ proc measure::read {file points names {optional {}}} {
     set result [dict create]
     foreach point $points {
         foreach name $names {
-            if {[dict exists $values $point $name]} {
-                dict set result $point $name [dict get $values $point $name]
-            } elseif {$name ni $optional} {
+            if {![dict exists $values $point $name]} {
                 error "measure: no value for $name at point $point in $file"
             }
+            dict set result $point $name [dict get $values $point $name]
         }
     }
     return $result

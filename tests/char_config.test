@@ -38,4 +38,18 @@ test char_config-2.4 {a missing configuration fails} -body {
     config::read_toml [file join $cases no_such.toml]
 } -returnCodes error -match glob -result {config: no file *no_such.toml}
 
+test char_config-3.1 {the CI corners are at the supply the decks drive} -body {
+    set argv0 ""
+    source [file join $root char characterise.tcl]
+    characterise::check_corners {tt_027C_1v80 ss_n40C_1v80 tt_125C_1v80}
+} -result {}
+
+test char_config-3.2 {a corner at another supply fails} -body {
+    characterise::check_corners {tt_027C_1v80 ss_n40C_1v62}
+} -returnCodes error -result {characterise: corner ss_n40C_1v62 is not at the 1.8 V that the decks drive}
+
+test char_config-3.3 {a garbled corner name fails} -body {
+    characterise::check_corners {tt_27C}
+} -returnCodes error -result {deck: corner name tt_27C is not PROCESS_TEMPERATUREC_VOLTAGE}
+
 cleanupTests

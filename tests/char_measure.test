@@ -7,17 +7,13 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root char measure.tcl]
 set cases [file join $root tests cases measure]
 
-proc read_case {name {optional {}}} {
-    measure::read [file join $::cases $name.out] {p0 p1} {delay_t0 slew_t0} $optional
+proc read_case {name} {
+    measure::read [file join $::cases $name.out] {p0 p1} {delay_t0 slew_t0}
 }
 
 test char_measure-1.1 {every expected measure is read} -body {
     read_case good
 } -result {p0 {delay_t0 4.51849E-10 slew_t0 1.8506E-10} p1 {delay_t0 6.96216E-10 slew_t0 5.3434E-10}}
-
-test char_measure-1.2 {an optional measure may be left out} -body {
-    dict get [read_case missing slew_t0] p1
-} -result {delay_t0 6.96216E-10}
 
 test char_measure-2.1 {a line with an extra field fails} -body {
     read_case garbled
@@ -39,16 +35,12 @@ test char_measure-3.2 {a failed measure fails} -body {
     read_case failed
 } -returnCodes error -match glob -result {measure: slew_t0 failed at point p1*}
 
-test char_measure-3.3 {a failed optional measure fails as well} -body {
-    read_case failed slew_t0
-} -returnCodes error -match glob -result {measure: slew_t0 failed at point p1*}
-
 test char_measure-3.4 {a missing output file fails} -body {
     read_case no_such_run
 } -returnCodes error -match glob -result {measure: no output file *no_such_run.out}
 
 test char_measure-3.5 {a missing point fails} -body {
-    measure::read [file join $cases good.out] {p0 p1 p2} {delay_t0} {}
+    measure::read [file join $cases good.out] {p0 p1 p2} {delay_t0}
 } -returnCodes error -match glob -result {measure: no value for delay_t0 at point p2*}
 
 cleanupTests
