@@ -16,7 +16,7 @@ VERILOG := $(CHAR_CELLS:%=$(BUILD)/verilog/%.v)
 CHAR := char/characterise.tcl char/queue.tcl char/measure.tcl char/config.tcl \
 	char/edges.tcl char/decks.tcl char/mqserl.tcl char/liberty.tcl char/specify.tcl
 
-.PHONY: all build check test signoff corners views extract lib clean
+.PHONY: all build check test signoff corners views extract lib clean max-capacitance plots
 .DELETE_ON_ERROR:
 
 all: build signoff
@@ -29,7 +29,7 @@ check:
 	    echo "stage $$stage: $$(( $$(date +%s) - start )) s"; \
 	done
 
-build: $(GDS) $(LEF) lib
+build: $(GDS) $(LEF) lib $(KIT_NETLISTS)
 
 LAYOUT_LIBRARY := layout/template.tcl layout/params.tcl layout/run_cell.tcl layout/build_cell.sh
 
@@ -44,9 +44,17 @@ $(BUILD)/lef/%.lef: $(BUILD)/gds/%.gds layout/write_lef.tcl layout/lef_post.tcl
 	$(MAGIC) layout/write_lef.tcl $* $(BUILD) </dev/null >$(BUILD)/lef_$*.log 2>&1 || { cat $(BUILD)/lef_$*.log; exit 1; }
 	tclsh layout/lef_post.tcl $(BUILD)/lef/$*.raw.lef $@ $*
 
-# netlists that the characteriser and sign-off simulate
+# netlists that the characteriser, the benches and sign-off simulate, and
+# the kit's inverter that the energy bench sets beside ours
+KIT_NETLISTS := $(BUILD)/extracted/sky130_fd_sc_hd__inv_1.spice
+
 $(NETLISTS) &: $(GDS) $(foreach cell,$(CELLS),cells/$(cell)/$(cell).cdl) $(CONFIG) signoff/library.toml
 	signoff extract $(CONFIG) >$(BUILD)/extract.log 2>&1 || { cat $(BUILD)/extract.log; exit 1; }
+
+$(KIT_NETLISTS) &: $(CONFIG) signoff/library.toml
+	mkdir -p $(BUILD)
+	signoff extract $(CONFIG) --out $(BUILD)/signoff/kit_extract $(notdir $(KIT_NETLISTS:.spice=)) \
+	    >$(BUILD)/extract_kit.log 2>&1 || { cat $(BUILD)/extract_kit.log; exit 1; }
 
 # Liberty at the CI corners and Verilog with specify blocks
 lib: $(LIB) $(VERILOG)
@@ -73,7 +81,20 @@ signoff: build
 corners: build
 	signoff run signoff/zirad_corners.toml
 
-extract: $(NETLISTS)
+extract: $(NETLISTS) $(KIT_NETLISTS)
+
+# Studies outside CI. max-capacitance sweeps the load of the full-sine bench
+# at each CI corner; plots remakes the energy plot of the datasheet.
+max-capacitance: $(NETLISTS)
+	@for corner in $(CORNERS); do \
+	    echo "$$corner"; \
+	    tclsh benches/full_sine.tcl -sweep -corner $$corner || exit 1; \
+	done
+
+plots: $(NETLISTS) $(KIT_NETLISTS)
+	tclsh benches/energy.tcl -corner tt_027C_1v80 -out $(BUILD)/plots/energy
+	gnuplot -e "table='$(BUILD)/plots/energy/energy.txt'; output='doc/cells/zi_mq_inv_1_energy.png'; corner='tt, 27 C'" \
+	    benches/energy_plot.gp
 
 clean:
 	rm -rf $(BUILD)

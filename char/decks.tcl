@@ -107,6 +107,16 @@ proc deck::vector_name {vector} {
     return $name
 }
 
+# An input driven the way a closed MQSERL cell leaves it at the stated swing,
+# and an open one pulls it: a 1 sits at the stated high and rises with VPHI
+# above it, a 0 sits at the stated low and falls with VPHIB below it. data is
+# a full-rail net that carries the value and blends the two along its edge.
+proc deck::driven_input {name net data vphi vphib low high} {
+    variable vdd
+    set share "v($data)/$vdd"
+    return "$name $net 0 V = (1-$share)*min($low, v($vphib)) + $share*max($high, v($vphi))"
+}
+
 # One tran line with its step count fixed: at least steps points over stop
 proc deck::tran {stop resolution {steps 2000}} {
     set step [expr {min($resolution, $stop / $steps)}]

@@ -626,14 +626,21 @@ proc mqserl::energy_deck {cell slews loads} {
         append text "vvphi_$tag vphi_$tag 0 sin([expr {$vdd / 2.0}] [expr {$vdd / 2.0}] '1/period' 0 0 -90)\n"
         append text "vvphib_$tag vphib_$tag 0 sin([expr {$vdd / 2.0}] [expr {$vdd / 2.0}] '1/period' 0 0 90)\n"
         append text "vvpwr_$tag vpwr_$tag 0 $vdd\n"
+        # Inputs as an MQSERL driver leaves them: at the stated level while
+        # closed, following the clock while open. A constant held level would
+        # leave the pull-up barely on at ss and -40 C, so the output would
+        # never settle between edges, and no driver holds its input there.
         foreach input [dict get $cell inputs] {
-            set from [deck::level $levels $input [dict get $old $input]]
-            set to [deck::level $levels $input [dict get $new $input]]
+            set from [expr {[dict get $old $input] * $vdd}]
+            set to [expr {[dict get $new $input] * $vdd}]
             set edges {}
             if {$from != $to} {
                 lappend edges [list period period/8 $from $to] [list 3*period period/8 $to $from]
             }
-            append text [edge::source $waveform v[dict get $nets $input] [dict get $nets $input] 0 $from $edges]\n
+            set net [dict get $nets $input]
+            append text [edge::source $waveform vdata_$net data_$net 0 $from $edges]\n
+            lassign [dict get $levels $input] low high
+            append text [deck::driven_input b$net $net data_$net vphi_$tag vphib_$tag $low $high]\n
         }
         append text [deck::instance x$tag [dict get $cell name] [dict get $cell ports] $nets]\n
         append text "c$tag y_$tag 0 'cl'\n"

@@ -39,12 +39,12 @@ An MQSERL cell is modelled as a latch that is open while VPHI is high. Its outpu
      - VPHI slew
      - energy of a period in which Y is evaluated again, the greatest over the loads, because an input pin's table has no load axis
 
-The grids are the plan's. The VPHI and input slews are 0.74, 1.48, 2.95, 14.8 and 73.8 ns (a sine at 400, 200, 100, 20 and 4 MHz), and the loads run in five steps from 1 fF to the cell's max_capacitance. Constraint tables use 0.74, 1.48 and 73.8 ns on both axes. The specify block takes its delays at 1.48 ns and the middle load (10 fF), and its limits at 1.48 ns on both pins, as minimum, typical and maximum over the three corners, where typical is tt_027C_1v80.
+The grids are the plan's. The VPHI and input slews are 0.74, 1.48, 2.95, 14.8 and 73.8 ns (a sine at 400, 200, 100, 20 and 4 MHz), and the loads run in five steps from 1 fF to the cell's max_capacitance, which the full-sine bench sets (13 fF for zi_mq_inv_1, see its datasheet). Constraint tables use 0.74, 1.48 and 73.8 ns on both axes. The specify block takes its delays at 1.48 ns and the middle load (6.5 fF for zi_mq_inv_1), and its limits at 1.48 ns on both pins, as minimum, typical and maximum over the three corners, where typical is tt_027C_1v80.
 
 Edges, levels and thresholds
 ----------------------------
 
-Every input edge is half a cosine, drawn from the ``[models] waveform`` points in ``signoff/library.toml``, so that the characteriser and sign-off drive the same edge. Its 10 to 90 percent time is 0.592 of its duration. Inputs swing between the levels that the same file gives for the cell (0.62 and 1.16 V for zi_mq_inv_1), which are the stated swing of a driving MQSERL cell. Sharp edges that only set a start state have a 50 ps slew.
+Every input edge is half a cosine, drawn from the ``[models] waveform`` points in ``signoff/library.toml``, so that the characteriser and sign-off drive the same edge. Its 10 to 90 percent time is 0.592 of its duration. Inputs swing between the levels that the same file gives for the cell (0.65 and 1.13 V for zi_mq_inv_1, from the swing bench), which are the stated swing of a driving MQSERL cell. Sharp edges that only set a start state have a 50 ps slew.
 
 Delays run from the input's 50 percent point (the middle of its swing for A, 0.9 V for VPHI) to 0.9 V on the output. Slews run between 10 and 90 percent of vdd. A held output creeps by leakage, and at 125 C or 73.8 ns a held low can pass 0.18 V before VPHI rises. In that case the slew runs between 10 and 90 percent of the way from the output's start level to the rail. The cell is held for 4.5 ns plus half the VPHI edge's duration before the edge starts, so a slower clock holds it longer, as a sine would.
 
@@ -60,9 +60,9 @@ Each search starts from a bracket whose failing end is checked first, narrows it
 Energy
 ------
 
-Internal power is energy as the specification defines it: the energy drawn from VPHI, VPHIB and VPWR less the energy returned to them, integrated over whole periods of a sine power clock whose 10 to 90 percent time is the table slew. Each run drives the input through old, new, new, old and old values, one period each, with the input moving at the VPHI trough. Periods 2 and 4 hold the two output edges and periods 3 and 5 the same output evaluated again. The energy stored in the load at the end of a period less that at its start is taken out of each period, as Liberty leaves the load to the tool. The second period of each pair goes on VPHI in that input state, and the edge period less the second goes on the output arc.
+Internal power is energy as the specification defines it: the energy drawn from VPHI, VPHIB and VPWR less the energy returned to them, integrated over whole periods of a sine power clock whose 10 to 90 percent time is the table slew. Each run drives the input through old, new, new, old and old values, one period each, with the input moving at the VPHI trough. Here the input is driven as an MQSERL driver at the stated swing leaves it: at the stated level while the cell is closed, and following VPHI up (a 1) or VPHIB down (a 0) beyond it while the cell is open. A constant held level, as the timing runs use, leaves the pull-up of zi_mq_inv_1 barely on at ss and -40 C, so Y would never settle between edges, and no real driver holds its input there while it is open. Periods 2 and 4 hold the two output edges and periods 3 and 5 the same output evaluated again. The energy stored in the load at the end of a period less that at its start is taken out of each period, as Liberty leaves the load to the tool. The second period of each pair goes on VPHI in that input state, and the edge period less the second goes on the output arc.
 
-Sign-off's own energy check counts the supplies alone, which miss the power clocks, so ``signoff/library.toml`` tells it with ``[models] differs`` that our energy follows this definition, and it does not compare energy. The integrator is held to a hand calculation instead: a 1 kOhm, 100 fF RC driven by one period of a 20 ns sine dissipates 7.99 fJ by (pi^2/8)(RC/T)CV^2 for each half period, and the integrator gives 7.99 fJ (tests/char_energy.test). That formula is no model of the cell, whose loss comes mostly from the step from the held level when P1 or N1 opens. Each cell's Liberty energy is compared with a full-sine bench with the benches of that cell.
+Sign-off's own energy check counts the supplies alone, which miss the power clocks, so ``signoff/library.toml`` tells it with ``[models] differs`` that our energy follows this definition, and it does not compare energy. The integrator is held to a hand calculation instead: a 1 kOhm, 100 fF RC driven by one period of a 20 ns sine dissipates 7.99 fJ by (pi^2/8)(RC/T)CV^2 for each half period, and the integrator gives 7.99 fJ (tests/char_energy.test). That formula is no model of the cell, whose loss comes mostly from the step from the held level when P1 or N1 opens. The Liberty energy bench (``benches/liberty_energy.tcl``) then holds the tables of each cell to a second simulation: the whole 1.48 ns row under a continuous sine of ten periods, with its own bookkeeping, must agree within 10 percent entry by entry. Rise and fall differ by a factor of about 2.4 at 1 fF, so a swapped edge fails it. At the CI corners the entries of zi_mq_inv_1 agree within 0.4 percent (``signoff run signoff/zirad.toml``).
 
 Capacitance and leakage
 -----------------------
@@ -79,18 +79,18 @@ Leakage is the DC power of every source (VPWR, VPHI, VPHIB and the inputs) at ea
      - tt_027C_1v80
      - ss_n40C_1v80
      - tt_125C_1v80
-   * - open, A at 0.62 V
-     - 671
-     - 13.9
-     - 2355
-   * - open, A at 1.16 V
-     - 166
-     - 0.41
-     - 2677
+   * - open, A at 0.65 V
+     - 1227
+     - 38.6
+     - 3499
+   * - open, A at 1.13 V
+     - 264
+     - 0.96
+     - 3527
    * - closed, either A
      - 0.013
      - 0.012
-     - 0.067
+     - 0.066
 
 These figures come from the committed Liberty, made by ``make lib``.
 

@@ -21,7 +21,7 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - The stated swing of 1.5 / 0.4 V came from a single 200 MHz run. With a 4 MHz power clock the held levels close in to 1.33 / 0.52 V (tt, 27 C) and 1.18 / 0.59 V (ff, 125 C), so the plan's own 1 MHz data bench would fail.
      - major
      - The datasheet swing is the envelope over the corners and 4 to 400 MHz, and every input is characterised at it. R2-1 widens the envelope to every make-corners point.
-     - swing bench over the range and signoff levels, added with the benches of zi_mq_inv_1
+     - swing bench (rows swing_high and swing_low) at every corner, 4 to 400 MHz, behind an MQSERL driver, and the signoff levels 0.65 / 1.13 V taken from it
    * - DR-3
      - At ff and 125 C the first stage of zi_rs_buf_1 draws 5.1 uA with its input at 1.18 V and 2.7 uA at 0.59 V. That is about 4.6 pJ for each buffer and operation at 1 MHz data, where the plan assumed that the hvt pull-up prevents crowbar current.
      - major
@@ -31,12 +31,12 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - At 200 MHz an MQSERL chain settles 3 stages in one E at tt, 27 C and only 2 at ss, -40 C, and the later stages are left between 0.78 and 1.25 V. STA sees the A to Y arc as if VPHI were a DC supply and would pass chains of tens of stages.
      - major
      - The maximum MQSERL depth in one E is a stated library figure, set by a chain bench, and every block keeps within it.
-     - chain bench at ss, -40 C, 200 and 400 MHz, added with the benches of zi_mq_inv_1
+     - chain bench (rows chain_200, chain_400, chain_200_max and chain_400_max) at every corner. At ss, -40 C it settles 4 stages at 200 MHz and 2 at 400 MHz with 5 fF on each, and 2 and 1 at max_capacitance, which is the stated depth rule
    * - DR-5
      - At ss and -40 C the starting inverter reaches only 0.41 V at the VPHI peak with 100 fF at 200 MHz, and 1.15 to 1.25 V with 20 fF at 400 MHz. Under the sign-off half-cosine edge, with VPHI then held high, the same case gives a finite 1.84 ns arc, so no check would catch the miss.
      - major
      - A full-sine bench runs every table point. max_capacitance is the largest load that passes at the worst CI corner, and the load index stops there. The full 10 to 100 fF and 1 to 100 MHz sweeps stay as benches with their misses listed, and larger loads go to higher drives.
-     - full-sine bench, and the energy bench with its misses in signoff/pending, added with the benches of zi_mq_inv_1
+     - full-sine bench (rows full_sine_high and full_sine_low) at every corner, which sets max_capacitance of zi_mq_inv_1 to 13 fF, and the energy bench, whose misses at 70 and 100 fF stay in signoff/pending
    * - DR-6
      - On the same sine as its MQSERL drivers, zi_dc_maj3_1 starts from the stranded level of its rails before the drivers open at about 1.2 V, so it first resolves on the old inputs. Each carry change then costs 33 to 91 fJ from VPHI and flips only at the peak.
      - major
@@ -66,7 +66,7 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - The hand estimate (pi^2/8)(RC/T)CV^2 gives 5.8 to 11 fJ for zi_mq_inv_1 at 20 fF and 200 MHz, against 46.5 fJ simulated, because the loss comes from the step from the held level when P1 or N1 opens. A check against the estimate would let a factor of 2 through.
      - minor
      - The RC formula only checks the energy integrator, on a plain RC bench. The Liberty energy of each cell is compared at one point with a second, full-sine simulation. The plan no longer says that the clocks return most of the energy (35 percent is returned at 20 fF and 200 MHz).
-     - tests/char_energy.test holds the integrator to the RC formula (7.99 fJ simulated, 7.99 fJ from the formula). The Liberty energy test follows with the benches of zi_mq_inv_1, listed in signoff/pending
+     - tests/char_energy.test holds the integrator to the RC formula (7.99 fJ simulated, 7.99 fJ from the formula). The Liberty energy bench (rows liberty_energy_least and liberty_energy_greatest) holds every entry of the 1.48 ns row of zi_mq_inv_1 within 10 percent of a full-sine run, and they agree within 0.4 percent at the CI corners
 
 The review found these parts of the plan sound: the VPHI slew index (10 to 90 percent of a sine is 0.295 of its period), the 5.44 um height and the rail positions, the mirrored power-clock tracks on the met1 grid, the n-well extent and pfet enclosure, the leakage droop over a 125 ns hold (under 10 mV at ff and 125 C), R0-only stacking of the slices, and the gates named for the three planted faults.
 
@@ -88,7 +88,7 @@ A second reading of the changed plan and the specification raised three more cas
      - The datasheet swing was to be the envelope over the CI corners only, but the stated swing must hold at every make-corners point. Our schematic run of zi_mq_inv_1 at a 4 MHz power clock and 5 fF holds 1.164 / 0.611 V over the fifteen corners (fs 125 C and sf 125 C set the bounds) against 1.218 / 0.557 V over the CI corners, so every cell would miss its stated swing at four corners. The restore bench of zi_rs_buf_1 would also drive levels that never arrive, and would under-report the static current.
      - major
      - The stated swing, the signoff levels and the restore bench inputs come from the envelope over all fifteen make-corners points and 4 to 400 MHz, committed as figures that CI uses.
-     - benches/swing_study.tcl (Held-level swing of zi_mq_inv_1) shows the case. The fifteen-corner envelope, 0.62 / 1.16 V, is the signoff levels of zi_mq_inv_1, and signoff logic holds it at every corner. The swing and restore benches follow with the benches of zi_mq_inv_1 and with zi_rs_buf_1, listed in signoff/pending
+     - benches/swing_study.tcl (Held-level swing of zi_mq_inv_1) shows the case. The swing bench on the extracted cell behind an MQSERL driver gives a fifteen-corner envelope of 1.135 / 0.642 V, so the signoff levels of zi_mq_inv_1 are 0.65 / 1.13 V, and the bench and signoff logic hold them at every corner. The restore bench follows with zi_rs_buf_1, listed in signoff/pending
    * - R2-2
      - Under composition rules 1, 2, 3 and 5 the 4-bit carry cannot finish in four power-clock periods. At ss, -40 C and 200 MHz, with A = 0001 and B changing to 1111, B' is ready after E1, C1 is captured in E2, C2 in E3, C3 in E4 and C4 in E5, and the XOR and register of S3 still follow.
      - major

@@ -15,10 +15,10 @@ module zi_mq_inv_1 (A, Y, VPHI, VPHIB, VPWR, VGND);
       Y = !A;
 
   specify
-    (VPHI => Y) = (1.244:1.589:3.477, 1.066:1.099:1.298);
-    (A => Y) = (0.8298:1.215:3.233, 0.4613:0.4613:0.7936);
-    $setuphold(negedge VPHI, posedge A, 1.017:1.02:1.342, -0.9813:-0.7714:-0.7714);
-    $setuphold(negedge VPHI, negedge A, 1.132:1.532:2.57, -1.779:-1.185:-0.8119);
+    (VPHI => Y) = (1.127:1.438:3.262, 0.9915:1.035:1.227);
+    (A => Y) = (0.714:1.068:3.016, 0.3235:0.3235:0.6646);
+    $setuphold(negedge VPHI, posedge A, 1.019:1.019:1.371, -0.9593:-0.7449:-0.7449);
+    $setuphold(negedge VPHI, negedge A, 1.162:1.602:2.921, -1.866:-1.217:-0.8198);
   endspecify
 endmodule
 `default_nettype wire

@@ -1,0 +1,58 @@
+# Swing bench, without ngspice
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root benches swing.tcl]
+
+# One run's measures, a {high3 high7 low5 low9} list for each load
+proc held {args} {
+    set values [dict create]
+    set index 0
+    foreach load $args {
+        foreach name {high3 high7 low5 low9} value $load {
+            dict set values ${name}_$index $value
+        }
+        incr index
+    }
+    return [dict create p0 $values]
+}
+
+set runs {f4 {4 MHz} f400 {400 MHz}}
+set loads {5e-15 13e-15}
+
+test bench_swing-1.1 {the largest load is sorted between the fixed ones} -body {
+    swing::loads 13e-15
+} -result {5e-15 13e-15 20e-15}
+
+test bench_swing-1.2 {a largest load equal to a fixed one is kept once} -body {
+    swing::loads 20e-15
+} -result {5e-15 20e-15}
+
+test bench_swing-2.1 {each load has its held levels, high before low} -body {
+    swing::names 2
+} -result {high3_0 high7_0 low5_0 low9_0 high3_1 high7_1 low5_1 low9_1}
+
+test bench_swing-3.1 {the worst high in the first run and the worst low in the second} -body {
+    set results [dict create \
+        f4 [held {1.52 1.50 0.31 0.30} {1.47 1.41 0.36 0.33}] \
+        f400 [held {1.55 1.54 0.29 0.30} {1.49 1.48 0.35 0.40}]]
+    swing::envelope $results $runs $loads
+} -result {{1.41 {4 MHz, 13 fF}} {0.40 {400 MHz, 13 fF}}}
+
+test bench_swing-3.2 {the worst high in the second run and the worst low in the first} -body {
+    set results [dict create \
+        f4 [held {1.55 1.54 0.29 0.30} {1.49 1.48 0.40 0.35}] \
+        f400 [held {1.41 1.50 0.31 0.30} {1.47 1.52 0.36 0.33}]]
+    swing::envelope $results $runs $loads
+} -result {{1.41 {400 MHz, 5 fF}} {0.40 {4 MHz, 13 fF}}}
+
+test bench_swing-3.3 {a run without a held level fails} -body {
+    set results [dict create \
+        f4 [held {1.52 1.50 0.31 0.30} {1.47 1.41 0.36 0.33}] \
+        f400 [held {1.55 1.54 0.29 0.30}]]
+    swing::envelope $results $runs $loads
+} -returnCodes error -match glob -result {*high3_1*}
+
+cleanupTests
