@@ -11,6 +11,8 @@ CONFIG := signoff/zirad.toml
 GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
 LEF := $(CELLS:%=$(BUILD)/lef/%.lef)
 NETLISTS := $(CELLS:%=$(BUILD)/extracted/%.spice)
+# the kit's inverter, which the energy bench sets beside ours
+KIT_NETLISTS := $(BUILD)/extracted/sky130_fd_sc_hd__inv_1.spice
 LIB := $(CORNERS:%=$(BUILD)/lib/zirad__%.lib)
 VERILOG := $(CHAR_CELLS:%=$(BUILD)/verilog/%.v)
 CHAR := char/characterise.tcl char/queue.tcl char/measure.tcl char/config.tcl \
@@ -44,10 +46,7 @@ $(BUILD)/lef/%.lef: $(BUILD)/gds/%.gds layout/write_lef.tcl layout/lef_post.tcl
 	$(MAGIC) layout/write_lef.tcl $* $(BUILD) </dev/null >$(BUILD)/lef_$*.log 2>&1 || { cat $(BUILD)/lef_$*.log; exit 1; }
 	tclsh layout/lef_post.tcl $(BUILD)/lef/$*.raw.lef $@ $*
 
-# netlists that the characteriser, the benches and sign-off simulate, and
-# the kit's inverter that the energy bench sets beside ours
-KIT_NETLISTS := $(BUILD)/extracted/sky130_fd_sc_hd__inv_1.spice
-
+# netlists that the characteriser, the benches and sign-off simulate
 $(NETLISTS) &: $(GDS) $(foreach cell,$(CELLS),cells/$(cell)/$(cell).cdl) $(CONFIG) signoff/library.toml
 	signoff extract $(CONFIG) >$(BUILD)/extract.log 2>&1 || { cat $(BUILD)/extract.log; exit 1; }
 

@@ -7,6 +7,8 @@ namespace eval full_sine {
     # loads of the sweep for the largest passing load
     variable sweep_step 0.5e-15
     variable sweep_last 40e-15
+    # max_capacitance is a whole number of fF, so the next load up must fail
+    variable next_step 1e-15
     # A for each period: Y falls in the E of period 2 and rises in that of period 4
     variable values {0 0 1 1 0}
     variable fall_period 2
@@ -102,6 +104,16 @@ proc full_sine::levels {context slews loads} {
     return $levels
 }
 
+# The simulated load that is the given one
+proc full_sine::match {loads load} {
+    foreach candidate $loads {
+        if {abs($candidate - $load) <= 1e-19} {
+            return $candidate
+        }
+    }
+    error "full_sine: load $load was not simulated"
+}
+
 # A point passes when a falling Y is at or below the stated low and a rising
 # Y at or above the stated high when P1 and N1 close
 proc full_sine::passes {level low high} {
@@ -124,6 +136,7 @@ proc full_sine::largest_load {levels slews loads low high} {
 }
 
 proc full_sine::main {arguments} {
+    variable next_step
     set sweep [expr {[lindex $arguments 0] eq "-sweep"}]
     if {$sweep} {
         set arguments [lrange $arguments 1 end]
@@ -133,7 +146,8 @@ proc full_sine::main {arguments} {
     set high [dict get $context high]
     set grid_loads [characterise::loads [dict get $context max_capacitance]]
     set slews $::characterise::slews
-    set loads $grid_loads
+    set next_load [expr {[dict get $context max_capacitance] + $next_step}]
+    set loads [concat $grid_loads [list $next_load]]
     if {$sweep} {
         set loads [loads [dict get $context max_capacitance]]
     }
@@ -143,23 +157,27 @@ proc full_sine::main {arguments} {
     set falls {}
     foreach slew $slews {
         foreach load $grid_loads {
-            set match ""
-            foreach candidate $loads {
-                if {abs($candidate - $load) <= 1e-19} {
-                    set match $candidate
-                }
-            }
-            lassign [dict get $levels $slew $match] fall rise
+            lassign [dict get $levels $slew [match $loads $load]] fall rise
             set label "[deck::number [expr {$slew * 1e9}]] ns, [deck::number [expr {$load * 1e15}]] fF"
             lappend rises [list [expr {$rise - $high}] $label]
             lappend falls [list [expr {$low - $fall}] $label]
         }
     }
+    set misses {}
+    foreach slew $slews {
+        lassign [dict get $levels $slew [match $loads $next_load]] fall rise
+        lappend misses [list [expr {max($high - $rise, $fall - $low)}] \
+            "[deck::number [expr {$slew * 1e9}]] ns"]
+    }
+    lassign [sine::greatest $misses] next_load_miss next_at
+    puts "full_sine: at [deck::number [expr {$next_load * 1e15}]] fF the worst miss is at $next_at"
+
     lassign [sine::least $rises] high_margin high_at
     lassign [sine::least $falls] low_margin low_at
     puts "full_sine: least rise margin at $high_at, least fall margin at $low_at"
     sine::figure high_margin $high_margin
     sine::figure low_margin $low_margin
+    sine::figure next_load_miss $next_load_miss
     if {$sweep} {
         sine::figure largest_load_ff [expr {[largest_load $levels $slews $loads $low $high] * 1e15}]
     }

@@ -94,4 +94,12 @@ test bench_full_sine-3.4 {a failing first load gives none} -body {
     full_sine::largest_load $levels $slews $loads 0.65 1.13
 } -result 0.0
 
+test bench_full_sine-4.1 {a simulated load is found within rounding} -body {
+    full_sine::match {1e-15 13e-15 1.4e-14} [expr {13e-15 + 1e-15}]
+} -result 1.4e-14
+
+test bench_full_sine-4.2 {a load that was not simulated fails} -body {
+    full_sine::match {1e-15 13e-15} 14e-15
+} -returnCodes error -match glob -result {*was not simulated}
+
 cleanupTests

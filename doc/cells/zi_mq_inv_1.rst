@@ -192,7 +192,10 @@ have closed. A is driven as an MQSERL driver at the stated swing leaves it
 (at 0.65 or 1.13 V in H, following VPHIB down or VPHI up in E). At ss -40 C
 the rising edge at a 400 MHz power clock is the limit: 13.5 fF passes and
 14 fF fails in a sweep of 0.5 fF steps, so max_capacitance is 13 fF and the
-load index of every table ends there. The largest passing loads at the other
+load index of every table ends there. In CI the bench runs the grid and one
+load of 14 fF, and the row full_sine_next_load requires 14 fF to miss the
+swing at ss -40 C (by 3.2 mV in the runs above), so a change that moves the
+limit by a whole femtofarad shows up. The largest passing loads at the other
 CI corners are 23 fF (tt 27 C) and 28 fF (tt 125 C). Note that the nominal
 20 fF load is beyond max_capacitance, because it fails at 400 MHz. At the
 nominal 200 MHz it passes at every CI corner, and Y reaches 1.48 V at

@@ -13,8 +13,22 @@ Every cell is 5.44 um high on its own double-height site, zi_dbl, with ground on
 | `make check` | Runs the tests (`tclsh tests/all.tcl`) and the sign-off on a fresh build. CI runs this through `.ci/run`, one timed stage at a time |
 | `make corners` | Runs the sign-off at all fifteen corners (signoff/zirad_corners.toml), outside CI |
 | `make views` | Copies the rebuilt LEF, Liberty and Verilog over the committed ones after a change, which the rebuilt check then holds |
+| `make max-capacitance` | Sweeps the load of the full-sine bench at the CI corners, the study that sets max_capacitance |
+| `make plots` | Runs the energy bench at tt 27 C and draws the energy plot of the zi_mq_inv_1 datasheet with gnuplot |
 
 Sign-off is `signoff`, the machine's sign-off command, which the project configures in signoff/zirad.toml. Its last line is the verdict. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, and that file lists every figure not met yet and every cell, row and fault of the specification that is not built yet. CI prints the file at the end of every run, whether the run passed or not.
+
+## Benches
+
+Our own benches cover what the sign-off does not judge. Each one is a Tcl script in benches/ that builds its ngspice decks on the netlists of `signoff extract`, runs them on the run queue of char/ and prints its figures. The sign-off runs them at every corner as `[[bench]]` entries, and holds their figures to `[[spec]]` rows.
+
+| Bench | What its rows hold |
+|---|---|
+| swing | held levels of zi_mq_inv_1 behind an MQSERL driver, 4 to 400 MHz, inside the stated swing |
+| full_sine | every Liberty grid point reaches the stated swing under a continuous sine before P1 and N1 close |
+| chain | the MQSERL depth that settles in one E, the library's depth rule |
+| energy | energy per data cycle against data rate and load beside sky130_fd_sc_hd__inv_1, and the swing at each point |
+| liberty_energy | the Liberty energy of the 1.48 ns row within 10 percent of a full-sine run (CI corners only) |
 
 ## Tools
 
@@ -23,6 +37,7 @@ Sign-off is `signoff`, the machine's sign-off command, which the project configu
 | Magic | layout generators, GDS, LEF, extraction |
 | netgen | LVS, run by `signoff` |
 | ngspice | characterisation and benches |
+| gnuplot | the energy plot of the datasheet, from `make plots` (Debian's gnuplot-nox, outside CI) |
 | KLayout | the kit's DRC deck, run by `signoff` |
 | OpenROAD | the routed block |
 | Yosys | synthesis of the adder RTL |
@@ -65,7 +80,7 @@ Build output goes to build/ and is never committed, nor are GDS, extraction file
 
 | Cell | Function | State |
 |---|---|---|
-| zi_mq_inv_1 | Y = !A, MQSERL | drawn, characterised at the CI corners |
+| zi_mq_inv_1 | Y = !A, MQSERL | drawn, characterised at the CI corners, benches and datasheet |
 | zi_tap_1 | well and substrate tap for the zi_dbl site | drawn |
 | zi_mq_nand2_1 | Y = !(A & B), MQSERL | not yet |
 | zi_mq_xor2_1 | Y = A ^ B, MQSERL | not yet |
