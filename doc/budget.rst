@@ -16,7 +16,7 @@ CI must end within 60 minutes on a machine with 2 cores. We budget time as the n
    * - Build
      - cells, extraction and routed block (8 min), characterisation (15 min)
      - 23 min
-     - 69 s, of which 64 s characterisation
+     - 72 s, of which 70 s characterisation
    * - Tests
      - tclsh tests/all.tcl
      - 2 min
@@ -24,9 +24,51 @@ CI must end within 60 minutes on a machine with 2 cores. We budget time as the n
    * - Sign-off
      - signoff run (25 min), our own benches (5 min)
      - 30 min
-     - 24 s
+     - 124 s, of which 116 s for the bench rows
 
-The stages add up to 55 minutes, which leaves 5 minutes for setting up the machine. The measured column is CI on zi_mq_inv_1 and zi_tap_1, taken with ``.ci/run`` on a fresh clone pinned to 2 cores (``taskset -c 0,1``).
+The stages add up to 55 minutes, which leaves 5 minutes for setting up the machine. The measured column is CI on zi_mq_inv_1 and zi_tap_1, taken with ``.ci/run`` on a fresh clone pinned to 2 cores (``taskset -c 0,1``), 3 min 17 s in all.
+
+Benches
+-------
+
+Each bench runs once for each corner and spreads its ngspice runs over the cores. Wall time on 2 cores for one bench at one corner, each run alone with ``taskset -c 2,3 tclsh benches/NAME.tcl -corner CORNER``:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 15 20 20 20
+
+   * - Bench
+     - ngspice runs
+     - tt_027C_1v80 (s)
+     - ss_n40C_1v80 (s)
+     - tt_125C_1v80 (s)
+   * - swing
+     - 6
+     - 7.1
+     - 9.1
+     - 8.5
+   * - full_sine
+     - 5
+     - 4.2
+     - 3.5
+     - 3.5
+   * - chain
+     - 4
+     - 7.6
+     - 7.2
+     - 8.2
+   * - energy
+     - 13
+     - 11.7
+     - 10.2
+     - 12.2
+   * - liberty_energy
+     - 1
+     - 2.2
+     - 1.7
+     - 3.0
+
+That is about 100 s for the benches of zi_mq_inv_1 at the three CI corners. Each new cell adds its own swing, full-sine and energy runs, about 60 s at the same size, so the five first-release cells will need most of the 5 minutes. The chain bench stays one per library.
 
 Characterisation
 ----------------

@@ -30,6 +30,8 @@ Our own benches cover what the sign-off does not judge. Each one is a Tcl script
 | energy | energy per data cycle against data rate and load beside sky130_fd_sc_hd__inv_1, and the swing at each point |
 | liberty_energy | the Liberty energy of the 1.48 ns row within 10 percent of a full-sine run (CI corners only) |
 
+The chain bench sets the library's depth rule. A path of MQSERL cells that must settle in one E may hold at most 4 cells at a 200 MHz power clock and 2 at 400 MHz when each drives 5 fF, and 2 and 1 when each drives its max_capacitance (ss -40 C, datasheet of zi_mq_inv_1).
+
 ## Tools
 
 | Tool | Used for |
