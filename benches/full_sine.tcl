@@ -23,13 +23,7 @@ proc full_sine::loads {max_capacitance} {
     for {set index 1} {$index * $sweep_step <= $sweep_last * 1.000001} {incr index} {
         lappend loads [expr {$index * $sweep_step}]
     }
-    set unique {}
-    foreach load [lsort -real $loads] {
-        if {[llength $unique] == 0 || abs($load - [lindex $unique end]) > 1e-19} {
-            lappend unique $load
-        }
-    }
-    return $unique
+    return [sine::distinct_loads $loads]
 }
 
 # One run: every load on its own copy of the cell, all behind one input

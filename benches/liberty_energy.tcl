@@ -57,7 +57,7 @@ proc liberty_energy::table_energies {file slew load} {
                 if {$table eq ""} {
                     error "liberty_energy: no rise_power on VPHI when $when in $file"
                 }
-                dict set energies [dict get {A low !A high} $when] [entry_1d $body $table $slew]
+                dict set energies [dict get {A low !A high} $when] [specify::entry $body $table $slew]
             }
         }
     }
@@ -67,26 +67,6 @@ proc liberty_energy::table_energies {file slew load} {
         }
     }
     return $energies
-}
-
-# Value of a one-index power table at one point of its template
-proc liberty_energy::entry_1d {library table first} {
-    set template [lindex $table 2 0]
-    set index {}
-    foreach group [specify::groups $library power_lut_template] {
-        if {[lindex $group 2 0] eq $template} {
-            set index [specify::numbers [lindex [specify::complex [lindex $group 3] index_1] 0]]
-        }
-    }
-    set row [specify::position $index $first]
-    if {$row < 0} {
-        error "liberty_energy: template $template has no index point $first"
-    }
-    set values [specify::numbers [lindex [specify::complex [lindex $table 3] values] 0]]
-    if {$row >= [llength $values]} {
-        error "liberty_energy: table of template $template is short"
-    }
-    return [lindex $values $row]
 }
 
 # One run: a copy of the cell for each load, each on its own sources

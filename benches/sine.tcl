@@ -170,6 +170,17 @@ proc sine::run {context jobs points names} {
     return $results
 }
 
+# Loads in rising order, each once, where two within rounding are one
+proc sine::distinct_loads {loads} {
+    set distinct {}
+    foreach load [lsort -real $loads] {
+        if {[llength $distinct] == 0 || abs($load - [lindex $distinct end]) > 1e-19} {
+            lappend distinct $load
+        }
+    }
+    return $distinct
+}
+
 # One figure as signoff reads it
 proc sine::figure {name value} {
     puts [format "%s = %.6g" $name $value]

@@ -16,13 +16,7 @@ namespace eval swing {
 
 proc swing::loads {max_capacitance} {
     variable fixed_loads
-    set loads {}
-    foreach load [lsort -real [concat $fixed_loads [list $max_capacitance]]] {
-        if {[llength $loads] == 0 || abs($load - [lindex $loads end]) > 1e-19} {
-            lappend loads $load
-        }
-    }
-    return $loads
+    return [sine::distinct_loads [concat $fixed_loads [list $max_capacitance]]]
 }
 
 # One run: each load on its own DUT, each DUT behind its own driver

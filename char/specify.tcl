@@ -156,8 +156,9 @@ proc specify::position {values wanted} {
     return -1
 }
 
-# Value of a table group at one index point of its template
-proc specify::entry {library table first second} {
+# Value of a table group at one index point of its template. A table with
+# one index takes no second point.
+proc specify::entry {library table first {second ""}} {
     set template [lindex $table 2 0]
     set index_1 {}
     set index_2 {}
@@ -169,12 +170,27 @@ proc specify::entry {library table first second} {
             }
         }
     }
+    set values [complex [lindex $table 3] values]
+    if {$second eq ""} {
+        if {[llength $index_2] > 0} {
+            error "specify: template $template has two indices, but one point was given"
+        }
+        set row [position $index_1 $first]
+        if {$row < 0} {
+            error "specify: template $template has no index point $first"
+        }
+        set line [numbers [lindex $values 0]]
+        if {$row >= [llength $line]} {
+            error "specify: table of template $template is short"
+        }
+        return [lindex $line $row]
+    }
+
     set row [position $index_1 $first]
     set column [position $index_2 $second]
     if {$row < 0 || $column < 0} {
         error "specify: template $template has no index point $first, $second"
     }
-    set values [complex [lindex $table 3] values]
     if {$row >= [llength $values]} {
         error "specify: table of template $template is short of rows"
     }

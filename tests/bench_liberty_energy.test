@@ -74,14 +74,26 @@ test bench_liberty_energy-1.9 {a load off the index fails} -body {
 
 test bench_liberty_energy-2.1 {a one-index table is read at its slew} -body {
     set body [library good]
-    list [liberty_energy::entry_1d $body [vphi_table $body !A] 0.74] \
-        [liberty_energy::entry_1d $body [vphi_table $body A] 73.8]
+    list [specify::entry $body [vphi_table $body !A] 0.74] \
+        [specify::entry $body [vphi_table $body A] 73.8]
 } -result {0.00130159 0.000400468}
 
 test bench_liberty_energy-2.2 {a slew off the index fails} -body {
     set body [library good]
-    liberty_energy::entry_1d $body [vphi_table $body A] 1.5
-} -returnCodes error -result {liberty_energy: template energy_5 has no index point 1.5}
+    specify::entry $body [vphi_table $body A] 1.5
+} -returnCodes error -result {specify: template energy_5 has no index point 1.5}
+
+test bench_liberty_energy-2.3 {a two-index table given one point fails} -body {
+    set body [library good]
+    set cell [lindex [specify::groups $body cell] 0 3]
+    foreach pin [specify::groups $cell pin] {
+        if {[lindex $pin 2 0] eq "Y"} {
+            set power [lindex [specify::groups [lindex $pin 3] internal_power] 0 3]
+            set table [lindex [specify::groups $power rise_power] 0]
+        }
+    }
+    specify::entry $body $table 1.48
+} -returnCodes error -result {specify: template energy_5x5 has two indices, but one point was given}
 
 test bench_liberty_energy-3.1 {the energy stored in the load is taken off} -body {
     set values {e_rise_0 20e-15 y_rise_start_0 0.3 y_rise_stop_0 1.5}
