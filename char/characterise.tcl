@@ -149,7 +149,8 @@ proc characterise::assemble {cell decks results} {
     set inputs [dict get $cell inputs]
     set data [dict create name [dict get $cell name] inputs $inputs \
         output [dict get $cell output] function [dict get $cell function] \
-        area [dict get $cell area] max_capacitance [dict get $cell max_capacitance]]
+        area [dict get $cell area] max_capacitance [dict get $cell max_capacitance] \
+        slews $slews loads $loads]
 
     # VPHI rising to the output
     set deck [dict get $decks vphi]
@@ -432,16 +433,13 @@ proc characterise::main {arguments} {
     # one Liberty file for each corner
     file mkdir [file join $build lib] [file join $build verilog]
     set files [dict create]
+    # the templates carry the first cell's loads, and each table its own
     set first_cell [lindex $cells 0]
     set loads [loads [dict get [lindex [dict get $plan $first_cell [lindex $corners 0]] 0] max_capacitance]]
     foreach corner $corners {
         set text [liberty::library_header [deck::corner $corner] $generator \
             [dict create slews $slews loads $loads constraint_slews $constraint_slews]]
         foreach name $cells {
-            set cell_loads [loads [dict get [lindex [dict get $plan $name $corner] 0] max_capacitance]]
-            if {$cell_loads ne $loads} {
-                error "characterise: $name has another load index than $first_cell"
-            }
             append text [liberty::mqserl_cell [dict get $library $corner $name]]
         }
         append text "\}\n"
@@ -455,9 +453,10 @@ proc characterise::main {arguments} {
 
     # specify from the Liberty just written, typical values at the first corner
     foreach name $cells {
+        set cell_loads [loads [dict get [lindex [dict get $plan $name [lindex $corners 0]] 0] max_capacitance]]
         set text [specify::verilog [file join $root cells $name $name.v] $name $files \
             [lindex $corners 0] [expr {$nominal_slew * 1e9}] \
-            [expr {[lindex $loads $nominal_load_index] * 1e12}] [expr {$nominal_slew * 1e9}] \
+            [expr {[lindex $cell_loads $nominal_load_index] * 1e12}] [expr {$nominal_slew * 1e9}] \
             "char/specify.tcl (make lib)"]
         set chan [open [file join $build verilog $name.v] w]
         puts -nonewline $chan $text

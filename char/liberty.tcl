@@ -60,8 +60,9 @@ proc liberty::index {kind values} {
     return [join $text ", "]
 }
 
-# A table group: rows is a list of rows of SI values
-proc liberty::table {indent group template kind rows} {
+# A table group: rows is a list of rows of SI values. Each {kind values} of
+# indices overrides the template's index_1, index_2 in turn.
+proc liberty::table {indent group template kind rows {indices {}}} {
     set pad [string repeat " " $indent]
     set lines {}
     foreach row $rows {
@@ -72,6 +73,11 @@ proc liberty::table {indent group template kind rows} {
         lappend lines "\"[join $numbers {, }]\""
     }
     set text "$pad$group (\"$template\") \{\n"
+    set position 0
+    foreach {index_kind values} $indices {
+        incr position
+        append text "$pad    index_$position (\"[index $index_kind $values]\");\n"
+    }
     append text "$pad    values([join $lines ", \\\n$pad        "]);\n"
     append text "$pad\}\n"
     return $text
@@ -133,8 +139,9 @@ proc liberty::library_header {corner generator index} {
     return $text
 }
 
-# Timing group with its four tables, each {group rows}
-proc liberty::timing {related type sense tables} {
+# Timing group with its four tables, each {group kind template rows}, all
+# on the given indices
+proc liberty::timing {related type sense tables {indices {}}} {
     set text "            timing () \{\n"
     append text "                related_pin : \"$related\";\n"
     append text "                timing_type : \"$type\";\n"
@@ -142,7 +149,7 @@ proc liberty::timing {related type sense tables} {
         append text "                timing_sense : \"$sense\";\n"
     }
     foreach {group kind template rows} $tables {
-        append text [table 16 $group $template $kind $rows]
+        append text [table 16 $group $template $kind $rows $indices]
     }
     append text "            \}\n"
     return $text
@@ -152,6 +159,8 @@ proc liberty::timing {related type sense tables} {
 proc liberty::mqserl_cell {data} {
     set name [dict get $data name]
     set output [dict get $data output]
+    # every cell has its own load index, up to its max_capacitance
+    set grid [list transition [dict get $data slews] capacitance [dict get $data loads]]
     set text "    cell (\"$name\") \{\n"
     append text "        area : [format %.6g [dict get $data area]];\n"
 
@@ -218,20 +227,20 @@ proc liberty::mqserl_cell {data} {
     append text "            max_capacitance : [number capacitance [dict get $data max_capacitance]];\n"
     append text "            internal_power () \{\n"
     append text "                related_pin : \"VPHI\";\n"
-    append text [table 16 rise_power energy_5x5 energy [dict get $data arc_energy rise]]
-    append text [table 16 fall_power energy_5x5 energy [dict get $data arc_energy fall]]
+    append text [table 16 rise_power energy_5x5 energy [dict get $data arc_energy rise] $grid]
+    append text [table 16 fall_power energy_5x5 energy [dict get $data arc_energy fall] $grid]
     append text "            \}\n"
     append text [timing VPHI rising_edge non_unate [list \
         cell_rise delay delay_5x5 [dict get $data arcs VPHI delay rise] \
         cell_fall delay delay_5x5 [dict get $data arcs VPHI delay fall] \
         rise_transition transition delay_5x5 [dict get $data arcs VPHI slew rise] \
-        fall_transition transition delay_5x5 [dict get $data arcs VPHI slew fall]]]
+        fall_transition transition delay_5x5 [dict get $data arcs VPHI slew fall]] $grid]
     foreach pin [dict get $data inputs] {
         append text [timing $pin combinational [dict get $data senses $pin] [list \
             cell_rise delay delay_5x5 [dict get $data arcs $pin delay rise] \
             cell_fall delay delay_5x5 [dict get $data arcs $pin delay fall] \
             rise_transition transition delay_5x5 [dict get $data arcs $pin slew rise] \
-            fall_transition transition delay_5x5 [dict get $data arcs $pin slew fall]]]
+            fall_transition transition delay_5x5 [dict get $data arcs $pin slew fall]] $grid]
     }
     append text "        \}\n"
     append text "    \}\n"

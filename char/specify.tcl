@@ -156,8 +156,8 @@ proc specify::position {values wanted} {
     return -1
 }
 
-# Value of a table group at one index point of its template. A table with
-# one index takes no second point.
+# Value of a table group at one index point. A table with one index takes
+# no second point.
 proc specify::entry {library table first {second ""}} {
     set template [lindex $table 2 0]
     set index_1 {}
@@ -168,6 +168,13 @@ proc specify::entry {library table first {second ""}} {
                 set index_1 [numbers [lindex [complex [lindex $group 3] index_1] 0]]
                 set index_2 [numbers [lindex [complex [lindex $group 3] index_2] 0]]
             }
+        }
+    }
+    # a table's own indices override its template's
+    foreach name {index_1 index_2} {
+        set own [complex [lindex $table 3] $name]
+        if {$own ne ""} {
+            set $name [numbers [lindex $own 0]]
         }
     }
     set values [complex [lindex $table 3] values]

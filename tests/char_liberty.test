@@ -70,4 +70,20 @@ test char_liberty-3.1 {tables are written in Liberty units} -body {
     liberty::table 0 cell_rise delay_5x5 delay {{1e-9 2e-9} {3e-9 4.5e-12}}
 } -result "cell_rise (\"delay_5x5\") \{\n    values(\"1, 2\", \\\n        \"3, 0.0045\");\n\}\n"
 
+test char_liberty-3.2 {a table carries its own indices ahead of its values} -body {
+    liberty::table 0 cell_rise delay_5x5 delay {{1e-9 2e-9}} {transition {1e-9} capacitance {1e-15 2e-15}}
+} -result "cell_rise (\"delay_5x5\") \{\n    index_1 (\"1\");\n    index_2 (\"0.001, 0.002\");\n    values(\"1, 2\");\n\}\n"
+
+test char_liberty-3.3 {a table's own index overrides its template's} -setup {
+    source [file join [file dirname [file dirname [file normalize [info script]]]] char specify.tcl]
+} -body {
+    set library [specify::parse {library (x) {
+        lu_table_template (t) { index_1 ("1, 2"); index_2 ("0.1, 0.2"); }
+        cell_rise (t) { index_2 ("0.3, 0.4"); values ("1, 2", "3, 4"); }
+    }}]
+    set table [lindex [specify::groups [lindex $library 0 3] cell_rise] 0]
+    list [specify::entry [lindex $library 0 3] $table 2 0.4] \
+        [catch {specify::entry [lindex $library 0 3] $table 2 0.2}]
+} -result {4 1}
+
 cleanupTests
