@@ -123,6 +123,36 @@ gates for hvtp.
 The fourth column is why the cell is 10.01 um2, against 7.51 um2 for twice
 sky130_fd_sc_hd__inv_1. That miss is listed in signoff/pending.
 
+zi_mq_nand2_1
+-------------
+
+The NAND is four sites wide (1.84 um). All three pfets share one row in the
+upper pfet band, in the order p, MPA, Y, MPB, p, P1, VPHI, and all three
+nfets one stack in the lower nfet band, in the order Y, MNA, m, MNB, n, N1,
+VPHIB. The gates of A, B and the switches then line up in three columns, so
+A and B run straight up in poly from the nfets to the pfets and leave through
+pads above the row, under their pins. The two p contacts are joined in li1
+above the single Y contact, and Y drops down the middle column to the stack.
+N1 and P1 share the right column, so the lower pfet band carries their
+clocks: N1's gate pad sits low and reaches up the right edge to P1's VPHI
+contact and the VPHI track, and P1's gate pad sits higher and drops to the
+VPHIB track beside it, together with N1's source. B steps 0.07 um left past
+the P1 pad.
+
+The row and the stack are 1.54 um long, so they keep only 0.15 um from the
+sides instead of the 0.165 um of the keep-out table. That still leaves
+0.30 um to a mirrored copy and 0.295 um to the taps of zi_tap_1, against the
+0.27 um of diff/tap.3, and the abutment run holds it to that. The band
+heights follow the sizes of the schematic through one variable each at the
+top of the generator, and the layout stays clean for nfets up to 0.65 um and
+pfets from 0.42 um to 0.84 um.
+
+We could not fit the NAND in three sites. P1, MPA and MPB all meet at the
+contacted node p, the n-well holds only two rows of pfets 0.65 um or wider,
+and a row of two devices around a contact needs 1.11 um of diffusion where
+three sites leave 1.08 um. The cell is 10.01 um2 against 7.51 um2 for twice
+sky130_fd_sc_hd__nand2_1, and that miss is listed in signoff/pending.
+
 zi_tap_1
 --------
 

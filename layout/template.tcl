@@ -170,3 +170,21 @@ proc zi::write_views {name folder} {
     cd $previous
     gds write [file join $folder gds $name.gds]
 }
+
+# Diffusion contacts up one column between y0 and y1 (the diffusion edges),
+# 0.34 um apart with 0.06 um of diffusion beyond the outer cuts. Returns the
+# span of the cuts, which the li1 over them must cover.
+proc zi::cut_column {layer x y0 y1} {
+    set centre [expr {$y0 + 0.145}]
+    set first [expr {$centre - 0.085}]
+    set last $first
+    while {$centre + 0.145 <= $y1 + 1e-6} {
+        zi::cut $layer $x $centre
+        set last [expr {$centre + 0.085}]
+        set centre [expr {$centre + 0.34}]
+    }
+    if {$last == $first} {
+        error "zi: no $layer cut fits between y $y0 and $y1 um"
+    }
+    return [list $first $last]
+}
