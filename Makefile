@@ -11,8 +11,9 @@ CONFIG := signoff/zirad.toml
 GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
 LEF := $(CELLS:%=$(BUILD)/lef/%.lef)
 NETLISTS := $(CELLS:%=$(BUILD)/extracted/%.spice)
-# the kit's inverter, which the energy bench sets beside ours
-KIT_NETLISTS := $(BUILD)/extracted/sky130_fd_sc_hd__inv_1.spice
+# the kit's cells that the energy bench sets beside ours
+KIT_CELLS := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__xor2_1
+KIT_NETLISTS := $(KIT_CELLS:%=$(BUILD)/extracted/%.spice)
 LIB := $(CORNERS:%=$(BUILD)/lib/zirad__%.lib)
 VERILOG := $(CHAR_CELLS:%=$(BUILD)/verilog/%.v)
 CHAR := char/characterise.tcl char/queue.tcl char/measure.tcl char/config.tcl \
@@ -52,7 +53,7 @@ $(NETLISTS) &: $(GDS) $(foreach cell,$(CELLS),cells/$(cell)/$(cell).cdl) $(CONFI
 
 $(KIT_NETLISTS) &: $(CONFIG) signoff/library.toml
 	mkdir -p $(BUILD)
-	signoff extract $(CONFIG) --out $(BUILD)/signoff/kit_extract $(notdir $(KIT_NETLISTS:.spice=)) \
+	signoff extract $(CONFIG) --out $(BUILD)/signoff/kit_extract $(KIT_CELLS) \
 	    >$(BUILD)/extract_kit.log 2>&1 || { cat $(BUILD)/extract_kit.log; exit 1; }
 
 # Liberty at the CI corners and Verilog with specify blocks
@@ -83,15 +84,20 @@ corners: build
 extract: $(NETLISTS) $(KIT_NETLISTS)
 
 # Studies outside CI. max-capacitance sweeps the load of the full-sine bench
-# at each CI corner; plots remakes the energy plot of the datasheet.
+# at each CI corner for every characterised cell, or for one with
+# CELL=NAME; plots remakes the energy plot of the datasheet.
+CELL ?= $(CHAR_CELLS)
+
 max-capacitance: $(NETLISTS)
-	@for corner in $(CORNERS); do \
-	    echo "$$corner"; \
-	    tclsh benches/full_sine.tcl -sweep -corner $$corner || exit 1; \
+	@for cell in $(CELL); do \
+	    for corner in $(CORNERS); do \
+	        echo "$$cell $$corner"; \
+	        tclsh benches/full_sine.tcl -sweep -cell $$cell -corner $$corner || exit 1; \
+	    done; \
 	done
 
 plots: $(NETLISTS) $(KIT_NETLISTS)
-	tclsh benches/energy.tcl -corner tt_027C_1v80 -out $(BUILD)/plots/energy
+	tclsh benches/energy.tcl -cell zi_mq_inv_1 -corner tt_027C_1v80 -out $(BUILD)/plots/energy
 	gnuplot -e "table='$(BUILD)/plots/energy/energy.txt'; output='doc/cells/zi_mq_inv_1_energy.png'; corner='tt, 27 C'" \
 	    benches/energy_plot.gp
 

@@ -1,17 +1,21 @@
 #!/usr/bin/env tclsh
-# Energy of zi_mq_inv_1 beside the kit's inverter: tclsh benches/energy.tcl ?-corner NAME?
+# Energy of a cell beside the kit's cell of the same function: tclsh benches/energy.tcl -cell NAME ?-corner NAME? ?-workers N?
 
 source [file join [file dirname [info script]] sine.tcl]
 
 namespace eval energy {
-    # A for each power-clock period. Each value holds for two periods, so a
-    # data cycle (one rise and one fall of Y) is four periods.
-    variable values {0 0 1 1 0 0 1 1 0 0 1 1 0 0}
+    # Each bit holds for two power-clock periods, so a data cycle (one rise
+    # and one fall of the inverter's Y) is four periods
+    variable bit_periods 2
     variable cycle_periods 4
-    # one data cycle of warm-up, then two measured
-    variable first 4
-    variable cycles 2
+    # One repeat of the bits at the cell's pins. The inverter alternates, and
+    # the two-input cells take the paper's strings.
+    variable patterns {zi_mq_inv_1 {A 10}}
+    variable least_cycles 2
     variable steps_per_period 500
+    # Table 1 of Performance Analysis of Modified QSERL Circuit, energy per
+    # cycle at 200 MHz clock and 50 MHz data, MQSERL and CMOS (fJ)
+    variable paper {zi_mq_nand2_1 {7.2 11.26} zi_mq_xor2_1 {19.52 31.6}}
     # data rates at the rate sweep's load, and loads at the load sweep's rate
     variable rates {1e6 2e6 5e6 10e6 20e6 50e6 100e6}
     variable rate_load 20e-15
@@ -35,92 +39,154 @@ proc energy::points {} {
     return $points
 }
 
-# Periods that end a value, whose following H gives the held level, as
-# {period value} pairs
-proc energy::held_periods {} {
-    variable values
+# One repeat of the bits of a cell, as pin -> list of bits
+proc energy::pattern {cell} {
+    variable patterns
+    if {![dict exists $patterns $cell]} {
+        return [sine::paper_strings $cell]
+    }
+    set strings [dict create]
+    dict for {pin bits} [dict get $patterns $cell] {
+        dict set strings $pin [split $bits ""]
+    }
+    return $strings
+}
+
+# Bits of warm-up and of the measured span for a pattern that repeats every
+# repeat bits. The warm-up is the fewest whole repeats that fill a data
+# cycle, and the measured span the fewest whole repeats that make whole data
+# cycles, at least least_cycles of them. Returns {warm measured cycles}.
+proc energy::span {repeat} {
+    variable bit_periods
     variable cycle_periods
-    variable first
-    variable cycles
+    variable least_cycles
+    if {$repeat < 1} {
+        error "energy: a pattern needs at least one bit"
+    }
+    set cycle_bits [expr {$cycle_periods / $bit_periods}]
+    set warm $repeat
+    while {$warm < $cycle_bits} {
+        incr warm $repeat
+    }
+    set measured $repeat
+    while {$measured % $cycle_bits != 0 || $measured / $cycle_bits < $least_cycles} {
+        incr measured $repeat
+    }
+    return [list $warm $measured [expr {$measured / $cycle_bits}]]
+}
+
+# Vectors for each bit (warm-up, measured span and one bit after it), the
+# first measured bit, the number measured and the data cycles they make
+proc energy::plan {strings} {
+    set repeat [sine::string_vectors $strings]
+    lassign [span [llength $repeat]] warm measured cycles
+    set vectors {}
+    for {set bit 0} {$bit <= $warm + $measured} {incr bit} {
+        lappend vectors [lindex $repeat [expr {$bit % [llength $repeat]}]]
+    }
+    return [dict create vectors $vectors first $warm bits $measured cycles $cycles]
+}
+
+# Second period of each measured bit, whose following H gives the held
+# level, as {period value} pairs
+proc energy::held_periods {plan function} {
+    variable bit_periods
     set periods {}
-    for {set period $first} {$period < $first + $cycles * $cycle_periods} {incr period} {
-        set value [lindex $values $period]
-        if {[lindex $values [expr {$period + 1}]] ne $value} {
-            lappend periods [list $period $value]
-        }
+    set first [dict get $plan first]
+    for {set bit $first} {$bit < $first + [dict get $plan bits]} {incr bit} {
+        lappend periods [list [expr {($bit + 1) * $bit_periods - 1}] \
+            [deck::evaluate $function [lindex [dict get $plan vectors] $bit]]]
     }
     return $periods
 }
 
-proc energy::names {} {
+proc energy::names {held} {
     set names {mq kit}
-    foreach pair [held_periods] {
+    foreach pair $held {
         lappend names held[lindex $pair 0]
     }
     return $names
 }
 
-# One run: our pair and the kit pair side by side, each DUT on its own sources
-proc energy::deck {context rate load} {
-    variable values
+# One run: our cell and the kit's side by side, each DUT on its own sources
+# and behind its own drivers
+proc energy::deck {context kit rate load plan} {
+    variable bit_periods
     variable cycle_periods
-    variable first
-    variable cycles
     variable steps_per_period
     set vdd $::deck::vdd
     set period [expr {1.0 / ($cycle_periods * $rate)}]
-    set ports [deck::ports [dict get $context netlist] zi_mq_inv_1]
-    set kit $::sine::kit_inverter
-    set kit_netlist [sine::kit_netlist $context]
-    set kit_ports [deck::ports $kit_netlist $kit]
+    set cell [dict get $context cell]
+    set ports [deck::ports [dict get $context netlist] $cell]
+    set vectors [dict get $plan vectors]
+    set kit_name [dict get $kit name]
+    set inverter $::sine::kit_inverter
+    set inverter_netlist [sine::kit_netlist $context]
+    set inverter_ports [deck::ports $inverter_netlist $inverter]
 
-    set text "zi_mq_inv_1 and $kit energy at [dict get $context corner name],"
+    set text "$cell and $kit_name energy at [dict get $context corner name],"
     append text " [deck::number [expr {$rate / 1e6}]] MHz data, [deck::number [expr {$load * 1e15}]] fF\n"
     append text [dict get $context header]
-    append text ".include \"$kit_netlist\"\n"
+    append text ".include \"$inverter_netlist\"\n"
+    if {$kit_name ne $inverter} {
+        append text ".include \"[dict get $kit netlist]\"\n"
+    }
     append text ".param freq=[deck::number [expr {1.0 / $period}]]\n"
 
-    # our pair
+    # our cell
     append text [sine::clocks _d]
     append text [sine::clocks _t]
     append text "vvpwr_d vpwr_d 0 $vdd\nvvpwr_t vpwr_t 0 $vdd\n"
-    append text [sine::data_source vdata_m data_m $values $period]\n
-    set nets [dict create A data_m Y a_t VPHI vphi_d VPHIB vphib_d VPWR vpwr_d VGND 0]
-    append text [deck::instance xdrive_m zi_mq_inv_1 $ports $nets]\n
-    set nets [dict create A a_t Y y_t VPHI vphi_t VPHIB vphib_t VPWR vpwr_t VGND 0]
-    append text [deck::instance xdut_m zi_mq_inv_1 $ports $nets]\n
+    append text [sine::input_data $context $vectors $bit_periods $period m]
+    set pins [dict create]
+    foreach pin [dict get $context inputs] {
+        dict set pins $pin [string tolower $pin]_t
+    }
+    append text [sine::input_drivers $context m "" $pins \
+        [dict create VPHI vphi_d VPHIB vphib_d VPWR vpwr_d VGND 0]]
+    set nets [dict merge $pins [dict create [dict get $context output] y_t \
+        VPHI vphi_t VPHIB vphib_t VPWR vpwr_t VGND 0]]
+    append text [deck::instance xdut_m $cell $ports $nets]\n
     append text "cload_m y_t 0 [deck::number $load]\n"
 
-    # kit pair
+    # kit cell behind kit inverters
     append text "vvpwr_kd vpwr_kd 0 $vdd\nvvpwr_k vpwr_k 0 $vdd\n"
-    append text [sine::data_source vdata_k data_k $values $period]\n
-    set nets [dict create A data_k Y a_k VPWR vpwr_kd VPB vpwr_kd VNB 0 VGND 0]
-    append text [deck::instance xdrive_k $kit $kit_ports $nets]\n
-    set nets [dict create A a_k Y y_k VPWR vpwr_k VPB vpwr_k VNB 0 VGND 0]
-    append text [deck::instance xdut_k $kit $kit_ports $nets]\n
+    append text [sine::input_data $context $vectors $bit_periods $period k]
+    set pins [dict create]
+    foreach pin [dict get $context inputs] {
+        set lower [string tolower $pin]
+        dict set pins $pin ${lower}_k
+        set nets [dict create A kdata_$lower Y ${lower}_k VPWR vpwr_kd VPB vpwr_kd VNB 0 VGND 0]
+        append text [deck::instance xkdrive_$lower $inverter $inverter_ports $nets]\n
+    }
+    set nets [dict merge $pins [dict create [dict get $kit output] y_k VPWR vpwr_k VPB vpwr_k VNB 0 VGND 0]]
+    append text [deck::instance xdut_k $kit_name [dict get $kit ports] $nets]\n
     append text "cload_k y_k 0 [deck::number $load]\n"
     append text $::deck::options\n
 
     # the last H ends a quarter period after the measured cycles
     append text ".control\n"
-    set periods [expr {$first + $cycles * $cycle_periods + 0.5}]
+    set first [expr {[dict get $plan first] * $bit_periods}]
+    set last [expr {$first + [dict get $plan bits] * $bit_periods}]
+    set periods [expr {$last + 0.5}]
     append text [deck::tran [expr {$periods * $period}] [expr {$period / $steps_per_period}] \
         [expr {round($periods * $steps_per_period)}]]\n
     set start [sine::trough $period $first]
-    set end [sine::trough $period [expr {$first + $cycles * $cycle_periods}]]
+    set end [sine::trough $period $last]
     append text [mqserl::energy_lines mq {vvphi_t vphi_t vvphib_t vphib_t vvpwr_t vpwr_t} $start $end]
     append text [mqserl::energy_lines kit {vvpwr_k vpwr_k} $start $end]
 
-    # Y of the DUT follows the data through two inverters, so a held 1 is
-    # judged by its least level over the H and a held 0 by its greatest
-    foreach pair [held_periods] {
+    # Y of the DUT settles through the drivers, so a held 1 is judged by its
+    # least level over the H and a held 0 by its greatest
+    set held [held_periods $plan [dict get $context function]]
+    foreach pair $held {
         lassign $pair index value
         set from [sine::closing $period $index]
         set to [expr {[sine::trough $period [expr {$index + 1}]] + $period / 4.0}]
         set pick [expr {$value ? "min" : "max"}]
         append text "meas tran held$index $pick v(y_t) from=[deck::number $from] to=[deck::number $to]\n"
     }
-    foreach name [names] {
+    foreach name [names $held] {
         append text "echo \"result p0 $name \$&$name\"\n"
     }
     append text ".endc\n.end\n"
@@ -137,7 +203,7 @@ proc energy::per_cycle {joules cycles} {
 
 proc energy::ratio {ours kit} {
     if {$kit <= 0} {
-        error "energy: the kit inverter draws $kit fJ, so no ratio can be taken"
+        error "energy: the kit cell draws $kit fJ, so no ratio can be taken"
     }
     return [expr {$ours / $kit}]
 }
@@ -172,31 +238,53 @@ proc energy::worst {margins} {
     return [list $point $margin]
 }
 
+# The strings point against Table 1 of the paper, as {paper ratio, ours over it}
+proc energy::against_paper {cell ratio} {
+    variable paper
+    if {![dict exists $paper $cell]} {
+        error "energy: the paper gives no energies for $cell"
+    }
+    lassign [dict get $paper $cell] mqserl cmos
+    set expected [expr {$mqserl / $cmos}]
+    return [list $expected [expr {$ratio / $expected}]]
+}
+
 proc energy::main {arguments} {
-    variable cycles
     variable cycle_periods
-    set context [sine::context energy $arguments]
+    variable paper
+    set context [sine::cell_context energy $arguments]
+    set cell [dict get $context cell]
     set low [dict get $context low]
     set high [dict get $context high]
+    set kit [sine::kit_cell $context]
+    set plan [plan [pattern $cell]]
+    set cycles [dict get $plan cycles]
+    set held [held_periods $plan [dict get $context function]]
 
+    # the two sweeps meet at 50 MHz and 20 fF, which runs once
     set jobs {}
     set points [dict create]
+    set runs [dict create]
     foreach point [points] {
         lassign $point name sweep rate load
-        lappend jobs [list $name [deck $context $rate $load]]
-        dict set points $name p0
+        set key [list [deck::number $rate] [deck::number $load]]
+        if {![dict exists $runs $key]} {
+            dict set runs $key $name
+            lappend jobs [list $name [deck $context $kit $rate $load $plan]]
+            dict set points $name p0
+        }
     }
-    set results [sine::run $context $jobs $points [names]]
+    set results [sine::run $context $jobs $points [names $held]]
 
     set rows [list "# sweep data_mhz clock_mhz load_ff mq_fj kit_fj ratio least_high_v greatest_low_v margin_v"]
     set margins [dict create]
     foreach point [points] {
         lassign $point name sweep rate load
-        set values [dict get $results $name p0]
+        set values [dict get $results [dict get $runs [list [deck::number $rate] [deck::number $load]]] p0]
         set ours [per_cycle [dict get $values mq] $cycles]
         set kit [per_cycle [dict get $values kit] $cycles]
         set levels {}
-        foreach pair [held_periods] {
+        foreach pair $held {
             lassign $pair index value
             lappend levels [list $value [dict get $values held$index]]
         }
@@ -224,6 +312,17 @@ proc energy::main {arguments} {
     lassign [worst $margins] worst_point worst_margin
     puts "energy: least margin at $worst_point"
     sine::figure margin_least $worst_margin
+
+    # the d50 point runs the paper's strings at its clock, data rate and load
+    if {[dict exists $paper $cell]} {
+        set ratio [ratio [per_cycle [dict get $results d50 p0 mq] $cycles] \
+            [per_cycle [dict get $results d50 p0 kit] $cycles]]
+        lassign [against_paper $cell $ratio] expected share
+        puts [format "energy: strings at 200 MHz clock, 50 MHz data and 20 fF, ratio %.4g against %.4g in the paper" \
+            $ratio $expected]
+        sine::figure paper_ratio $expected
+        sine::figure strings_over_paper $share
+    }
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -9,6 +9,21 @@ source [file join $sine_root char characterise.tcl]
 namespace eval sine {
     variable root $::sine_root
     variable kit_inverter sky130_fd_sc_hd__inv_1
+    # the MQSERL cell that drives the inputs of a cell under test
+    variable driver zi_mq_inv_1
+    # kit cell of the same function, measured beside ours by the same deck
+    variable kit_cells {
+        zi_mq_inv_1 sky130_fd_sc_hd__inv_1
+        zi_mq_nand2_1 sky130_fd_sc_hd__nand2_1
+        zi_mq_xor2_1 sky130_fd_sc_hd__xor2_1
+    }
+    variable kit_supplies {VGND VNB VPB VPWR}
+    # input strings of Performance Analysis of Modified QSERL Circuit,
+    # Sections 3.3 (NAND) and 3.4 (XOR), one repeat each
+    variable paper_strings {
+        zi_mq_nand2_1 {A 100 B 110}
+        zi_mq_xor2_1 {A 110 B 100}
+    }
 }
 
 # Where a bench runs and what it simulates. Under signoff, SIGNOFF_HEADER,
@@ -76,6 +91,259 @@ proc sine::context {bench arguments} {
     return [dict create corner $corner header $header dir $dir extracted $extracted netlist $netlist \
         low $low high $high max_capacitance [dict get $spec max_capacitance] \
         waveform [dict get $settings waveform]]
+}
+
+# Context of a bench on one cell, named by -cell. Inputs, function and
+# max_capacitance come from cells/NAME/NAME.char and the levels from
+# signoff/library.toml. -workers caps the ngspice runs at once. Under signoff
+# SIGNOFF_NETLIST holds only the cell under test, so the MQSERL drivers are
+# read from build/extracted, and never a second time when the cell under
+# test is the driver itself.
+proc sine::cell_context {bench arguments} {
+    variable root
+    variable driver
+    set name ""
+    set rest {}
+    while {[llength $arguments] > 0} {
+        set arguments [lassign $arguments argument]
+        switch -- $argument {
+            -cell - -workers - -corner - -out {
+                if {[llength $arguments] == 0} {
+                    error "$bench: $argument needs a value"
+                }
+                set arguments [lassign $arguments value]
+                switch -- $argument {
+                    -cell {set name $value}
+                    -workers {
+                        if {![string is integer -strict $value] || $value < 1} {
+                            error "$bench: -workers $value is not a count"
+                        }
+                        set ::runqueue::workers $value
+                    }
+                    default {lappend rest $argument $value}
+                }
+            }
+            default {error "$bench: unknown argument $argument"}
+        }
+    }
+    if {$name eq ""} {
+        error "$bench: no cell; give -cell NAME"
+    }
+    if {![regexp {^\w+$} $name]} {
+        error "$bench: garbled cell name $name"
+    }
+    if {"-out" ni $rest && "-corner" in $rest} {
+        set corner [lindex $rest [expr {[lsearch -exact $rest -corner] + 1}]]
+        lappend rest -out [file join $root build benches $bench $name $corner]
+    }
+    set context [context $bench $rest]
+
+    set spec [characterise::read_spec [file join $root cells $name $name.char]]
+    set settings [config::read_toml [file join $root signoff library.toml]]
+    if {![dict exists $settings levels $name]} {
+        error "$bench: signoff/library.toml gives no levels for $name"
+    }
+    set levels [dict get $settings levels $name]
+    set output [dict get $spec output]
+    foreach pin [concat [dict get $spec inputs] [list $output]] {
+        if {![dict exists $levels $pin]} {
+            error "$bench: signoff/library.toml gives no levels for $name pin $pin"
+        }
+    }
+    lassign [dict get $levels $output] low high
+    if {![string is double -strict [dict get $spec max_capacitance]]
+            || [dict get $spec max_capacitance] <= 0} {
+        error "$bench: garbled max_capacitance [dict get $spec max_capacitance] of $name"
+    }
+
+    set corner [dict get $context corner]
+    if {[info exists ::env(SIGNOFF_HEADER)] && "-corner" ni $rest} {
+        set netlist $::env(SIGNOFF_NETLIST)
+        set header ".include \"$::env(SIGNOFF_HEADER)\"\n.include \"$netlist\"\n"
+    } else {
+        set netlist [file join [dict get $context extracted] $name.spice]
+        if {![file isfile $netlist]} {
+            error "$bench: no netlist $netlist; run make extract"
+        }
+        set header [deck::header $bench $corner $netlist]
+        regsub {^\*[^\n]*\n} $header "" header
+    }
+    deck::ports $netlist $name
+    set driver_netlist $netlist
+    if {[catch {deck::ports $netlist $driver}]} {
+        set driver_netlist [file join [dict get $context extracted] $driver.spice]
+        if {![file isfile $driver_netlist]} {
+            error "$bench: no driver netlist $driver_netlist; run make extract"
+        }
+        append header ".include \"$driver_netlist\"\n"
+    }
+
+    return [dict merge $context [dict create cell $name inputs [dict get $spec inputs] \
+        output $output function [dict get $spec function] levels $levels \
+        netlist $netlist driver_netlist $driver_netlist header $header \
+        low $low high $high max_capacitance [dict get $spec max_capacitance]]]
+}
+
+# Kit cell of the same function as ours, its netlist and its output pin
+proc sine::kit_cell {context} {
+    variable kit_cells
+    variable kit_supplies
+    set cell [dict get $context cell]
+    if {![dict exists $kit_cells $cell]} {
+        error "sine: no kit cell is set beside $cell"
+    }
+    set kit [dict get $kit_cells $cell]
+    set netlist [file join [dict get $context extracted] $kit.spice]
+    if {![file isfile $netlist]} {
+        error "sine: no netlist $netlist; run make extract"
+    }
+    set ports [deck::ports $netlist $kit]
+    set outputs {}
+    foreach port $ports {
+        if {$port ni [dict get $context inputs] && $port ni $kit_supplies} {
+            lappend outputs $port
+        }
+    }
+    foreach pin [dict get $context inputs] {
+        if {$pin ni $ports} {
+            error "sine: $kit has no input $pin"
+        }
+    }
+    if {[llength $outputs] != 1} {
+        error "sine: $kit has outputs {$outputs}, not one"
+    }
+    return [dict create name $kit netlist $netlist ports $ports output [lindex $outputs 0]]
+}
+
+# Input strings of the paper for a cell, as pin -> list of bits
+proc sine::paper_strings {cell} {
+    variable paper_strings
+    if {![dict exists $paper_strings $cell]} {
+        error "sine: the paper gives no input strings for $cell"
+    }
+    set strings [dict create]
+    dict for {pin bits} [dict get $paper_strings $cell] {
+        dict set strings $pin [split $bits ""]
+    }
+    return $strings
+}
+
+# Vectors of equal-length bit strings, one dict of pin values for each bit
+proc sine::string_vectors {strings} {
+    set length -1
+    dict for {pin bits} $strings {
+        if {$length >= 0 && [llength $bits] != $length} {
+            error "sine: the strings of [dict keys $strings] differ in length"
+        }
+        set length [llength $bits]
+        foreach bit $bits {
+            if {$bit ni {0 1}} {
+                error "sine: bit '$bit' of $pin is not 0 or 1"
+            }
+        }
+    }
+    if {$length < 1} {
+        error "sine: no bits in the strings"
+    }
+    set vectors {}
+    for {set index 0} {$index < $length} {incr index} {
+        set vector [dict create]
+        dict for {pin bits} $strings {
+            dict set vector $pin [lindex $bits $index]
+        }
+        lappend vectors $vector
+    }
+    return $vectors
+}
+
+# A walk over the input vectors from start and back to it that takes every
+# change of vector that moves the output exactly once. Each such change has
+# its reverse, so the walk exists (Hierholzer's algorithm).
+proc sine::walk {inputs function start} {
+    set vectors [deck::vectors $inputs]
+    set count 0
+    foreach old $vectors {
+        set name [deck::vector_name $old]
+        set vector($name) $old
+        set next($name) {}
+        foreach new $vectors {
+            if {[deck::evaluate $function $old] != [deck::evaluate $function $new]} {
+                lappend next($name) [deck::vector_name $new]
+                incr count
+            }
+        }
+    }
+    set first [deck::vector_name $start]
+    if {![info exists next($first)]} {
+        error "sine: start vector $first is not a vector of $inputs"
+    }
+    if {$count == 0} {
+        error "sine: the output of $function never changes"
+    }
+
+    set stack [list $first]
+    set path {}
+    while {[llength $stack] > 0} {
+        set top [lindex $stack end]
+        if {[llength $next($top)] > 0} {
+            set next($top) [lassign $next($top) successor]
+            lappend stack $successor
+        } else {
+            set stack [lrange $stack 0 end-1]
+            set path [linsert $path 0 $top]
+        }
+    }
+    if {[llength $path] != $count + 1} {
+        error "sine: no walk from $first takes every output change of $function"
+    }
+    return [lmap name $path {set vector($name)}]
+}
+
+# Complement of every pin of a vector, the data behind inverting drivers
+proc sine::complement {vector} {
+    set result [dict create]
+    dict for {pin value} $vector {
+        dict set result $pin [expr {!$value}]
+    }
+    return $result
+}
+
+# Values of one pin for each period, each vector held for periods periods
+proc sine::pin_values {vectors pin periods} {
+    set values {}
+    foreach vector $vectors {
+        for {set index 0} {$index < $periods} {incr index} {
+            lappend values [dict get $vector $pin]
+        }
+    }
+    return $values
+}
+
+# Full-rail data for inverting drivers of each input (net PREFIXdata_PIN),
+# so each pin gets the values that vectors give it, one vector for every
+# periods periods
+proc sine::input_data {context vectors periods period prefix} {
+    set data [lmap vector $vectors {complement $vector}]
+    set text ""
+    foreach pin [dict get $context inputs] {
+        set net ${prefix}data_[string tolower $pin]
+        append text [data_source v$net $net [pin_values $data $pin $periods] $period]\n
+    }
+    return $text
+}
+
+# A zi_mq_inv_1 driver for each input, from its data net to the net that
+# pins gives it, on the clocks and supplies of supplies
+proc sine::input_drivers {context prefix tag pins supplies} {
+    variable driver
+    set ports [deck::ports [dict get $context driver_netlist] $driver]
+    set text ""
+    foreach pin [dict get $context inputs] {
+        set lower [string tolower $pin]
+        set nets [dict merge $supplies [dict create A ${prefix}data_$lower Y [dict get $pins $pin]]]
+        append text [deck::instance x${prefix}drive_$lower$tag $driver $ports $nets]\n
+    }
+    return $text
 }
 
 # The kit's inverter, extracted by signoff extract in make extract

@@ -1,17 +1,18 @@
 #!/usr/bin/env tclsh
-# Held levels of zi_mq_inv_1 behind an MQSERL driver: tclsh benches/swing.tcl ?-corner NAME?
+# Held levels of a cell behind MQSERL drivers: tclsh benches/swing.tcl -cell NAME ?-corner NAME? ?-workers N?
 
 source [file join [file dirname [info script]] sine.tcl]
 
 namespace eval swing {
     variable frequencies {4e6 10e6 40e6 100e6 200e6 400e6}
     variable fixed_loads {5e-15 20e-15}
-    # Data for each period, two periods a value as in the paper's inverter
-    # chain. Y follows the data through two inverters, and its held level is
-    # read in the H that follows the second E of each value.
-    variable values {0 0 1 1 0 0 1 1 0 0}
-    variable high_periods {3 7}
-    variable low_periods {5 9}
+    # Each vector holds for two periods, as in the paper's inverter chain. Y
+    # follows the pins through the drivers, and its held level is read in the
+    # H that follows the second E of each vector.
+    variable vector_periods 2
+    # the walk over every output change repeats until Y holds each value at
+    # least this often
+    variable least_held 2
 }
 
 proc swing::loads {max_capacitance} {
@@ -19,59 +20,94 @@ proc swing::loads {max_capacitance} {
     return [sine::distinct_loads [concat $fixed_loads [list $max_capacitance]]]
 }
 
-# One run: each load on its own DUT, each DUT behind its own driver
-proc swing::deck {context frequency loads} {
-    variable values
-    variable high_periods
-    variable low_periods
+# Vectors at the cell's pins. The walk starts with every pin high, so that
+# the drivers' data starts low.
+proc swing::vectors {inputs function} {
+    variable least_held
+    set start [dict create]
+    foreach pin $inputs {
+        dict set start $pin 1
+    }
+    set walk [sine::walk $inputs $function $start]
+    set vectors $walk
+    while 1 {
+        set counts {0 0}
+        foreach pair [held_periods $vectors $function] {
+            lset counts [lindex $pair 1] [expr {[lindex $counts [lindex $pair 1]] + 1}]
+        }
+        if {min([lindex $counts 0], [lindex $counts 1]) >= $least_held} {
+            return $vectors
+        }
+        lappend vectors {*}[lrange $walk 1 end]
+    }
+}
+
+# Periods whose following H holds a settled Y, as {period value} pairs, for
+# every vector but the first
+proc swing::held_periods {vectors function} {
+    variable vector_periods
+    set held {}
+    for {set index 1} {$index < [llength $vectors]} {incr index} {
+        lappend held [list [expr {($index + 1) * $vector_periods - 1}] \
+            [deck::evaluate $function [lindex $vectors $index]]]
+    }
+    return $held
+}
+
+# One run: each load on its own DUT, each DUT behind its own drivers
+proc swing::deck {context frequency loads vectors} {
+    variable vector_periods
     set period [expr {1.0 / $frequency}]
     set corner [dict get $context corner]
-    set ports [deck::ports [dict get $context netlist] zi_mq_inv_1]
+    set cell [dict get $context cell]
+    set ports [deck::ports [dict get $context netlist] $cell]
+    set supplies [dict create VPHI vphi VPHIB vphib VPWR vpwr VGND vgnd]
 
-    set text "zi_mq_inv_1 held levels at [dict get $corner name], [deck::number [expr {$frequency / 1e6}]] MHz\n"
+    set text "$cell held levels at [dict get $corner name], [deck::number [expr {$frequency / 1e6}]] MHz\n"
     append text [dict get $context header]
     append text ".param freq=[deck::number $frequency]\n"
     append text [sine::clocks ""]
     append text "vvpwr vpwr 0 $::deck::vdd\nvvgnd vgnd 0 0\n"
-    append text [sine::data_source vdata data $values $period]\n
+    append text [sine::input_data $context $vectors $vector_periods $period ""]
     set index 0
     foreach load $loads {
-        set common [dict create VPHI vphi VPHIB vphib VPWR vpwr VGND vgnd]
-        append text [deck::instance xdriver$index zi_mq_inv_1 $ports \
-            [dict merge $common [dict create A data Y a$index]]]\n
-        append text [deck::instance xdut$index zi_mq_inv_1 $ports \
-            [dict merge $common [dict create A a$index Y y$index]]]\n
+        set pins [dict create]
+        foreach pin [dict get $context inputs] {
+            dict set pins $pin [string tolower $pin]$index
+        }
+        append text [sine::input_drivers $context "" $index $pins $supplies]
+        set nets [dict merge $supplies $pins [dict create [dict get $context output] y$index]]
+        append text [deck::instance xdut$index $cell $ports $nets]\n
         append text "cload$index y$index 0 [deck::number $load]\n"
         incr index
     }
     append text $::deck::options\n
 
     append text ".control\n"
-    set stop [expr {[llength $values] + 0.3}]
+    set stop [expr {[llength $vectors] * $vector_periods + 0.3}]
     append text [deck::tran [expr {$stop * $period}] [expr {$period / 500.0}] 2500]\n
-    for {set index 0} {$index < [llength $loads]} {incr index} {
-        foreach {kind pick periods} [list high min $high_periods low max $low_periods] {
-            foreach at $periods {
-                set from [deck::number [sine::closing $period $at]]
-                set to [deck::number [expr {[sine::closing $period $at] + $period / 2.0}]]
-                set name ${kind}${at}_$index
-                append text "meas tran $name $pick v(y$index) from=$from to=$to\n"
-                append text "echo \"result p0 $name \$&$name\"\n"
-            }
-        }
+    set held [held_periods $vectors [dict get $context function]]
+    foreach name [names $held [llength $loads]] {
+        regexp {^(high|low)(\d+)_(\d+)$} $name -> kind at index
+        set pick [expr {$kind eq "high" ? "min" : "max"}]
+        set from [deck::number [sine::closing $period $at]]
+        set to [deck::number [expr {[sine::closing $period $at] + $period / 2.0}]]
+        append text "meas tran $name $pick v(y$index) from=$from to=$to\n"
+        append text "echo \"result p0 $name \$&$name\"\n"
     }
     append text ".endc\n.end\n"
     return $text
 }
 
-proc swing::names {count} {
-    variable high_periods
-    variable low_periods
+# Measure names for count loads, the held highs of each load before its lows
+proc swing::names {held count} {
     set names {}
     for {set index 0} {$index < $count} {incr index} {
-        foreach {kind periods} [list high $high_periods low $low_periods] {
-            foreach at $periods {
-                lappend names ${kind}${at}_$index
+        foreach kind {high low} value {1 0} {
+            foreach pair $held {
+                if {[lindex $pair 1] == $value} {
+                    lappend names ${kind}[lindex $pair 0]_$index
+                }
             }
         }
     }
@@ -80,9 +116,7 @@ proc swing::names {count} {
 
 # Least held high and greatest held low over every run, as {value label}
 # pairs. results: run name -> p0 -> measure -> value.
-proc swing::envelope {results runs loads} {
-    variable high_periods
-    variable low_periods
+proc swing::envelope {results runs loads held} {
     set highs {}
     set lows {}
     foreach {name label} $runs {
@@ -90,11 +124,13 @@ proc swing::envelope {results runs loads} {
         set index 0
         foreach load $loads {
             set where "$label, [deck::number [expr {$load * 1e15}]] fF"
-            foreach at $high_periods {
-                lappend highs [list [dict get $values high${at}_$index] $where]
-            }
-            foreach at $low_periods {
-                lappend lows [list [dict get $values low${at}_$index] $where]
+            foreach pair $held {
+                lassign $pair at value
+                if {$value} {
+                    lappend highs [list [dict get $values high${at}_$index] $where]
+                } else {
+                    lappend lows [list [dict get $values low${at}_$index] $where]
+                }
             }
             incr index
         }
@@ -104,21 +140,24 @@ proc swing::envelope {results runs loads} {
 
 proc swing::main {arguments} {
     variable frequencies
-    set context [sine::context swing $arguments]
+    set context [sine::cell_context swing $arguments]
     set loads [loads [dict get $context max_capacitance]]
+    set vectors [vectors [dict get $context inputs] [dict get $context function]]
+    set held [held_periods $vectors [dict get $context function]]
 
     set jobs {}
     set points [dict create]
     set runs {}
     foreach frequency $frequencies {
         set name f[expr {round($frequency / 1e6)}]
-        lappend jobs [list $name [deck $context $frequency $loads]]
+        lappend jobs [list $name [deck $context $frequency $loads $vectors]]
         dict set points $name p0
         lappend runs $name "[deck::number [expr {$frequency / 1e6}]] MHz"
     }
-    set results [sine::run $context $jobs $points [names [llength $loads]]]
+    set results [sine::run $context $jobs $points [names $held [llength $loads]]]
 
-    lassign [envelope $results $runs $loads] high low
+    lassign [envelope $results $runs $loads $held] high low
+    puts "swing: [dict get $context cell], [llength $vectors] vectors, [llength $held] held levels for each load and frequency"
     puts "swing: least held high [format %.3f [lindex $high 0]] V at [lindex $high 1]"
     puts "swing: greatest held low [format %.3f [lindex $low 0]] V at [lindex $low 1]"
     sine::figure high [lindex $high 0]

@@ -8,6 +8,8 @@ namespace eval runqueue {
     variable finished 0
     variable buffer
     variable started
+    # runs at once when a caller gives no count; 0 is one for each core
+    variable workers 0
 }
 
 # Number of cores, which sets the default number of workers
@@ -31,9 +33,9 @@ proc runqueue::prepare {dir} {
 }
 
 # Runs each job {name dir deck} as ngspice -b in its own folder, at most
-# workers at once. Returns a dict from name to {status log seconds}, where
-# status is ok or the reason the run failed, log is ngspice.log in the
-# folder and seconds is the run's wall time.
+# workers at once, or runqueue::workers when none are given. Returns a dict
+# from name to {status log seconds}, where status is ok or the reason the run
+# failed, log is ngspice.log in the folder and seconds is the run's wall time.
 proc runqueue::run {job_list {workers 0}} {
     variable jobs
     variable active
@@ -42,7 +44,7 @@ proc runqueue::run {job_list {workers 0}} {
     variable finished
 
     if {$workers < 1} {
-        set workers [cores]
+        set workers [expr {$::runqueue::workers > 0 ? $::runqueue::workers : [cores]}]
     }
     set jobs $job_list
     set active 0

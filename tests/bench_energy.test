@@ -7,8 +7,12 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root benches energy.tcl]
 set cases [file join $root tests cases energy]
 
+# the inverter's plan, whose held levels the cases give
+set plan [energy::plan [energy::pattern zi_mq_inv_1]]
+set held [energy::held_periods $plan !A]
+
 proc read_case {name} {
-    measure::read [file join $::cases $name.out] p0 [energy::names]
+    measure::read [file join $::cases $name.out] p0 [energy::names $::held]
 }
 
 test bench_energy-1.1 {a high held just under the stated high misses} -body {
@@ -61,10 +65,10 @@ test bench_energy-4.2 {no whole cycle fails} -body {
 
 test bench_energy-4.3 {a kit energy that is not positive gives no ratio} -body {
     energy::ratio 49.1 0.0
-} -returnCodes error -match glob -result {energy: the kit inverter draws 0.0 fJ*}
+} -returnCodes error -match glob -result {energy: the kit cell draws 0.0 fJ*}
 
 test bench_energy-5.1 {the H after each value's second E is measured} -body {
-    list [energy::held_periods] [energy::names]
+    list $held [energy::names $held]
 } -result {{{5 0} {7 1} {9 0} {11 1}} {mq kit held5 held7 held9 held11}}
 
 test bench_energy-6.1 {every measure of a run is read} -body {

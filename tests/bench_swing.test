@@ -21,6 +21,7 @@ proc held {args} {
 
 set runs {f4 {4 MHz} f400 {400 MHz}}
 set loads {5e-15 13e-15}
+set held {{3 1} {5 0} {7 1} {9 0}}
 
 test bench_swing-1.1 {the largest load is sorted between the fixed ones} -body {
     swing::loads 13e-15
@@ -31,28 +32,28 @@ test bench_swing-1.2 {a largest load equal to a fixed one is kept once} -body {
 } -result {5e-15 20e-15}
 
 test bench_swing-2.1 {each load has its held levels, high before low} -body {
-    swing::names 2
+    swing::names $held 2
 } -result {high3_0 high7_0 low5_0 low9_0 high3_1 high7_1 low5_1 low9_1}
 
 test bench_swing-3.1 {the worst high in the first run and the worst low in the second} -body {
     set results [dict create \
         f4 [held {1.52 1.50 0.31 0.30} {1.47 1.41 0.36 0.33}] \
         f400 [held {1.55 1.54 0.29 0.30} {1.49 1.48 0.35 0.40}]]
-    swing::envelope $results $runs $loads
+    swing::envelope $results $runs $loads $held
 } -result {{1.41 {4 MHz, 13 fF}} {0.40 {400 MHz, 13 fF}}}
 
 test bench_swing-3.2 {the worst high in the second run and the worst low in the first} -body {
     set results [dict create \
         f4 [held {1.55 1.54 0.29 0.30} {1.49 1.48 0.40 0.35}] \
         f400 [held {1.41 1.50 0.31 0.30} {1.47 1.52 0.36 0.33}]]
-    swing::envelope $results $runs $loads
+    swing::envelope $results $runs $loads $held
 } -result {{1.41 {400 MHz, 5 fF}} {0.40 {4 MHz, 13 fF}}}
 
 test bench_swing-3.3 {a run without a held level fails} -body {
     set results [dict create \
         f4 [held {1.52 1.50 0.31 0.30} {1.47 1.41 0.36 0.33}] \
         f400 [held {1.55 1.54 0.29 0.30}]]
-    swing::envelope $results $runs $loads
+    swing::envelope $results $runs $loads $held
 } -returnCodes error -match glob -result {*high3_1*}
 
 cleanupTests
