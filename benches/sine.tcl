@@ -93,15 +93,12 @@ proc sine::context {bench arguments} {
         waveform [dict get $settings waveform]]
 }
 
-# Context of a bench on one cell, named by -cell. Inputs, function and
-# max_capacitance come from cells/NAME/NAME.char and the levels from
-# signoff/library.toml. -workers caps the ngspice runs at once. Under signoff
-# SIGNOFF_NETLIST holds only the cell under test, so the MQSERL drivers are
-# read from build/extracted, and never a second time when the cell under
-# test is the driver itself.
+# Context of a bench on the cell that -cell names, from its .char file and
+# its levels in signoff/library.toml. Under signoff SIGNOFF_NETLIST holds
+# only the cell under test, so the MQSERL drivers are read from
+# build/extracted unless the cell is the driver itself.
 proc sine::cell_context {bench arguments} {
     variable root
-    variable driver
     set name ""
     set rest {}
     while {[llength $arguments] > 0} {
@@ -169,19 +166,27 @@ proc sine::cell_context {bench arguments} {
         regsub {^\*[^\n]*\n} $header "" header
     }
     deck::ports $netlist $name
-    set driver_netlist $netlist
-    if {[catch {deck::ports $netlist $driver}]} {
-        set driver_netlist [file join [dict get $context extracted] $driver.spice]
-        if {![file isfile $driver_netlist]} {
-            error "$bench: no driver netlist $driver_netlist; run make extract"
-        }
-        append header ".include \"$driver_netlist\"\n"
-    }
+    lassign [driver_netlist $bench $netlist [dict get $context extracted]] driver_netlist include
+    append header $include
 
     return [dict merge $context [dict create cell $name inputs [dict get $spec inputs] \
         output $output function [dict get $spec function] levels $levels \
         netlist $netlist driver_netlist $driver_netlist header $header \
         low $low high $high max_capacitance [dict get $spec max_capacitance]]]
+}
+
+# Netlist of the MQSERL drivers and the line that includes it: none when the
+# cell's own netlist holds the driver already
+proc sine::driver_netlist {bench netlist extracted} {
+    variable driver
+    if {![catch {deck::ports $netlist $driver}]} {
+        return [list $netlist ""]
+    }
+    set driver_netlist [file join $extracted $driver.spice]
+    if {![file isfile $driver_netlist]} {
+        error "$bench: no driver netlist $driver_netlist; run make extract"
+    }
+    return [list $driver_netlist ".include \"$driver_netlist\"\n"]
 }
 
 # Kit cell of the same function as ours, its netlist and its output pin

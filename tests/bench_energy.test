@@ -91,4 +91,85 @@ test bench_energy-6.5 {a run without an output file fails} -body {
     read_case no_such_run
 } -returnCodes error -match glob -result {measure: no output file *no_such_run.out}
 
+# the NAND's plan on the paper's strings
+set nand_plan [energy::plan [energy::pattern zi_mq_nand2_1]]
+set nand_held [energy::held_periods $nand_plan !(A&B)]
+
+proc read_nand {name} {
+    measure::read [file join $::cases $name.out] p0 [energy::names $::nand_held]
+}
+
+test bench_energy-7.1 {an alternating bit pair warms up for a cycle and measures two} -body {
+    energy::span 2
+} -result {2 4 2}
+
+test bench_energy-7.2 {a three-bit string warms up one repeat and measures two, three cycles} -body {
+    energy::span 3
+} -result {3 6 3}
+
+test bench_energy-7.3 {a one-bit pattern still measures two whole cycles} -body {
+    energy::span 1
+} -result {2 4 2}
+
+test bench_energy-7.4 {a pattern without bits fails} -body {
+    energy::span 0
+} -returnCodes error -result {energy: a pattern needs at least one bit}
+
+test bench_energy-7.5 {the NAND runs the paper's strings, one bit after the measured span} -body {
+    list [dict get $nand_plan first] [dict get $nand_plan bits] [dict get $nand_plan cycles] \
+        [sine::pin_values [dict get $nand_plan vectors] A 1] [sine::pin_values [dict get $nand_plan vectors] B 1]
+} -result {3 6 3 {1 0 0 1 0 0 1 0 0 1} {1 1 0 1 1 0 1 1 0 1}}
+
+test bench_energy-7.6 {each measured bit of the NAND has its held level from the function} -body {
+    set nand_held
+} -result {{7 0} {9 1} {11 1} {13 0} {15 1} {17 1}}
+
+test bench_energy-7.7 {the XOR's held levels follow A ^ B} -body {
+    lmap pair [energy::held_periods [energy::plan [energy::pattern zi_mq_xor2_1]] A^B] {lindex $pair 1}
+} -result {0 1 0 0 1 0}
+
+test bench_energy-7.8 {a cell with neither a pattern nor strings fails} -body {
+    energy::pattern zi_tap_1
+} -returnCodes error -result {sine: the paper gives no input strings for zi_tap_1}
+
+test bench_energy-8.1 {the paper's NAND ratio itself gives one} -body {
+    lassign [energy::against_paper zi_mq_nand2_1 [expr {7.2 / 11.26}]] expected share
+    list [format %.4f $expected] [format %.6f $share]
+} -result {0.6394 1.000000}
+
+test bench_energy-8.2 {a NAND ratio just over the paper's misses} -body {
+    expr {[lindex [energy::against_paper zi_mq_nand2_1 0.6395] 1] > 1}
+} -result 1
+
+test bench_energy-8.3 {a NAND ratio just under the paper's passes} -body {
+    expr {[lindex [energy::against_paper zi_mq_nand2_1 0.6393] 1] < 1}
+} -result 1
+
+test bench_energy-8.4 {the XOR is held to its own row of the table} -body {
+    format %.4f [lindex [energy::against_paper zi_mq_xor2_1 0.6552] 0]
+} -result 0.6177
+
+test bench_energy-8.5 {a cell that the paper does not compare fails} -body {
+    energy::against_paper zi_mq_inv_1 0.68
+} -returnCodes error -result {energy: the paper gives no energies for zi_mq_inv_1}
+
+test bench_energy-9.1 {every measure of a NAND run is read} -body {
+    dict get [read_nand nand2_good] p0
+} -result {mq 1.05385E-13 kit 1.48427E-13 held7 0.309041 held9 1.59187 held11 1.55705 held13 0.309039 held15 1.59186 held17 1.55705}
+
+test bench_energy-9.2 {a NAND run without one held level fails} -body {
+    read_nand nand2_missing
+} -returnCodes error -match glob -result {measure: no value for held13 at point p0 in *nand2_missing.out}
+
+test bench_energy-9.3 {a held level that ngspice could not take fails} -body {
+    read_nand nand2_failed
+} -returnCodes error -match glob -result {measure: held15 failed at point p0*}
+
+test bench_energy-9.4 {the NAND's held levels give its margin} -body {
+    set values [dict get [read_nand nand2_good] p0]
+    set levels [lmap pair $nand_held {list [lindex $pair 1] [dict get $values held[lindex $pair 0]]}]
+    lassign [energy::held_levels $levels] high low
+    format %.4f [energy::margin $high $low 0.65 1.13]
+} -result 0.3410
+
 cleanupTests

@@ -102,4 +102,62 @@ test bench_full_sine-4.2 {a load that was not simulated fails} -body {
     full_sine::match {1e-15 13e-15} 14e-15
 } -returnCodes error -match glob -result {*was not simulated}
 
+test bench_full_sine-5.1 {the inverter's states give its one fall and one rise} -body {
+    set vectors [full_sine::vectors zi_mq_inv_1 A !A 0]
+    list $vectors [full_sine::edges $vectors !A]
+} -result {{{A 0} {A 1} {A 0}} {{2 fall {A0 to A1}} {4 rise {A1 to A0}}}}
+
+test bench_full_sine-5.2 {the NAND falls through the stack and rises through one pfet} -body {
+    full_sine::edges [full_sine::vectors zi_mq_nand2_1 {A B} !(A&B) 0] !(A&B)
+} -result {{2 fall {A1B0 to A1B1}} {4 rise {A1B1 to A1B0}}}
+
+test bench_full_sine-5.3 {a change that leaves the XOR output alone is not measured} -body {
+    full_sine::edges [full_sine::vectors zi_mq_xor2_1 {A B} A^B 0] A^B
+} -result {{2 fall {A0B1 to A0B0}} {6 rise {A1B1 to A1B0}}}
+
+test bench_full_sine-5.4 {the walk measures every change of vector that moves Y} -body {
+    set edges [full_sine::edges [full_sine::vectors zi_mq_xor2_1 {A B} A^B 1] A^B]
+    list [llength $edges] [lindex $edges 0] [lindex $edges end]
+} -result {8 {2 rise {A0B0 to A0B1}} {16 fall {A1B0 to A0B0}}}
+
+test bench_full_sine-5.5 {a cell without slowest states fails} -body {
+    full_sine::vectors zi_tap_1 A !A 0
+} -returnCodes error -result {full_sine: no slowest input states for zi_tap_1; find them with -walk}
+
+test bench_full_sine-5.6 {slowest states that never rise fail} -setup {
+    set saved $::full_sine::slowest
+    dict set ::full_sine::slowest zi_mq_nand2_1 {{A 0 B 0} {A 1 B 1} {A 1 B 1}}
+} -body {
+    full_sine::vectors zi_mq_nand2_1 {A B} !(A&B) 0
+} -cleanup {
+    set ::full_sine::slowest $saved
+} -returnCodes error -result {full_sine: the slowest states of zi_mq_nand2_1 do not move Y both ways}
+
+test bench_full_sine-5.7 {slowest states without every input fail} -setup {
+    set saved $::full_sine::slowest
+    dict set ::full_sine::slowest zi_mq_nand2_1 {{A 0} {A 1} {A 0}}
+} -body {
+    full_sine::vectors zi_mq_nand2_1 {A B} !(A&B) 0
+} -cleanup {
+    set ::full_sine::slowest $saved
+} -returnCodes error -match glob -result {full_sine: slowest state {A 0} of zi_mq_nand2_1 does not give every input*}
+
+set edges {{2 fall {A0B1 to A0B0}} {4 rise {A0B0 to A1B0}} {6 fall {A1B0 to A0B0}} {8 rise {A1B1 to A1B0}}}
+
+test bench_full_sine-6.1 {the greatest fall and least rise when they come last} -body {
+    full_sine::worst {fall2_0 0.30 rise4_0 1.50 fall6_0 0.41 rise8_0 1.22} $edges 0
+} -result {0.41 1.22 {A1B0 to A0B0} {A1B1 to A1B0}}
+
+test bench_full_sine-6.2 {the greatest fall and least rise when they come first} -body {
+    full_sine::worst {fall2_0 0.41 rise4_0 1.22 fall6_0 0.30 rise8_0 1.50} $edges 0
+} -result {0.41 1.22 {A0B1 to A0B0} {A0B0 to A1B0}}
+
+test bench_full_sine-6.3 {a load without one of its edges fails} -body {
+    full_sine::worst {fall2_0 0.41 rise4_0 1.22 fall6_0 0.30} $edges 0
+} -returnCodes error -match glob -result {*rise8_0*}
+
+test bench_full_sine-6.4 {every edge of every load is measured} -body {
+    full_sine::names [lrange $edges 0 1] 2
+} -result {fall2_0 rise4_0 fall2_1 rise4_1}
+
 cleanupTests

@@ -103,4 +103,175 @@ test bench_sine-4.5 {signoff gives the stated swing and the largest load} -setup
         [dict get $context max_capacitance]
 } -cleanup restore_environment -result {tt_027C_1v80 0.65 1.13 13e-15}
 
+# Bench cases of the two-input cells
+set extracted [file join $cases extracted]
+set garbled [file join $cases garbled]
+
+# Consecutive pairs of a walk, as sorted {old new} vector names
+proc steps {walk} {
+    set pairs {}
+    foreach old [lrange $walk 0 end-1] new [lrange $walk 1 end] {
+        lappend pairs [list [deck::vector_name $old] [deck::vector_name $new]]
+    }
+    return [lsort $pairs]
+}
+
+proc changes {inputs function} {
+    set pairs {}
+    foreach pair [mqserl::transitions [dict create inputs $inputs function $function]] {
+        lappend pairs [lmap vector $pair {deck::vector_name $vector}]
+    }
+    return [lsort $pairs]
+}
+
+test bench_sine-5.1 {the inverter's walk goes down and back} -body {
+    sine::walk A !A {A 1}
+} -result {{A 1} {A 0} {A 1}}
+
+test bench_sine-5.2 {the NAND walk takes every output change once and returns} -body {
+    set walk [sine::walk {A B} !(A&B) {A 1 B 1}]
+    list [llength $walk] [lindex $walk 0] [lindex $walk end] \
+        [expr {[steps $walk] eq [changes {A B} !(A&B)]}]
+} -result {7 {A 1 B 1} {A 1 B 1} 1}
+
+test bench_sine-5.3 {the XOR walk takes every output change once and returns} -body {
+    set walk [sine::walk {A B} A^B {A 0 B 0}]
+    list [llength $walk] [lindex $walk 0] [lindex $walk end] \
+        [expr {[steps $walk] eq [changes {A B} A^B]}]
+} -result {9 {A 0 B 0} {A 0 B 0} 1}
+
+test bench_sine-5.4 {every input vector is on the NAND walk} -body {
+    lsort -unique [lmap vector [sine::walk {A B} !(A&B) {A 1 B 1}] {deck::vector_name $vector}]
+} -result {A0B0 A0B1 A1B0 A1B1}
+
+test bench_sine-5.5 {a function that never changes has no walk} -body {
+    sine::walk {A B} A|!A {A 0 B 0}
+} -returnCodes error -result {sine: the output of A|!A never changes}
+
+test bench_sine-5.6 {a start vector of other pins fails} -body {
+    sine::walk {A B} A^B {A 0 C 0}
+} -returnCodes error -match glob -result {sine: start vector A0C0 is not a vector of A B}
+
+test bench_sine-6.1 {the paper's NAND strings give one vector a bit} -body {
+    sine::string_vectors [sine::paper_strings zi_mq_nand2_1]
+} -result {{A 1 B 1} {A 0 B 1} {A 0 B 0}}
+
+test bench_sine-6.2 {the paper's XOR strings give one vector a bit} -body {
+    sine::string_vectors [sine::paper_strings zi_mq_xor2_1]
+} -result {{A 1 B 1} {A 1 B 0} {A 0 B 0}}
+
+test bench_sine-6.3 {strings of unequal length fail} -body {
+    sine::string_vectors {A {1 0 0} B {1 1}}
+} -returnCodes error -match glob -result {sine: the strings of A B differ in length}
+
+test bench_sine-6.4 {a bit that is not 0 or 1 fails} -body {
+    sine::string_vectors {A {1 0 x}}
+} -returnCodes error -result {sine: bit 'x' of A is not 0 or 1}
+
+test bench_sine-6.5 {empty strings fail} -body {
+    sine::string_vectors {A {}}
+} -returnCodes error -result {sine: no bits in the strings}
+
+test bench_sine-6.6 {a cell without strings in the paper fails} -body {
+    sine::paper_strings zi_mq_inv_1
+} -returnCodes error -result {sine: the paper gives no input strings for zi_mq_inv_1}
+
+test bench_sine-7.1 {a cell must be named} -setup save_environment -body {
+    sine::cell_context swing {-corner tt_027C_1v80}
+} -cleanup restore_environment -returnCodes error -result {swing: no cell; give -cell NAME}
+
+test bench_sine-7.2 {-cell without a name fails} -setup save_environment -body {
+    sine::cell_context swing {-corner tt_027C_1v80 -cell}
+} -cleanup restore_environment -returnCodes error -result {swing: -cell needs a value}
+
+test bench_sine-7.3 {a garbled cell name fails} -setup save_environment -body {
+    sine::cell_context swing {-cell ../zi_mq_inv_1 -corner tt_027C_1v80}
+} -cleanup restore_environment -returnCodes error -result {swing: garbled cell name ../zi_mq_inv_1}
+
+test bench_sine-7.4 {a worker count that is not a count fails} -setup save_environment -body {
+    sine::cell_context swing {-cell zi_mq_inv_1 -workers 0}
+} -cleanup restore_environment -returnCodes error -result {swing: -workers 0 is not a count}
+
+test bench_sine-7.5 {an unknown argument fails} -setup save_environment -body {
+    sine::cell_context swing {-cell zi_mq_inv_1 -fast}
+} -cleanup restore_environment -returnCodes error -result {swing: unknown argument -fast}
+
+test bench_sine-7.6 {a cell without a description fails} -setup save_environment -body {
+    signoff 1.8
+    sine::cell_context swing {-cell zi_tap_1}
+} -cleanup restore_environment -returnCodes error -match glob -result {characterise: no cell description *zi_tap_1.char}
+
+test bench_sine-7.7 {under signoff the cell's own netlist holds its driver} -setup save_environment -body {
+    signoff 1.8
+    set ::env(SIGNOFF_NETLIST) [file join $extracted zi_mq_inv_1.spice]
+    set context [sine::cell_context swing {-cell zi_mq_inv_1}]
+    list [dict get $context inputs] [dict get $context function] [dict get $context low] \
+        [dict get $context high] [expr {[dict get $context driver_netlist] eq $::env(SIGNOFF_NETLIST)}] \
+        [regexp -all {\.include} [dict get $context header]]
+} -cleanup restore_environment -result {A !A 0.65 1.13 1 2}
+
+test bench_sine-7.8 {under signoff a netlist without the cell fails} -setup save_environment -body {
+    signoff 1.8
+    set ::env(SIGNOFF_NETLIST) [file join $extracted zi_mq_nand2_1.spice]
+    sine::cell_context swing {-cell zi_mq_inv_1}
+} -cleanup restore_environment -returnCodes error -match glob -result {deck: no subcircuit zi_mq_inv_1 in *}
+
+test bench_sine-8.1 {the driver comes from the extracted folder when the cell lacks it} -body {
+    lassign [sine::driver_netlist swing [file join $extracted zi_mq_nand2_1.spice] $extracted] netlist include
+    list [file tail $netlist] [regexp {^\.include "[^"]*zi_mq_inv_1\.spice"\n$} $include]
+} -result {zi_mq_inv_1.spice 1}
+
+test bench_sine-8.2 {a netlist that holds the driver is not included twice} -body {
+    set netlist [file join $extracted both.spice]
+    lassign [sine::driver_netlist swing $netlist $extracted] driver include
+    list [expr {$driver eq $netlist}] $include
+} -result {1 {}}
+
+test bench_sine-8.3 {a missing driver netlist fails} -body {
+    sine::driver_netlist swing [file join $extracted zi_mq_nand2_1.spice] $garbled
+} -returnCodes error -match glob -result {swing: no driver netlist *zi_mq_inv_1.spice; run make extract}
+
+test bench_sine-9.1 {the kit XOR's output is X} -body {
+    set kit [sine::kit_cell [dict create cell zi_mq_xor2_1 inputs {A B} extracted $extracted]]
+    list [dict get $kit name] [dict get $kit output] [dict get $kit ports]
+} -result {sky130_fd_sc_hd__xor2_1 X {A B VGND VNB VPB VPWR X}}
+
+test bench_sine-9.2 {a continued port line is read} -body {
+    dict get [sine::kit_cell [dict create cell zi_mq_nand2_1 inputs {A B} extracted $extracted]] output
+} -result Y
+
+test bench_sine-9.3 {a kit cell with two outputs fails} -body {
+    sine::kit_cell [dict create cell zi_mq_xor2_1 inputs {A B} extracted $garbled]
+} -returnCodes error -result {sine: sky130_fd_sc_hd__xor2_1 has outputs {X Y}, not one}
+
+test bench_sine-9.4 {a kit cell without one of our inputs fails} -body {
+    sine::kit_cell [dict create cell zi_mq_nand2_1 inputs {A B} extracted $garbled]
+} -returnCodes error -result {sine: sky130_fd_sc_hd__nand2_1 has no input B}
+
+test bench_sine-9.5 {a kit that is not on the machine fails} -setup {
+    set saved $::sine::kit_cells
+    dict set ::sine::kit_cells zi_mq_nand2_1 nokit__nand2_1
+} -body {
+    sine::kit_cell [dict create cell zi_mq_nand2_1 inputs {A B} extracted $extracted]
+} -cleanup {
+    set ::sine::kit_cells $saved
+} -returnCodes error -match glob -result {sine: no netlist *nokit__nand2_1.spice; run make extract}
+
+test bench_sine-9.6 {a cell without a kit cell beside it fails} -body {
+    sine::kit_cell [dict create cell zi_tap_1 inputs {} extracted $extracted]
+} -returnCodes error -result {sine: no kit cell is set beside zi_tap_1}
+
+test bench_sine-10.1 {each pin's data is the complement of its values} -body {
+    sine::input_data [dict create inputs {A B}] {{A 1 B 0} {A 0 B 0}} 1 5e-9 m
+} -result {vmdata_a mdata_a 0 pwl(0 0.0 4.875e-09 0.0 5.125e-09 1.8)
+vmdata_b mdata_b 0 pwl(0 1.8)
+}
+
+test bench_sine-10.2 {each input has its own zi_mq_inv_1 driver} -body {
+    sine::input_drivers [dict create inputs {A B} driver_netlist [file join $extracted zi_mq_inv_1.spice]] \
+        m 0 {A a0 B b0} {VPHI vphi_d VPHIB vphib_d VPWR vpwr_d VGND 0}
+} -result {xmdrive_a0 mdata_a a0 vphi_d vphib_d vpwr_d 0 zi_mq_inv_1
+xmdrive_b0 mdata_b b0 vphi_d vphib_d vpwr_d 0 zi_mq_inv_1
+}
+
 cleanupTests

@@ -56,4 +56,56 @@ test bench_swing-3.3 {a run without a held level fails} -body {
     swing::envelope $results $runs $loads $held
 } -returnCodes error -match glob -result {*high3_1*}
 
+test bench_swing-4.1 {the inverter's walk runs twice, so each value is held twice} -body {
+    set vectors [swing::vectors A !A]
+    list $vectors [swing::held_periods $vectors !A]
+} -result {{{A 1} {A 0} {A 1} {A 0} {A 1}} {{3 1} {5 0} {7 1} {9 0}}}
+
+test bench_swing-4.2 {the NAND walk runs once and starts with both pins high} -body {
+    set vectors [swing::vectors {A B} !(A&B)]
+    list [llength $vectors] [lindex $vectors 0] [swing::held_periods $vectors !(A&B)]
+} -result {7 {A 1 B 1} {{3 1} {5 0} {7 1} {9 0} {11 1} {13 0}}}
+
+test bench_swing-4.3 {the XOR walk holds each value four times} -body {
+    set held [swing::held_periods [swing::vectors {A B} A^B] A^B]
+    list [llength $held] [llength [lsearch -all -index 1 $held 1]]
+} -result {8 4}
+
+test bench_swing-4.4 {the drivers' data starts low} -body {
+    sine::pin_values [lmap vector [swing::vectors {A B} !(A&B)] {sine::complement $vector}] A 2
+} -result {0 0 1 1 0 0 1 1 0 0 0 0 0 0}
+
+# NAND held levels of one load, in the order of its held periods
+proc nand {levels} {
+    set values [dict create]
+    foreach pair [lrange {{3 1} {5 0} {7 1} {9 0} {11 1} {13 0}} 0 [llength $levels]-1] level $levels {
+        lassign $pair at value
+        dict set values [expr {$value ? "high" : "low"}]${at}_0 $level
+    }
+    return [dict create p0 $values]
+}
+
+set nand_held {{3 1} {5 0} {7 1} {9 0} {11 1} {13 0}}
+
+test bench_swing-5.1 {the worst NAND high late in the walk and the worst low early} -body {
+    set results [dict create \
+        f4 [nand {1.50 0.31 1.49 0.30 1.42 0.29}] \
+        f400 [nand {1.55 0.38 1.54 0.30 1.55 0.29}]]
+    swing::envelope $results $runs {5e-15} $nand_held
+} -result {{1.42 {4 MHz, 5 fF}} {0.38 {400 MHz, 5 fF}}}
+
+test bench_swing-5.2 {the worst NAND high early in the walk and the worst low late} -body {
+    set results [dict create \
+        f4 [nand {1.55 0.30 1.54 0.30 1.55 0.38}] \
+        f400 [nand {1.42 0.31 1.49 0.30 1.50 0.29}]]
+    swing::envelope $results $runs {5e-15} $nand_held
+} -result {{1.42 {400 MHz, 5 fF}} {0.38 {4 MHz, 5 fF}}}
+
+test bench_swing-5.3 {a NAND run without its last held low fails} -body {
+    set results [dict create \
+        f4 [nand {1.50 0.31 1.49 0.30 1.42 0.29}] \
+        f400 [nand {1.55 0.38 1.54 0.30 1.55}]]
+    swing::envelope $results $runs {5e-15} $nand_held
+} -returnCodes error -match glob -result {*low13_0*}
+
 cleanupTests

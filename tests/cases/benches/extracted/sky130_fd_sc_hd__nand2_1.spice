@@ -1,0 +1,4 @@
+* sky130_fd_sc_hd__nand2_1 ports only, for the bench tests
+.subckt sky130_fd_sc_hd__nand2_1 A B VGND VNB VPB VPWR
++ Y
+.ends sky130_fd_sc_hd__nand2_1
