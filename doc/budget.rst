@@ -58,7 +58,7 @@ Each bench runs once for each corner and spreads its ngspice runs over the cores
      - 7.2
      - 8.2
    * - energy
-     - 13
+     - 12
      - 11.7
      - 10.2
      - 12.2
@@ -68,7 +68,46 @@ Each bench runs once for each corner and spreads its ngspice runs over the cores
      - 1.7
      - 3.0
 
-That is about 100 s for the benches of zi_mq_inv_1 at the three CI corners. Each new cell adds its own swing, full-sine and energy runs, about 60 s at the same size, so the five first-release cells will need most of the 5 minutes. The chain bench stays one per library.
+That is about 100 s for the benches of zi_mq_inv_1 at the three CI corners. The chain bench stays one per library.
+
+The benches of the two-input cells were timed the same way on their schematic stand-ins, two workers on two cores (``taskset -c 4,5 tclsh benches/NAME.tcl -cell CELL -corner CORNER -workers 2``), while the machine's other cores were busy. The extracted netlists will add their wiring capacitance, so expect these figures to grow a little.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 13 13 13 13
+
+   * - Bench
+     - ngspice runs for each cell
+     - zi_mq_inv_1, tt / ss (s)
+     - zi_mq_nand2_1, tt / ss (s)
+     - zi_mq_xor2_1, tt / ss (s)
+     - three cells, tt (s)
+   * - swing
+     - 6
+     - 9.7 / 7.2
+     - 16.1 / 15.3
+     - 36.1 / 36.7
+     - 62
+   * - full_sine
+     - 5
+     - 4.2 / 3.8
+     - 4.4 / 4.7
+     - 20.9 / 23.4
+     - 30
+   * - energy
+     - 12
+     - 10.9 / 9.8
+     - 21.2 / 20.3
+     - 38.2 / 34.7
+     - 70
+   * - vectors
+     - 2
+     - 1.7 / 1.6
+     - 2.4 / 2.1
+     - 4.0 / 4.1
+     - 8
+
+The XOR costs most, because it holds 18 transistors against the inverter's 4 and its swing walk has nine vectors. With chain and liberty_energy, the own benches of the three cells take about 180 s a corner, or about 9 minutes at the three CI corners, so they overrun their 5 minutes by about 4. The sign-off stage as a whole still fits its 30 minutes, and CI its 60. The largest parts to cut are the XOR's swing and energy runs.
 
 Characterisation
 ----------------

@@ -13,7 +13,7 @@ Every cell is 5.44 um high on its own double-height site, zi_dbl, with ground on
 | `make check` | Runs the tests (`tclsh tests/all.tcl`) and the sign-off on a fresh build. CI runs this through `.ci/run`, one timed stage at a time |
 | `make corners` | Runs the sign-off at all fifteen corners (signoff/zirad_corners.toml), outside CI |
 | `make views` | Copies the rebuilt LEF, Liberty and Verilog over the committed ones after a change, which the rebuilt check then holds |
-| `make max-capacitance` | Sweeps the load of the full-sine bench at the CI corners, the study that sets max_capacitance |
+| `make max-capacitance` | Sweeps the load of the full-sine bench at the CI corners for every characterised cell, or for one with `CELL=NAME`, the study that sets max_capacitance |
 | `make plots` | Runs the energy bench at tt 27 C and draws the energy plot of the zi_mq_inv_1 datasheet with gnuplot |
 
 Sign-off is `signoff`, the machine's sign-off command, which the project configures in signoff/zirad.toml. Its last line is the verdict. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, and that file lists every figure not met yet and every cell, row and fault of the specification that is not built yet. CI prints the file at the end of every run, whether the run passed or not.
@@ -22,13 +22,22 @@ Sign-off is `signoff`, the machine's sign-off command, which the project configu
 
 Our own benches cover what the sign-off does not judge. Each one is a Tcl script in benches/ that builds its ngspice decks on the netlists of `signoff extract`, runs them on the run queue of char/ and prints its figures. The sign-off runs them at every corner as `[[bench]]` entries, and holds their figures to `[[spec]]` rows.
 
+Swing, full_sine, energy and vectors take the cell under test with `-cell NAME`. They read its inputs, function and max_capacitance from cells/NAME/NAME.char and its levels from signoff/library.toml, so a cell needs its `[[cell]]` entry before its benches can run. Under the sign-off the cell's netlist holds that cell alone, and the zi_mq_inv_1 drivers are read from build/extracted, which `make extract` writes. The rows of zi_mq_nand2_1 and zi_mq_xor2_1 carry the suffixes `_nand2` and `_xor2`, and the unsuffixed rows are those of zi_mq_inv_1.
+
 | Bench | What its rows hold |
 |---|---|
-| swing | held levels of zi_mq_inv_1 behind an MQSERL driver, 4 to 400 MHz, inside the stated swing |
-| full_sine | every Liberty grid point reaches the stated swing under a continuous sine before P1 and N1 close |
+| swing | held levels behind zi_mq_inv_1 drivers, 4 to 400 MHz, 5 fF, 20 fF and max_capacitance, inside the stated swing. The inputs walk through every input vector and every change of vector that moves Y |
+| full_sine | every Liberty grid point reaches the stated swing under a continuous sine before P1 and N1 close, from the slowest input state of each output edge |
 | chain | the MQSERL depth that settles in one E, the library's depth rule |
-| energy | energy per data cycle against data rate and load beside sky130_fd_sc_hd__inv_1, and the swing at each point |
+| energy | energy per data cycle against data rate and load beside the kit's cell of the same function, and the swing at each point. The two-input cells run the paper's strings, and their ratio at 200/50 MHz and 20 fF is held to the one of Table 1 |
+| vectors | the paper's strings behind zi_mq_inv_1 drivers at 200/50 and 400/100 MHz and max_capacitance, each bit against the function of the .char file |
 | liberty_energy | the Liberty energy of the 1.48 ns row within 10 percent of a full-sine run (CI corners only) |
+
+The strings come from Performance Analysis of Modified QSERL Circuit, Sections 3.3 and 3.4: A = 100100... and B = 110110... for the NAND, A = 110110... and B = 100100... for the XOR. The inverter takes A = 100100... in the vectors bench. Each bit lasts two power-clock periods, as each value of the inverter's energy bench does, so a data cycle is two bits. Energy per data cycle is the energy of the DUT's own VPHI, VPHIB and VPWR sources, drawn less returned, over whole data cycles (three for the strings, after one repeat of warm-up) and divided by their number. A bit of the vectors bench is wrong when its held level is nearer the other value's stated level than its own, and its margin is how far it lies beyond its own.
+
+The slowest input states of the full-sine bench are a table in benches/full_sine.tcl. The NAND falls from A1B0 to A1B1 through the series stack and rises back through one pfet, and the XOR falls from A0B1 to A0B0 and rises from A1B1 to A1B0. With `-walk` the bench runs every change of vector that moves Y instead, and after any change of sizes it must give the same margins as the table. On the schematics the two agree within 2 mV at tt 27 C and ss -40 C.
+
+A bench runs by hand as, for example, `tclsh benches/swing.tcl -cell zi_mq_nand2_1 -corner ss_n40C_1v80`, with its runs under build/benches/swing/zi_mq_nand2_1/ss_n40C_1v80. `-workers N` sets the number of ngspice runs at once, which is otherwise one for each core.
 
 The chain bench sets the library's depth rule. A path of MQSERL cells that must settle in one E may hold at most 4 cells at a 200 MHz power clock and 2 at 400 MHz when each drives 5 fF, and 2 and 1 when each drives its max_capacitance (ss -40 C, datasheet of zi_mq_inv_1).
 
