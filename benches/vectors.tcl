@@ -4,7 +4,7 @@
 source [file join [file dirname [info script]] sine.tcl]
 
 namespace eval vectors {
-    # power-clock rates; the data runs at a quarter of each, a bit for two periods
+    # power-clock rates, with data at a quarter of each and a bit for two periods
     variable rates {200e6 400e6}
     variable bit_periods 2
     # one repeat of the strings settles the cell, the next ones are checked
