@@ -2,7 +2,7 @@
 
 CELLS := zi_mq_inv_1 zi_mq_nand2_1 zi_tap_1
 # cells with Liberty, characterised at the CI corners
-CHAR_CELLS := zi_mq_inv_1
+CHAR_CELLS := zi_mq_inv_1 zi_mq_nand2_1
 CORNERS := tt_027C_1v80 ss_n40C_1v80 tt_125C_1v80
 BUILD := $(CURDIR)/build
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
