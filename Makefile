@@ -1,6 +1,6 @@
 # ZIRAD library build
 
-CELLS := zi_mq_inv_1 zi_tap_1
+CELLS := zi_mq_inv_1 zi_tap_1 zi_mq_xor2_1
 # cells with Liberty, characterised at the CI corners
 CHAR_CELLS := zi_mq_inv_1
 CORNERS := tt_027C_1v80 ss_n40C_1v80 tt_125C_1v80

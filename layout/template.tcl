@@ -170,3 +170,39 @@ proc zi::write_views {name folder} {
     cd $previous
     gds write [file join $folder gds $name.gds]
 }
+
+# Diffusion contacts in one column at x, one cut for each centre in ys, with
+# an li1 stripe that covers them. The stripe encloses the cuts by 0.08 um
+# along the column, or across it when enclose is x.
+proc zi::contact_column {layer x ys {enclose y}} {
+    set low [tcl::mathfunc::min {*}$ys]
+    set high [tcl::mathfunc::max {*}$ys]
+    foreach y $ys {
+        zi::cut $layer $x $y
+    }
+    if {$enclose eq "x"} {
+        zi::draw locali [expr {$x - 0.165}] [expr {$low - 0.085}] [expr {$x + 0.165}] [expr {$high + 0.085}]
+    } else {
+        zi::draw locali [expr {$x - 0.085}] [expr {$low - 0.165}] [expr {$x + 0.085}] [expr {$high + 0.165}]
+    }
+}
+
+# Poly contact centred on (x, y) with its poly and li1 pads. Poly encloses the
+# cut by 0.05 um and by 0.08 um in one direction (poly_enclose), li1 by 0.08 um
+# in one direction (li_enclose).
+proc zi::poly_pad {x y {poly_enclose y} {li_enclose x}} {
+    set px [expr {$poly_enclose eq "x" ? 0.165 : 0.135}]
+    set py [expr {$poly_enclose eq "x" ? 0.135 : 0.165}]
+    zi::draw poly [expr {$x - $px}] [expr {$y - $py}] [expr {$x + $px}] [expr {$y + $py}]
+    zi::cut polycont $x $y
+    set lx [expr {$li_enclose eq "x" ? 0.165 : 0.085}]
+    set ly [expr {$li_enclose eq "x" ? 0.085 : 0.165}]
+    zi::draw locali [expr {$x - $lx}] [expr {$y - $ly}] [expr {$x + $lx}] [expr {$y + $ly}]
+}
+
+# li1 to met1 contact centred on (x, y) with a met1 pad that encloses it by
+# 0.03 um top and bottom and 0.06 um left and right
+proc zi::mcon_pad {x y} {
+    zi::cut viali $x $y
+    zi::draw metal1 [expr {$x - 0.145}] [expr {$y - 0.115}] [expr {$x + 0.145}] [expr {$y + 0.115}]
+}

@@ -1,0 +1,216 @@
+# zi_mq_xor2_1 layout generator (Magic batch)
+#
+# The XOR stage fills the upper half: its pull-up chain in the upper pfet band
+# and its pull-down chain in the upper nfet band, with A, AN and BN on shared
+# gate columns. The two input inverters sit in the lower half, pfets above
+# nfets, and send AN and BN up to pads under VPWR. Every clock device has one
+# clock nearby and takes the other over a long li1 strap: VPHI comes down the
+# left, VPHIB goes up the right (R1).
+
+source [file join [file dirname [info script]] .. .. layout template.tcl]
+set params [zi::open_cell [info script]]
+set name [dict get $params cell]
+
+# device widths, one for each band, from the schematic
+set lower_nfet 0.42
+set lower_pfet 0.42
+set upper_pfet 0.84
+set upper_nfet 0.52
+
+# band edges
+set lower_n0 0.315
+set lower_n1 [expr {$lower_n0 + $lower_nfet}]
+set lower_p1 2.34
+set lower_p0 [expr {$lower_p1 - $lower_pfet}]
+set upper_p0 3.09
+set upper_p1 [expr {$upper_p0 + $upper_pfet}]
+set upper_n1 5.125
+set upper_n0 [expr {$upper_n1 - $upper_nfet}]
+
+# Poly contact rows. The upper gap holds the pads of the upper nfet gates
+# (M8's sits left of the chain, clear of P1's end cap), the lower gap the
+# clock pads of the inverters, the middle the AN, BN and PB1 pads.
+set upper_pad [expr {$upper_p1 + 0.35}]
+set m8_pad [expr {$upper_p1 + 0.475}]
+set middle_pad 2.665
+set lower_pad [expr {$lower_n1 + 0.275}]
+if {$upper_pad + 0.085 > $upper_n0 - 0.19 || $m8_pad + 0.015 > $upper_n0 - 0.075
+        || $lower_pad + 0.085 > $lower_p0 - 0.235} {
+    error "zi_mq_xor2_1: these band widths leave no room for the gap pads"
+}
+set jog [expr {$lower_pad + 0.34}]
+
+# contact rows inside the bands, 0.34 um apart
+proc cut_rows {first step count} {
+    set rows {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend rows [expr {$first + $step * $i}]
+    }
+    return $rows
+}
+proc cut_count {height} {
+    return [expr {int(($height - 0.29) / 0.34 + 1e-6) + 1}]
+}
+set lower_n_cuts [cut_rows [expr {($lower_n0 + $lower_n1) / 2.0 - 0.17 * ([cut_count $lower_nfet] - 1)}] 0.34 [cut_count $lower_nfet]]
+set lower_n_cut [lindex $lower_n_cuts 0]
+set upper_n_cuts [cut_rows [expr {($upper_n0 + $upper_n1) / 2.0 - 0.17 * ([cut_count $upper_nfet] - 1)}] 0.34 [cut_count $upper_nfet]]
+set upper_n_cut [lindex $upper_n_cuts end]
+set lower_p_cuts [cut_rows [expr {$lower_p1 - 0.165}] -0.34 [cut_count $lower_pfet]]
+set high_cut [lindex $lower_p_cuts 0]
+set upper_p_cuts [cut_rows [expr {$upper_p0 + 0.165}] 0.34 [cut_count $upper_pfet]]
+set y_cuts [cut_rows [expr {$upper_p0 + 0.335}] 0.34 [cut_count [expr {$upper_pfet - 0.17}]]]
+
+# diffusion
+zi::draw ndiff 1.075 $lower_n0 3.065 $lower_n1
+zi::draw pdiff 0.655 $lower_p0 1.745 $lower_p1
+zi::draw pdiff 2.395 $lower_p0 3.485 $lower_p1
+zi::draw pdiff 0.655 $upper_p0 3.065 $upper_p1
+zi::draw ndiff 0.655 $upper_n0 3.675 $upper_n1
+
+# gate columns that cross more than one band
+set cap 0.13
+zi::draw poly 0.915 [expr {$lower_pad - 0.135}] 1.065 [expr {$upper_p1 + $cap}]
+zi::draw poly 1.335 [expr {$lower_n0 - $cap}] 1.485 [expr {$upper_n1 + $cap}]
+zi::draw poly 1.755 [expr {$middle_pad - 0.165}] 1.905 [expr {$upper_n1 + $cap}]
+zi::draw poly 2.235 [expr {$middle_pad - 0.165}] 2.385 [expr {$upper_n1 + $cap}]
+zi::draw poly 2.655 [expr {$lower_n0 - $cap}] 2.805 [expr {$upper_pad + 0.165}]
+
+# gate columns of one band
+zi::draw poly 1.785 [expr {$lower_n0 - $cap}] 1.935 [expr {$lower_n1 + 0.225}]
+zi::draw poly 2.205 [expr {$lower_n0 - $cap}] 2.355 [expr {$lower_n1 + 0.225}]
+zi::draw poly 3.075 [expr {$lower_p0 - $cap}] 3.225 [expr {$middle_pad + 0.165}]
+zi::draw poly 0.915 [expr {$m8_pad - 0.135}] 1.065 [expr {$upper_n1 + $cap}]
+zi::draw poly 3.265 [expr {$upper_pad - 0.165}] 3.415 [expr {$upper_n1 + $cap}]
+
+# NA1 and NB1 joined over their VPHIB contact
+zi::draw poly 1.785 [expr {$lower_n1 + 0.075}] 2.355 [expr {$lower_n1 + 0.225}]
+
+# MNB led round the BN contact to the B pin
+zi::draw poly 2.655 [expr {$lower_n1 + 0.075}] 3.475 [expr {$lower_n1 + 0.225}]
+zi::draw poly 3.205 [expr {$lower_n_cut - 0.165}] 3.475 [expr {$lower_n1 + 0.225}]
+
+# lower nfets: AN | MNA (A) | na | NA1 (VPHI) | VPHIB | NB1 (VPHI) | nb | MNB (B) | BN
+foreach x {1.41 1.86 2.28 2.73} {
+    zi::gate scnfet [expr {$x - 0.075}] $lower_n0 [expr {$x + 0.075}] $lower_n1
+}
+
+# lower pfets: VPHI | PA1 (VPHIB) | pa | MPA (A) | AN   and   BN | MPB (B) | pb | PB1 (VPHIB) | VPHI
+foreach x {0.99 1.41 2.73 3.15} {
+    zi::gate scpfethvt [expr {$x - 0.075}] $lower_p0 [expr {$x + 0.075}] $lower_p1
+}
+
+# upper pfets: VPHI | P1 (VPHIB) | p | M1 (A) | q | M3 (AN) | Y | M4 (BN) | q | M2 (B) | p
+foreach x {0.99 1.41 1.83 2.31 2.73} {
+    zi::gate scpfethvt [expr {$x - 0.075}] $upper_p0 [expr {$x + 0.075}] $upper_p1
+}
+
+# upper nfets: n | M8 (B) | r | M6 (A) | Y | M5 (AN) | s | M7 (BN) | n | N1 (VPHI) | VPHIB
+foreach x {0.99 1.41 1.83 2.31 3.34} {
+    zi::gate scnfet [expr {$x - 0.075}] $upper_n0 [expr {$x + 0.075}] $upper_n1
+}
+
+# gate pads
+zi::poly_pad 0.78 $lower_pad x x
+zi::poly_pad 2.07 $lower_pad y x
+zi::poly_pad 3.34 $lower_n_cut y y
+zi::poly_pad 1.83 $middle_pad y y
+zi::poly_pad 2.31 $middle_pad y y
+zi::poly_pad 3.15 $middle_pad y x
+zi::poly_pad 0.38 $m8_pad x x
+zi::poly_pad 1.41 $upper_pad y y
+zi::poly_pad 2.73 $upper_pad y x
+zi::poly_pad 3.21 $upper_pad y y
+zi::draw poly 0.545 [expr {$m8_pad - 0.135}] 1.065 [expr {$upper_n0 - 0.075}]
+
+# diffusion contacts
+foreach x {1.2 2.07 2.94} {
+    zi::contact_column ndiffc $x $lower_n_cuts
+}
+zi::contact_column pdiffc 0.78 [list $high_cut] x
+foreach x {1.62 2.52 3.36} {
+    zi::contact_column pdiffc $x $lower_p_cuts
+}
+foreach x {0.78 1.2 1.62 2.52 2.94} {
+    zi::contact_column pdiffc $x $upper_p_cuts
+}
+zi::contact_column pdiffc 2.07 $y_cuts x
+foreach x {0.78 1.62 2.52 3.55} {
+    zi::contact_column ndiffc $x $upper_n_cuts
+}
+
+# A: pad in the upper gap, under M8's pad and down the left edge
+zi::pin_stripe $params A
+zi::draw locali 0.145 3.98 1.495 4.15
+zi::draw locali 1.325 3.98 1.495 [expr {$upper_pad + 0.165}]
+
+# B: M8 and M2 pads joined above the VPHI track, MNB led to the pin
+zi::mcon_pad 0.38 $m8_pad
+zi::mcon_pad 2.73 $upper_pad
+zi::draw metal1 0.235 4.165 2.875 4.305
+zi::pin_stripe $params B
+
+# Y: pull-up and pull-down outputs on one stripe
+zi::pin_stripe $params Y
+zi::draw locali 1.535 [expr {$upper_n_cut - 0.165}] 2.155 [expr {$upper_n_cut + 0.005}]
+
+# p, q and n links
+zi::mcon_pad 1.2 3.54
+zi::mcon_pad 2.94 3.54
+zi::draw metal1 1.055 3.515 3.085 3.655
+zi::draw locali 1.535 3.0 2.605 3.17
+zi::draw locali 1.535 3.0 1.705 $upper_p0
+zi::draw locali 2.435 3.0 2.605 $upper_p0
+zi::mcon_pad 0.78 $upper_n_cut
+zi::mcon_pad 2.52 $upper_n_cut
+zi::draw metal1 0.635 [expr {$upper_n_cut + 0.005}] 2.665 5.06
+
+# AN and BN from the inverter drains to the pads under VPWR
+zi::draw locali 1.535 $jog 1.705 [expr {$middle_pad + 0.005}]
+zi::draw locali 1.535 [expr {$middle_pad - 0.165}] 1.915 [expr {$middle_pad + 0.005}]
+zi::draw locali 1.115 $jog 1.705 [expr {$jog + 0.17}]
+zi::draw locali 1.115 [expr {$lower_n_cut - 0.165}] 1.285 [expr {$jog + 0.17}]
+zi::draw locali 2.435 $jog 2.605 [expr {$middle_pad + 0.005}]
+zi::draw locali 2.225 [expr {$middle_pad - 0.165}] 2.605 [expr {$middle_pad + 0.005}]
+zi::draw locali 2.435 $jog 3.025 [expr {$jog + 0.17}]
+zi::draw locali 2.855 [expr {$lower_n_cut - 0.165}] 3.025 [expr {$jog + 0.17}]
+
+# VPHI: tab from the track onto P1's source, strap down the left to the
+# inverters, met1 across to PB1's source and down to the NA1/NB1 pad
+zi::cut viali 0.78 3.3
+zi::draw metal1 0.665 3.155 0.895 $zi::vphi_y
+zi::draw locali 0.695 $high_cut 0.865 $upper_p0
+zi::cut viali 0.78 $high_cut
+zi::cut viali 2.07 $high_cut
+zi::cut viali 3.36 $high_cut
+zi::draw metal1 0.635 [expr {$high_cut - 0.115}] 3.505 [expr {$high_cut + 0.115}]
+zi::draw locali 1.985 $lower_pad 2.155 [expr {$high_cut + 0.085}]
+zi::cut viali 3.21 $upper_pad
+zi::draw metal1 3.065 $zi::vphi_y 3.355 [expr {$upper_pad + 0.115}]
+
+# VPHIB: PA1 and P1 from the track, R1 up the right to N1's source and PB1,
+# and a tab down onto the NA1/NB1 source
+zi::draw locali 0.695 $lower_pad 0.865 1.615
+zi::cut viali 0.78 $zi::vphib_y
+zi::draw locali 3.465 [expr {$middle_pad - 0.005}] 3.635 [expr {$upper_n_cut + 0.165}]
+zi::draw locali 3.065 [expr {$middle_pad - 0.005}] 3.785 [expr {$middle_pad + 0.165}]
+zi::draw locali 3.615 1.445 3.785 [expr {$middle_pad + 0.165}]
+zi::cut viali 3.7 $zi::vphib_y
+zi::cut viali 2.07 $lower_n_cut
+zi::draw metal1 1.955 [expr {$lower_n_cut - 0.145}] 2.185 $zi::vphib_y
+
+# ports in schematic order
+zi::pin_port $params A
+zi::pin_port $params B
+zi::pin_port $params Y
+zi::frame_ports
+
+set nsdm_low [expr {max(0.98, ceil(($lower_n1 + 0.125) * 100 - 1e-6) / 100.0)}]
+set nsdm_high [expr {min(4.46, floor(($upper_n0 - 0.125) * 100 + 1e-6) / 100.0)}]
+set psdm_bands [list \
+    [expr {floor(($lower_p0 - 0.125) * 100 + 1e-6) / 100.0}] [expr {ceil(($lower_p1 + 0.125) * 100 - 1e-6) / 100.0}] \
+    [expr {floor(($upper_p0 - 0.125) * 100 + 1e-6) / 100.0}] [expr {ceil(($upper_p1 + 0.125) * 100 - 1e-6) / 100.0}]]
+zi::implants [list [list nsdm 0.19 $nsdm_low] \
+    [list psdm {*}[lrange $psdm_bands 0 1]] [list psdm {*}[lrange $psdm_bands 2 3]] \
+    [list nsdm $nsdm_high 5.25]]
+zi::finish $name zi_dbl
+zi::write_views $name $out_folder
