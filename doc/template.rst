@@ -123,6 +123,33 @@ gates for hvtp.
 The fourth column is why the cell is 10.01 um2, against 7.51 um2 for twice
 sky130_fd_sc_hd__inv_1. That miss is listed in signoff/pending.
 
+zi_mq_xor2_1
+------------
+
+The XOR is nine sites wide (4.14 um). Its output stage takes the upper half:
+the pull-up chain P1, M1, M3, M4, M2 in the upper pfet band and the pull-down
+chain M8, M6, M5, M7, N1 in the upper nfet band, with A, AN and BN on gate
+columns that both chains share. The two input inverters take the lower half,
+pfets above nfets, so that AN and BN leave their drains straight upward to
+pads under VPWR and feed the shared columns from below. P1 and PA1 share one
+VPHIB column, and A runs as one poly column through all four bands.
+
+The pull-up chain is contacted at every node, so li1 crosses the upper pfet
+band only beside its ends. The left end carries VPHI down from P1's source to
+the inverters, the right end carries VPHIB up to N1's source. B is the input
+left over: M8 and M2 sit at opposite ends of the stage, so their pads in the
+gap above the pfets are joined in met1 above the VPHI track. M8's pad cannot
+sit over P1's end cap, where poly spacing below and licon.14 above leave no
+room with the 0.52 um nfets, so it moves left of the chains next to the A pin
+strap. Together these cost the two sites over the kit's xor2_1 (22.52 um2
+against 17.52 um2).
+
+The pins are A on the left edge, B in the lower right corner and Y on the
+output contact of the pull-up chain. A lands on four met1 tracks, B and Y on
+two each. The generator takes one width for each band and accepts upper nfets
+up to 0.56 um, upper pfets from 0.48 um and lower nfets up to 0.65 um while
+the lower pfets stay at 0.42 um.
+
 zi_tap_1
 --------
 

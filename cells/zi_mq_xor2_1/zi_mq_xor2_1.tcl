@@ -1,17 +1,27 @@
 # zi_mq_xor2_1 layout generator (Magic batch)
 #
-# The XOR stage fills the upper half: its pull-up chain in the upper pfet band
-# and its pull-down chain in the upper nfet band, with A, AN and BN on shared
-# gate columns. The two input inverters sit in the lower half, pfets above
-# nfets, and send AN and BN up to pads under VPWR. Every clock device has one
-# clock nearby and takes the other over a long li1 strap: VPHI comes down the
-# left, VPHIB goes up the right (R1).
+# The XOR stage fills the upper half, its pull-up chain in the upper pfet band
+# and its pull-down chain in the upper nfet band, with A, AN and BN on gate
+# columns shared by both. The two input inverters fill the lower half and send
+# AN and BN up to pads under VPWR. Every clock device reaches one clock
+# directly and the other over a long strap: VPHI comes down the left from P1's
+# source, VPHIB goes up the right (R1) to N1's source.
+#
+# The cell is nine sites wide, not seven, because li1 can cross the fully
+# contacted XOR pull-up band only beside its two ends, and with 0.52 um nfets
+# M8's pad cannot sit over P1's end cap (0.21 um poly spacing below it, 0.19 um
+# of licon.14 above), so M8's pad and the A pin strap both need room left of
+# the chains.
+#
+# Supported widths: upper nfet up to 0.56 um, upper pfet from 0.48 um; the
+# lower gap fits lower nfets up to 0.65 um while the lower pfets stay at
+# 0.42 um. Outside these the generator stops with an error.
 
 source [file join [file dirname [info script]] .. .. layout template.tcl]
 set params [zi::open_cell [info script]]
 set name [dict get $params cell]
 
-# device widths, one for each band, from the schematic
+# device widths, one for each band, as in the schematic
 set lower_nfet 0.42
 set lower_pfet 0.42
 set upper_pfet 0.84
@@ -30,8 +40,8 @@ set upper_n0 [expr {$upper_n1 - $upper_nfet}]
 # Poly contact rows. The upper gap holds the pads of the upper nfet gates
 # (M8's sits left of the chain, clear of P1's end cap), the lower gap the
 # clock pads of the inverters, the middle the AN, BN and PB1 pads.
-set upper_pad [expr {$upper_p1 + 0.35}]
-set m8_pad [expr {$upper_p1 + 0.475}]
+set upper_pad [expr {max($upper_p1 + 0.35, 4.28)}]
+set m8_pad [expr {max($upper_p1 + 0.475, 4.405)}]
 set middle_pad 2.665
 set lower_pad [expr {$lower_n1 + 0.275}]
 if {$upper_pad + 0.085 > $upper_n0 - 0.19 || $m8_pad + 0.015 > $upper_n0 - 0.075
@@ -59,6 +69,9 @@ set lower_p_cuts [cut_rows [expr {$lower_p1 - 0.165}] -0.34 [cut_count $lower_pf
 set high_cut [lindex $lower_p_cuts 0]
 set upper_p_cuts [cut_rows [expr {$upper_p0 + 0.165}] 0.34 [cut_count $upper_pfet]]
 set y_cuts [cut_rows [expr {$upper_p0 + 0.335}] 0.34 [cut_count [expr {$upper_pfet - 0.17}]]]
+if {$upper_pfet < 0.48} {
+    error "zi_mq_xor2_1: the Y contact of a pfet under 0.48 um cannot clear the q link"
+}
 
 # diffusion
 zi::draw ndiff 1.075 $lower_n0 3.065 $lower_n1
@@ -138,7 +151,7 @@ foreach x {0.78 1.62 2.52 3.55} {
     zi::contact_column ndiffc $x $upper_n_cuts
 }
 
-# A: pad in the upper gap, under M8's pad and down the left edge
+# A: pad in the upper gap, strap under M8's pad to the pin on the left edge
 zi::pin_stripe $params A
 zi::draw locali 0.145 3.98 1.495 4.15
 zi::draw locali 1.325 3.98 1.495 [expr {$upper_pad + 0.165}]
@@ -195,8 +208,8 @@ zi::draw locali 3.465 [expr {$middle_pad - 0.005}] 3.635 [expr {$upper_n_cut + 0
 zi::draw locali 3.065 [expr {$middle_pad - 0.005}] 3.785 [expr {$middle_pad + 0.165}]
 zi::draw locali 3.615 1.445 3.785 [expr {$middle_pad + 0.165}]
 zi::cut viali 3.7 $zi::vphib_y
-zi::cut viali 2.07 $lower_n_cut
-zi::draw metal1 1.955 [expr {$lower_n_cut - 0.145}] 2.185 $zi::vphib_y
+zi::cut viali 2.07 [lindex $lower_n_cuts end]
+zi::draw metal1 1.955 [expr {[lindex $lower_n_cuts end] - 0.145}] 2.185 $zi::vphib_y
 
 # ports in schematic order
 zi::pin_port $params A
@@ -204,6 +217,7 @@ zi::pin_port $params B
 zi::pin_port $params Y
 zi::frame_ports
 
+# implant bands from the diffusion, on Magic's 0.01 um grid
 set nsdm_low [expr {max(0.98, ceil(($lower_n1 + 0.125) * 100 - 1e-6) / 100.0)}]
 set nsdm_high [expr {min(4.46, floor(($upper_n0 - 0.125) * 100 + 1e-6) / 100.0)}]
 set psdm_bands [list \
