@@ -289,5 +289,32 @@ max_capacitance. With 50 fF and more at ss -40 C, and with 100 fF at tt 27 C,
 Y no longer reaches its stated high, and those points stay listed in
 signoff/pending.
 
-The Liberty energy of the NAND is not yet held to a second full-sine
-simulation. The Liberty energy bench covers zi_mq_inv_1 alone.
+The Liberty energy bench (``benches/liberty_energy.tcl -cell zi_mq_nand2_1``)
+holds the 1.48 ns row of the tables to a second full-sine simulation. It runs
+one copy of the NAND for each of the three transition pairs and each load, A
+and B driven as in characterisation, and compares every rise and fall entry
+with the worst arc of that edge, and each VPHI state at 9 fF with the worst
+period in which Y is evaluated again. The rows liberty_energy_nand2_least and
+liberty_energy_nand2_greatest hold every entry to within 10 percent. Ratios of
+the simulated energy to the Liberty entry, from the bench run with
+``-corner``:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt_027C_1v80
+     - ss_n40C_1v80
+     - tt_125C_1v80
+   * - Least ratio
+     - 0.996
+     - 0.995
+     - 0.996
+   * - Greatest ratio
+     - 1.002
+     - 1.004
+     - 1.001
+
+The least ratio is the fall at 1 fF at tt 27 C and ss -40 C, and VPHI with A
+and B high at tt 125 C. The greatest is VPHI with A and B low at every corner.
