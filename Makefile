@@ -2,7 +2,7 @@
 
 CELLS := zi_mq_inv_1 zi_mq_nand2_1 zi_mq_xor2_1 zi_tap_1
 # cells with Liberty, characterised at the CI corners
-CHAR_CELLS := zi_mq_inv_1 zi_mq_nand2_1
+CHAR_CELLS := zi_mq_inv_1 zi_mq_nand2_1 zi_mq_xor2_1
 CORNERS := tt_027C_1v80 ss_n40C_1v80 tt_125C_1v80
 BUILD := $(CURDIR)/build
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -19,7 +19,7 @@ VERILOG := $(CHAR_CELLS:%=$(BUILD)/verilog/%.v)
 CHAR := char/characterise.tcl char/queue.tcl char/measure.tcl char/config.tcl \
 	char/edges.tcl char/decks.tcl char/mqserl.tcl char/liberty.tcl char/specify.tcl
 
-.PHONY: all build check test signoff corners views extract lib clean max-capacitance plots
+.PHONY: all build check test signoff corners views extract lib clean max-capacitance plots sizing
 .DELETE_ON_ERROR:
 
 all: build signoff
@@ -95,6 +95,11 @@ max-capacitance: $(NETLISTS)
 	        tclsh benches/full_sine.tcl -sweep -cell $$cell -corner $$corner || exit 1; \
 	    done; \
 	done
+
+# widths of the two-input cells, on their schematics
+sizing:
+	tclsh benches/sizing.tcl -cell zi_mq_nand2_1
+	tclsh benches/sizing.tcl -cell zi_mq_xor2_1
 
 plots: $(NETLISTS) $(KIT_NETLISTS)
 	tclsh benches/energy.tcl -cell zi_mq_inv_1 -corner tt_027C_1v80 -out $(BUILD)/plots/energy

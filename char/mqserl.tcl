@@ -307,15 +307,19 @@ proc mqserl::input_deck {cell slews loads} {
 }
 
 # One probe of a constraint search: simulate at offset $trial and set margin
-# to how far the held output lies outside the capture share of the
-# reference, so the cell works where margin is zero or less
-proc mqserl::probe {stop resolution at} {
+# to how far the held output lies beyond the capture share of the reference
+# towards the other value, so the cell works where margin is zero or less.
+# held is the value the output must hold. A level nearer its own rail than
+# the reference is no failure: a late move that shares charge can leave the
+# reference itself part of the way out.
+proc mqserl::probe {stop resolution at held} {
     set tolerance [expr {$::mqserl::capture_share * $::deck::vdd}]
+    set away [expr {$held ? "\$yref - yend" : "yend - \$yref"}]
     set text "alterparam off=\$trial\n"
     append text "reset\n"
     append text "[deck::tran $stop $resolution 300]\n"
     append text "meas tran yend find v(y_c) at=[deck::number $at]\n"
-    append text "let marginv = abs(yend - \$yref) - $tolerance\n"
+    append text "let marginv = $away - [deck::number $tolerance]\n"
     append text "set margin = \"\$&marginv\"\n"
     append text "destroy all\n"
     append text "let runs = runs + 1\n"
@@ -349,6 +353,9 @@ proc mqserl::constraint_deck {cell kind pin side value vphi_slews input_slews} {
     set vdd $::deck::vdd
     set levels [dict get $cell levels]
     set old [dict merge $side [dict create $pin [expr {1 - $value}]]]
+    set new [dict merge $side [dict create $pin $value]]
+    # a setup reference captures the new vector, a hold reference the old
+    set held [deck::evaluate [dict get $cell function] [expr {$kind eq "setup" ? $new : $old}]]
 
     set text [deck::header "[dict get $cell name] $kind of $pin [direction $value] at [dict get $cell corner name]" \
         [dict get $cell corner] [dict get $cell netlist]]
@@ -405,12 +412,12 @@ proc mqserl::constraint_deck {cell kind pin side value vphi_slews input_slews} {
         # reference held level
         append text "set trial = [deck::number $reference]\n"
         append text "set yref = 0\n"
-        append text [string map {"let marginv" "set yref = \"\$&yend\"\nlet marginv"} [probe $stop $resolution $at]]
+        append text [string map {"let marginv" "set yref = \"\$&yend\"\nlet marginv"} [probe $stop $resolution $at $held]]
         append text "set hi = \$trial\nset high_margin = \$margin\nset valid = 1\nset last = 0\n"
 
         # the bracket must hold: the failing end fails
         append text "set trial = [deck::number $fails]\n"
-        append text [probe $stop $resolution $at]
+        append text [probe $stop $resolution $at $held]
         append text "set lo = \$trial\nset low_margin = \$margin\n"
         append text "let marginv = \$margin\nif marginv <= 0\n  set valid = 0\nend\n"
 
@@ -420,7 +427,7 @@ proc mqserl::constraint_deck {cell kind pin side value vphi_slews input_slews} {
                 append text "let trialv = \$found $sign (0.1e-9 + 0.25 * abs(\$found))\n"
                 append text "if trialv > \$lo\n if trialv < \$hi\n"
                 append text "  set trial = \"\$&trialv\"\n"
-                append text [probe $stop $resolution $at]
+                append text [probe $stop $resolution $at $held]
                 append text [narrow]
                 append text " end\nend\n"
             }
@@ -437,7 +444,7 @@ proc mqserl::constraint_deck {cell kind pin side value vphi_slews input_slews} {
         append text " if trialv < \$lo + guard\n  let trialv = \$lo + guard\n end\n"
         append text " if trialv > \$hi - guard\n  let trialv = \$hi - guard\n end\n"
         append text " set trial = \"\$&trialv\"\n"
-        append text [probe $stop $resolution $at]
+        append text [probe $stop $resolution $at $held]
         append text [narrow]
         append text " let steps = steps + 1\n"
         append text "end\n"

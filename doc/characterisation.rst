@@ -39,7 +39,7 @@ An MQSERL cell is modelled as a latch that is open while VPHI is high. Its outpu
      - VPHI slew
      - energy of a period in which Y is evaluated again, the greatest over the loads, because an input pin's table has no load axis
 
-The grids are the plan's. The VPHI and input slews are 0.74, 1.48, 2.95, 14.8 and 73.8 ns (a sine at 400, 200, 100, 20 and 4 MHz), and the loads run in five steps from 1 fF to the cell's max_capacitance, which the full-sine bench sets (13 fF for zi_mq_inv_1, see its datasheet). Constraint tables use 0.74, 1.48 and 73.8 ns on both axes. The specify block takes its delays at 1.48 ns and the middle load (6.5 fF for zi_mq_inv_1), and its limits at 1.48 ns on both pins, as minimum, typical and maximum over the three corners, where typical is tt_027C_1v80.
+The grids are the plan's. The VPHI and input slews are 0.74, 1.48, 2.95, 14.8 and 73.8 ns (a sine at 400, 200, 100, 20 and 4 MHz), and the loads run in five steps from 1 fF to the cell's max_capacitance, which the full-sine bench sets (13 fF for zi_mq_inv_1, 9 fF for zi_mq_nand2_1 and 7.5 fF for zi_mq_xor2_1, see the datasheets). Every table with a load axis carries its own index_1 and index_2, because the cells differ in max_capacitance, and the library's templates hold the first cell's grid. Constraint tables use 0.74, 1.48 and 73.8 ns on both axes. The specify block takes its delays at 1.48 ns and the middle load of each cell (6.5 fF for zi_mq_inv_1), and its limits at 1.48 ns on both pins, as minimum, typical and maximum over the three corners, where typical is tt_027C_1v80.
 
 Edges, levels and thresholds
 ----------------------------
@@ -53,7 +53,7 @@ For the A to Y arc we also simulated a third history, with the cell opened on th
 Setup and hold
 --------------
 
-An MQSERL cell captures A as VPHI falls, and a late A leaves the output held part of the way. For setup, A moves to its new level a time s before VPHI falls through 0.9 V. For hold, A moves from the level it held a time h after VPHI falls. The reference run moves A long before VPHI starts to fall (setup) or long after it has fallen (hold), and the cell works when the held output at the end of the run lies within 10 percent of vdd of the reference. The hold reference is a late move and not an A that never moves, because a move after closing still shares charge between the held output and the stack. Against an A that never moved, the held level differed by more than 1 percent of vdd at every h we tried.
+An MQSERL cell captures A as VPHI falls, and a late A leaves the output held part of the way. For setup, A moves to its new level a time s before VPHI falls through 0.9 V. For hold, A moves from the level it held a time h after VPHI falls. The reference run moves A long before VPHI starts to fall (setup) or long after it has fallen (hold), and the cell works when the held output at the end of the run has moved no more than 10 percent of vdd from the reference towards the other value. A level nearer its own rail than the reference counts as working. In zi_mq_xor2_1 a late move shares charge with the stage and leaves the reference itself 0.2 V off the rail, while an earlier move lets the open cell pull Y back to 0.02 V (hold of A falling with B high, ss -40 C). A two-sided test took that better level for a failure, which made the hold 0.27 ns too pessimistic for sign-off. The hold reference is a late move and not an A that never moves, because a move after closing still shares charge between the held output and the stack. Against an A that never moved, the held level differed by more than 1 percent of vdd at every h we tried.
 
 Each search starts from a bracket whose failing end is checked first, narrows it around the result of the previous grid point, and then takes false-position steps with the Illinois rule until the bracket is 2 ps wide. It stops after 40 steps, and a bracket that fails to hold or to close is a failed measure. A search takes about 13 runs.
 

@@ -17,8 +17,8 @@ module zi_mq_inv_1 (A, Y, VPHI, VPHIB, VPWR, VGND);
   specify
     (VPHI => Y) = (1.127:1.438:3.262, 0.9915:1.035:1.227);
     (A => Y) = (0.714:1.068:3.016, 0.3235:0.3235:0.6646);
-    $setuphold(negedge VPHI, posedge A, 1.019:1.019:1.371, -0.9593:-0.7449:-0.7449);
-    $setuphold(negedge VPHI, negedge A, 1.162:1.602:2.921, -1.866:-1.217:-0.8198);
+    $setuphold(negedge VPHI, posedge A, 1.019:1.019:1.371, -0.9602:-0.745:-0.745);
+    $setuphold(negedge VPHI, negedge A, 1.162:1.602:2.921, -1.867:-1.217:-0.8198);
   endspecify
 endmodule
 `default_nettype wire

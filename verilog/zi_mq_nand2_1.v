@@ -19,10 +19,10 @@ module zi_mq_nand2_1 (A, B, Y, VPHI, VPHIB, VPWR, VGND);
     (VPHI => Y) = (1.125:1.442:3.372, 1.115:1.175:1.446);
     (A => Y) = (0.6766:1.049:2.993, 0.3887:0.3887:0.7669);
     (B => Y) = (0.7184:1.084:3.137, 0.4591:0.4591:0.8959);
-    $setuphold(negedge VPHI, posedge A, 1.124:1.124:1.516, -1.038:-0.8198:-0.8198);
+    $setuphold(negedge VPHI, posedge A, 1.124:1.124:1.516, -1.038:-0.8203:-0.8203);
     $setuphold(negedge VPHI, negedge A, 1.202:1.671:3.287, -1.918:-1.218:-0.7958);
-    $setuphold(negedge VPHI, posedge B, 1.177:1.191:1.632, -1.245:-0.9437:-0.9437);
-    $setuphold(negedge VPHI, negedge B, 1.261:1.718:3.45, -2.102:-1.324:-0.9037);
+    $setuphold(negedge VPHI, posedge B, 1.177:1.192:1.632, -1.244:-0.9452:-0.9452);
+    $setuphold(negedge VPHI, negedge B, 1.261:1.718:3.45, -2.102:-1.324:-0.9036);
   endspecify
 endmodule
 `default_nettype wire

@@ -1,0 +1,47 @@
+# Constraint searches, without ngspice
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+foreach part {edges decks mqserl} {
+    source [file join $root char $part.tcl]
+}
+
+proc margin_line {held} {
+    lindex [regexp -inline -line {^let marginv = .*$} [mqserl::probe 10e-9 1e-12 9e-9 $held]] 0
+}
+
+test char_constraint-1.1 {a held 0 fails only as it rises past the reference} -body {
+    margin_line 0
+} -result {let marginv = yend - $yref - 0.18}
+
+test char_constraint-1.2 {a held 1 fails only as it falls past the reference} -body {
+    margin_line 1
+} -result {let marginv = $yref - yend - 0.18}
+
+# the XOR at ss -40 C holds 0.203 V after a late move and 0.023 V after an
+# early one, which is no failure
+test char_constraint-1.3 {a level nearer the rail than the reference works} -body {
+    set yref 0.203
+    set yend 0.023
+    expr {$yend - $yref - 0.18 <= 0}
+} -result 1
+
+test char_constraint-2.1 {a NAND hold reference keeps the old output} -body {
+    set cell [dict create name zi_mq_nand2_1 inputs {A B} output Y function {!(A&B)} \
+        levels {A {0.65 1.13} B {0.65 1.13} Y {0.65 1.13}} corner [deck::corner tt_027C_1v80] \
+        netlist unused.spice ports {A B Y VPHI VPHIB VPWR VGND} \
+        waveform {{0 0} {0.5 0.5} {1 1}}]
+    set deck [mqserl::constraint_deck $cell hold A {B 1} 0 {0.74e-9} {0.74e-9}]
+    regexp -line {^let marginv = .*$} [dict get $deck text] line
+    set line
+} -result {let marginv = yend - $yref - 0.18}
+
+test char_constraint-2.2 {a NAND setup reference takes the new output} -body {
+    set deck [mqserl::constraint_deck $cell setup A {B 1} 0 {0.74e-9} {0.74e-9}]
+    regexp -line {^let marginv = .*$} [dict get $deck text] line
+    set line
+} -result {let marginv = $yref - yend - 0.18}
+
+cleanupTests

@@ -14,6 +14,7 @@ Every cell is 5.44 um high on its own double-height site, zi_dbl, with ground on
 | `make corners` | Runs the sign-off at all fifteen corners (signoff/zirad_corners.toml), outside CI |
 | `make views` | Copies the rebuilt LEF, Liberty and Verilog over the committed ones after a change, which the rebuilt check then holds |
 | `make max-capacitance` | Sweeps the load of the full-sine bench at the CI corners for every characterised cell, or for one with `CELL=NAME`, the study that sets max_capacitance |
+| `make sizing` | Runs the sizing study of the two-input cells on their schematics (doc/sizing_study.rst), outside CI |
 | `make plots` | Runs the energy bench at tt 27 C and draws the energy plot of the zi_mq_inv_1 datasheet with gnuplot |
 
 Sign-off is `signoff`, the machine's sign-off command, which the project configures in signoff/zirad.toml. Its last line is the verdict. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, and that file lists every figure not met yet and every cell, row and fault of the specification that is not built yet. CI prints the file at the end of every run, whether the run passed or not.
@@ -39,7 +40,7 @@ The slowest input states of the full-sine bench are a table in benches/full_sine
 
 A bench runs by hand as, for example, `tclsh benches/swing.tcl -cell zi_mq_nand2_1 -corner ss_n40C_1v80`, with its runs under build/benches/swing/zi_mq_nand2_1/ss_n40C_1v80. `-workers N` sets the number of ngspice runs at once, which is otherwise one for each core.
 
-The chain bench sets the library's depth rule. A path of MQSERL cells that must settle in one E may hold at most 4 cells at a 200 MHz power clock and 2 at 400 MHz when each drives 5 fF, and 2 and 1 when each drives its max_capacitance (ss -40 C, datasheet of zi_mq_inv_1).
+The chain bench sets the library's depth rule. A path of MQSERL cells that must settle in one E may hold at most 4 cells at a 200 MHz power clock and 2 at 400 MHz when each drives 5 fF, and 2 and 1 when each drives its max_capacitance (ss -40 C, datasheet of zi_mq_inv_1). zi_mq_xor2_1 counts as two cells, because it makes the complements of its inputs in a first stage of its own.
 
 ## Tools
 
@@ -93,7 +94,7 @@ Build output goes to build/ and is never committed, nor are GDS, extraction file
 |---|---|---|
 | zi_mq_inv_1 | Y = !A, MQSERL | drawn, characterised at the CI corners, benches and datasheet |
 | zi_tap_1 | well and substrate tap for the zi_dbl site | drawn |
-| zi_mq_nand2_1 | Y = !(A & B), MQSERL | not yet |
-| zi_mq_xor2_1 | Y = A ^ B, MQSERL | not yet |
+| zi_mq_nand2_1 | Y = !(A & B), MQSERL | drawn, characterised at the CI corners, benches and datasheet |
+| zi_mq_xor2_1 | Y = A ^ B, MQSERL, complements made inside, two stages deep | drawn, characterised at the CI corners, benches and datasheet |
 | zi_dc_maj3_1 | X = maj(A, B, C) and X_N, dual-rail cascode | not yet |
 | zi_rs_buf_1 | X = A, static restoring buffer on VPWR | not yet |
