@@ -12,12 +12,6 @@ namespace eval sizing {
     variable pfet_widths {0.42 0.55 0.65 0.84}
     variable nfet_widths {0.42 0.52 0.65}
 
-    # Input strings of Performance Analysis of Modified QSERL Circuit
-    # (Sections 3.3 and 3.4), one period of each
-    variable strings {
-        zi_mq_nand2_1 {A {1 0 0} B {1 1 0}}
-        zi_mq_xor2_1 {A {1 1 0} B {1 0 0}}
-    }
 
     # Groups of devices sized together, by instance name. The complement
     # inverters of the XOR are tried at the inverter's sizes and at the least.
@@ -143,9 +137,8 @@ proc sizing::periods {bits} {
 # Bits of one pass: the longest string twice over, one to warm up and
 # one measured, in whole data cycles of two bits
 proc sizing::pass_bits {cell} {
-    variable strings
     set length 1
-    foreach string [dict values [dict get $strings $cell]] {
+    foreach string [dict values [sine::paper_strings $cell]] {
         set length [expr {$length * [llength $string] / [gcd $length [llength $string]]}]
     }
     if {$length % 2} {
@@ -164,7 +157,6 @@ proc sizing::gcd {a b} {
 # One run: the cell with each input from a zi_mq_inv_1 schematic driver on
 # its own clock sources, so that energy spent on the inputs is counted too
 proc sizing::deck {cell variant netlist corner} {
-    variable strings
     variable clock
     variable load
     variable steps_per_period
@@ -172,7 +164,8 @@ proc sizing::deck {cell variant netlist corner} {
     set vdd $::deck::vdd
     set period [expr {1.0 / $clock}]
     set driver_netlist [file join $::sine::root cells zi_mq_inv_1 zi_mq_inv_1.cdl]
-    set inputs [dict keys [dict get $strings $cell]]
+    set strings [sine::paper_strings $cell]
+    set inputs [dict keys $strings]
     set count [expr {2 * [pass_bits $cell]}]
 
     set text [deck::header "$cell sizing [variant_name $variant] at [dict get $corner name]" $corner $netlist]
@@ -189,7 +182,7 @@ proc sizing::deck {cell variant netlist corner} {
     set nets [dict create Y y VPHI vphi_t VPHIB vphib_t VPWR vpwr_t VGND 0]
     foreach input $inputs {
         set net [string tolower $input]
-        set bits [bits [dict get $strings $cell $input] $count]
+        set bits [bits [dict get $strings $input] $count]
         set inverted {}
         foreach bit $bits {
             lappend inverted [expr {!$bit}]
@@ -237,13 +230,12 @@ proc sizing::deck {cell variant netlist corner} {
 
 # Measured bits and the output each must hold, as index value pairs
 proc sizing::held_bits {cell} {
-    variable strings
     set spec [characterise::read_spec [file join $::sine::root cells $cell $cell.char]]
     set pass [pass_bits $cell]
     set held {}
     for {set index $pass} {$index < 2 * $pass} {incr index} {
         set vector [dict create]
-        dict for {input string} [dict get $strings $cell] {
+        dict for {input string} [sine::paper_strings $cell] {
             dict set vector $input [lindex [bits $string [expr {$index + 1}]] end]
         }
         lappend held $index [deck::evaluate [dict get $spec function] $vector]
