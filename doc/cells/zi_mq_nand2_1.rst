@@ -122,7 +122,7 @@ Figures
      - signoff run signoff/zirad.toml (pex)
    * - Stated swing, held low / held high
      - at most 0.65 V / at least 1.13 V
-     - swing bench, all fifteen corners
+     - swing bench, CI corners (one make-corners miss, below)
    * - Input levels
      - 0.65 V / 1.13 V
      - the stated swing of the driving MQSERL cell
@@ -162,6 +162,14 @@ volts, the worst over those runs, from ``signoff run signoff/zirad.toml``
      - 1.198
      - 0.580
      - 4 MHz, 5 fF
+
+We also ran the swing bench at all fifteen corners (``tclsh benches/swing.tcl
+-cell zi_mq_nand2_1 -corner CORNER``). The low stays under 0.65 V everywhere,
+at most 0.646 V (sf 125 C). The high misses by 3 mV at fs 125 C, where Y holds
+1.127 V at 4 MHz and 5 fF, and is at least 1.138 V elsewhere. The miss is
+listed in signoff/pending. Stating a library swing of 1.12 V would cure it,
+but every cell would then have to be characterised again at the new input
+levels.
 
 Load and speed
 --------------

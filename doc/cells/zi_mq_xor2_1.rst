@@ -179,6 +179,13 @@ max_capacitance, from ``signoff run signoff/zirad.toml`` (bench swing_xor2):
 With 20 fF at 400 MHz, beyond max_capacitance, Y holds only 0.74 V high at
 ss -40 C, so the row swing_xor2_high misses there and stays listed.
 
+At all fifteen corners (``tclsh benches/swing.tcl -cell zi_mq_xor2_1 -corner
+CORNER``) the low stays under 0.65 V, at most 0.629 V (sf 125 C). Within
+max_capacitance the high misses by 10 mV at fs 125 C (1.120 V at 4 MHz and
+5 fF) and is at least 1.137 V elsewhere. With 20 fF at 400 MHz it also falls
+short at tt -40 C, ss 27 C, sf -40 C and sf 27 C. These misses are listed in
+signoff/pending.
+
 Load and speed
 --------------
 
