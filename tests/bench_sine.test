@@ -216,6 +216,27 @@ test bench_sine-7.8 {under signoff a netlist without the cell fails} -setup save
     sine::cell_context swing {-cell zi_mq_inv_1}
 } -cleanup restore_environment -returnCodes error -match glob -result {deck: no subcircuit zi_mq_inv_1 in *}
 
+# A project whose library.toml gives the NAND no levels and the XOR none for Y
+proc in_project {folder body} {
+    set saved $::sine::root
+    set ::sine::root [file join $::cases $folder]
+    try {
+        uplevel 1 $body
+    } finally {
+        set ::sine::root $saved
+    }
+}
+
+test bench_sine-7.9 {a cell without levels fails} -setup save_environment -body {
+    signoff 1.8
+    in_project no_levels {sine::cell_context swing {-cell zi_mq_nand2_1}}
+} -cleanup restore_environment -returnCodes error -result {swing: signoff/library.toml gives no levels for zi_mq_nand2_1}
+
+test bench_sine-7.10 {a cell without levels for its output fails} -setup save_environment -body {
+    signoff 1.8
+    in_project no_levels {sine::cell_context swing {-cell zi_mq_xor2_1}}
+} -cleanup restore_environment -returnCodes error -result {swing: signoff/library.toml gives no levels for zi_mq_xor2_1 pin Y}
+
 test bench_sine-8.1 {the driver comes from the extracted folder when the cell lacks it} -body {
     lassign [sine::driver_netlist swing [file join $extracted zi_mq_nand2_1.spice] $extracted] netlist include
     list [file tail $netlist] [regexp {^\.include "[^"]*zi_mq_inv_1\.spice"\n$} $include]
