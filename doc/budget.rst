@@ -16,7 +16,7 @@ CI must end within 60 minutes on a machine with 2 cores. We budget time as the n
    * - Build
      - cells, extraction and routed block (8 min), characterisation (15 min)
      - 23 min
-     - 1186 s, of which 1171 s characterisation
+     - 1238 s, of which 1224 s characterisation
    * - Tests
      - tclsh tests/all.tcl
      - 2 min
@@ -24,9 +24,9 @@ CI must end within 60 minutes on a machine with 2 cores. We budget time as the n
    * - Sign-off
      - signoff run (25 min), our own benches (5 min)
      - 30 min
-     - 649 s, of which 622 s for the spec check and its bench rows
+     - 744 s, of which 717 s for the spec check and its bench rows
 
-The stages add up to 55 minutes, which leaves 5 minutes for setting up the machine. The measured column is CI on zi_mq_inv_1, zi_mq_nand2_1, zi_mq_xor2_1 and zi_tap_1, taken with ``.ci/run`` on a fresh clone pinned to 2 cores (``taskset -c 0,1``), 30 min 37 s in all. Two parts are over their share. Characterisation takes 19.5 minutes against 15, and the bench rows take about 10 minutes against 5. CI as a whole still ends in half its hour, but the last two first-release cells and the routed block must fit in the other half, which they will not at the rate the XOR set (see below).
+The stages add up to 55 minutes, which leaves 5 minutes for setting up the machine. The measured column is CI on zi_mq_inv_1, zi_mq_nand2_1, zi_mq_xor2_1 and zi_tap_1, taken with ``.ci/run`` on a fresh clone pinned to 2 cores (``taskset -c 0,1``), 33 min 4 s in all. Two parts are over their share. Characterisation takes 20.4 minutes against 15, and the bench rows take about 12 minutes against 5. CI as a whole still ends in half its hour, but the last two first-release cells and the routed block must fit in the other half, which they will not at the rate the XOR set (see below).
 
 Benches
 -------
@@ -107,7 +107,7 @@ The benches of the two-input cells were timed the same way on their schematic st
      - 4.0 / 4.1
      - 8
 
-The XOR costs most, because it holds 18 transistors against the inverter's 4 and its swing walk has nine vectors. Its Liberty energy bench runs 20 copies of the cell in one ngspice run, about 84 s a corner on one core. On the extracted cells in CI, the spec check with every bench row took 622 s for the three corners, so the own benches overrun their 5 minutes by about 5. The largest parts to cut are the XOR's swing, energy and Liberty energy runs.
+The XOR costs most, because it holds 18 transistors against the inverter's 4 and its swing walk has nine vectors. Its Liberty energy bench runs 20 copies of the cell in one ngspice run, about 84 s a corner on one core. On the extracted cells in CI, the spec check with every bench row took 717 s for the three corners, so the own benches overrun their 5 minutes by about 7. The largest parts to cut are the XOR's swing, energy and Liberty energy runs.
 
 Characterisation
 ----------------
@@ -160,7 +160,7 @@ We project the five first-release cells from these figures, scaling each part by
 
 The five cells come to about 1,660 s of ngspice, which is 14 minutes on 2 cores, inside the 15 minutes of the characterisation budget with little to spare.
 
-The two-input cells came in over this projection. In the CI run above, the three cells took 2,339 s of ngspice in 10,358 runs, 1,171 s of wall time on 2 cores:
+The two-input cells came in over this projection. In the CI run above, the three cells took 2,436 s of ngspice in 10,358 runs, 1,224 s of wall time on 2 cores:
 
 .. list-table::
    :header-rows: 1
@@ -171,15 +171,15 @@ The two-input cells came in over this projection. In the CI run above, the three
      - Measured (s)
    * - zi_mq_inv_1
      - 126
-     - 139
+     - 118
    * - zi_mq_nand2_1
      - 280
-     - 387
+     - 359
    * - zi_mq_xor2_1
      - 500
-     - 1,813
+     - 1,959
 
-The projection scaled the number of instances and decks but not the size of each instance, and a run costs about as much as the transistors it holds. Every XOR instance has 18 against the inverter's 4. Of the XOR's 1,813 s, the input arcs take 641 s (16 instances in each run), the setup and hold searches 720 s (16 decks), energy 229 s and the VPHI arcs 193 s. Scaled the same way, zi_dc_maj3_1 would take well over its projected 740 s, so CI cannot take it as things stand. Before it is added, the input-arc and constraint decks must get cheaper, for example by running only the histories and side states that set each table entry once the slowest ones are known. The constraint searches are the largest part, so they are the first place to cut grid points when a cell is measured over its share. To fit, the A to Y tables already run two histories instead of three (doc/characterisation.rst).
+The projection scaled the number of instances and decks but not the size of each instance, and a run costs about as much as the transistors it holds. Every XOR instance has 18 against the inverter's 4. Of the XOR's 1,959 s, the input arcs take 656 s (16 instances in each run), the setup and hold searches 822 s (16 decks), energy 255 s and the VPHI arcs 196 s. Scaled the same way, zi_dc_maj3_1 would take well over its projected 740 s, so CI cannot take it as things stand. Before it is added, the input-arc and constraint decks must get cheaper, for example by running only the histories and side states that set each table entry once the slowest ones are known. The constraint searches are the largest part, so they are the first place to cut grid points when a cell is measured over its share. To fit, the A to Y tables already run two histories instead of three (doc/characterisation.rst).
 
 Earlier stages
 --------------
