@@ -107,6 +107,11 @@ E.
 
 The complement inverters at the zi_mq_inv_1 sizes cost 0.7 to 1.3 fJ more in
 every stage variant and never gain margin, so they are drawn at 0.42 / 0.42 um.
+That choice was wrong outside the CI corners. Sign-off's logic check at sf
+-40 C and sf 27 C, with the inputs held at 0.65 V and VPHI high, finds the
+least complement inverters unable to drive AN and BN high (datasheet of
+zi_mq_xor2_1). A study that sets the size of the complements must also run
+that static case at the skewed corners.
 
 The chosen sizes, now in the schematics, are:
 

@@ -186,6 +186,22 @@ max_capacitance the high misses by 10 mV at fs 125 C (1.120 V at 4 MHz and
 short at tt -40 C, ss 27 C, sf -40 C and sf 27 C. These misses are listed in
 signoff/pending.
 
+Logic at the skewed corners
+---------------------------
+
+``make corners`` runs sign-off's logic check at all fifteen corners, with VPHI
+held high or low and the inputs at the stated 0.65 / 1.13 V. At sf -40 C and
+sf 27 C the XOR fails it. With A and B at 0.65 V and VPHI high, the complement
+inverters give AN and BN of only 0.5 to 0.6 V, because their 0.42 um hvt
+pfets, each in series with its switch, lose against a slow nfet that 0.65 V
+already turns on. The stage then sees no valid complement and Y stays at
+1.79 V where the function gives 0. The sizing study ran the CI corners alone,
+where the least complement passed. Under a sine the drivers take a 0 towards
+VPHIB while the cell is open, so the swing bench passes at these corners, but
+the cell is not signed off there. The cure is a stronger complement pull-up
+(wider or standard-threshold pfets), which the lower pfet band of the layout
+does not hold yet. The miss is listed in signoff/pending.
+
 Load and speed
 --------------
 
