@@ -198,9 +198,12 @@ already turns on. The stage then sees no valid complement and Y stays at
 1.79 V where the function gives 0. The sizing study ran the CI corners alone,
 where the least complement passed. Under a sine the drivers take a 0 towards
 VPHIB while the cell is open, so the swing bench passes at these corners, but
-the cell is not signed off there. The cure is a stronger complement pull-up
-(wider or standard-threshold pfets), which the lower pfet band of the layout
-does not hold yet. The miss is listed in signoff/pending.
+the cell is not signed off there. The cure is a stronger complement pull-up.
+A DC operating point of one complement inverter of the schematic at sf -40 C,
+with 0.65 V in and VPHI at 1.8 V, gives AN = 0.58 V with the drawn 0.42 um hvt
+pfets, 1.31 V with 0.84 um hvt pfets (the sizes of zi_mq_inv_1) and 1.39 V
+with 0.42 um standard-threshold pfets. The lower pfet band of the layout does
+not yet hold either change, so the miss is listed in signoff/pending.
 
 Load and speed
 --------------
