@@ -42,14 +42,7 @@ proc energy::points {} {
 # One repeat of the bits of a cell, as pin -> list of bits
 proc energy::pattern {cell} {
     variable patterns
-    if {![dict exists $patterns $cell]} {
-        return [sine::paper_strings $cell]
-    }
-    set strings [dict create]
-    dict for {pin bits} [dict get $patterns $cell] {
-        dict set strings $pin [split $bits ""]
-    }
-    return $strings
+    return [sine::paper_strings $cell $patterns]
 }
 
 # Bits of warm-up and of the measured span for a pattern that repeats every

@@ -220,14 +220,16 @@ proc sine::kit_cell {context} {
     return [dict create name $kit netlist $netlist ports $ports output [lindex $outputs 0]]
 }
 
-# Input strings of the paper for a cell, as pin -> list of bits
-proc sine::paper_strings {cell} {
+# Input strings of the paper for a cell, as pin -> list of bits. own
+# gives strings of our own for cells that the paper has none for.
+proc sine::paper_strings {cell {own {}}} {
     variable paper_strings
-    if {![dict exists $paper_strings $cell]} {
+    set table [dict merge $paper_strings $own]
+    if {![dict exists $table $cell]} {
         error "sine: the paper gives no input strings for $cell"
     }
     set strings [dict create]
-    dict for {pin bits} [dict get $paper_strings $cell] {
+    dict for {pin bits} [dict get $table $cell] {
         dict set strings $pin [split $bits ""]
     }
     return $strings

@@ -16,14 +16,7 @@ namespace eval vectors {
 
 proc vectors::strings {cell} {
     variable strings
-    if {![dict exists $strings $cell]} {
-        return [sine::paper_strings $cell]
-    }
-    set result [dict create]
-    dict for {pin bits} [dict get $strings $cell] {
-        dict set result $pin [split $bits ""]
-    }
-    return $result
+    return [sine::paper_strings $cell $strings]
 }
 
 # Vectors for every bit, and the first bit that is checked

@@ -237,6 +237,10 @@ test bench_sine-7.10 {a cell without levels for its output fails} -setup save_en
     in_project no_levels {sine::cell_context swing {-cell zi_mq_xor2_1}}
 } -cleanup restore_environment -returnCodes error -result {swing: signoff/library.toml gives no levels for zi_mq_xor2_1 pin Y}
 
+test bench_sine-7.11 {strings of our own serve a cell that the paper has none for} -body {
+    list [sine::paper_strings zi_mq_inv_1 {zi_mq_inv_1 {A 10}}] [sine::paper_strings zi_mq_nand2_1 {zi_mq_inv_1 {A 10}}]
+} -result {{A {1 0}} {A {1 0 0} B {1 1 0}}}
+
 test bench_sine-8.1 {the driver comes from the extracted folder when the cell lacks it} -body {
     lassign [sine::driver_netlist swing [file join $extracted zi_mq_nand2_1.spice] $extracted] netlist include
     list [file tail $netlist] [regexp {^\.include "[^"]*zi_mq_inv_1\.spice"\n$} $include]
