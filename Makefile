@@ -19,7 +19,7 @@ VERILOG := $(CHAR_CELLS:%=$(BUILD)/verilog/%.v)
 CHAR := char/characterise.tcl char/queue.tcl char/measure.tcl char/config.tcl \
 	char/edges.tcl char/decks.tcl char/mqserl.tcl char/liberty.tcl char/specify.tcl
 
-.PHONY: all build check test signoff corners views extract lib clean max-capacitance plots sizing
+.PHONY: all build check test signoff corners views extract lib clean max-capacitance plots sizing mismatch
 .DELETE_ON_ERROR:
 
 all: build signoff
@@ -93,6 +93,18 @@ max-capacitance: $(NETLISTS)
 	    for corner in $(CORNERS); do \
 	        echo "$$cell $$corner"; \
 	        tclsh benches/full_sine.tcl -sweep -cell $$cell -corner $$corner || exit 1; \
+	    done; \
+	done
+
+# Held levels under the kit's mismatch models, 30 samples, at the corner and
+# rate that set each level of the stated swing in the swing bench's
+# fifteen-corner envelope: the low at sf 125 C, the high at fs 125 C
+MISMATCH_POINTS := sf_125C_1v80 fs_125C_1v80
+
+mismatch: $(NETLISTS)
+	@for cell in $(CELL); do \
+	    for corner in $(MISMATCH_POINTS); do \
+	        tclsh benches/mismatch.tcl -cell $$cell -corner $$corner -frequency 4e6 -load 5e-15 || exit 1; \
 	    done; \
 	done
 

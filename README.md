@@ -2,7 +2,7 @@
 
 ZIRAD is an adiabatic standard-cell library for SKY130, and the 4-bit adder datapath that will be built from it. The cells take their energy from two complementary sinusoidal power clocks, VPHI and VPHIB, at 1.8 V peak to peak, and give part of it back as the clocks fall. The logic cells are MQSERL gates after Performance Analysis of Modified QSERL Circuit (Section 2), with static P and N networks between a charging pfet gated by VPHIB and a discharging nfet gated by VPHI. The carry gate is a dual-rail differential cascode with cross-coupled pfet loads on VPHI, as in ECRL. The nominal workload runs the power clock at 200 MHz and the data at 50 MHz.
 
-Every cell is 5.44 um high on its own double-height site, zi_dbl, with ground on both outer met1 rails, VPWR on the middle rail and each power clock on its own met1 track. Our rows sit on the sky130_fd_sc_hd rows, so kit cells and ours share one floorplan. Each layout is drawn by a Magic Tcl generator and checked against a schematic written by hand. Liberty comes from our own ngspice runs on the extracted netlist (char/, described in doc/characterisation.rst), because the kit's characterisation assumes a DC supply. In Liberty, VPHI is the enable of a latch for MQSERL cells and of a three-state driver for DC cells, and internal power is the energy drawn from VPHI, VPHIB and VPWR less the energy returned to them.
+Every cell is 5.44 um high on its own double-height site, zi_dbl, with ground on both outer met1 rails, VPWR on the middle rail and each power clock on its own met1 track. Our rows sit on the sky130_fd_sc_hd rows, so kit cells and ours share one floorplan. Each layout is drawn by a Magic Tcl generator and checked against a schematic written as CDL, which is never derived from the layout. Liberty comes from our own ngspice runs on the extracted netlist (char/, described in doc/characterisation.rst), because the kit's characterisation assumes a DC supply. In Liberty, VPHI is the enable of a latch for MQSERL cells and of a three-state driver for DC cells, and internal power is the energy drawn from VPHI, VPHIB and VPWR less the energy returned to them.
 
 ## Building and checking
 
@@ -72,10 +72,10 @@ We know of no package named by the specification that is not served. The one dep
 | layout/ | Magic Tcl procedures for the template, devices and contacts |
 | char/ | characteriser, Liberty and specify writers |
 | benches/ | SPICE benches for the sign-off bench rows, and studies |
-| block/ | OpenROAD scripts for the routed block and the power-clock straps |
-| macro/ | datapath macro generator, CDL and Verilog |
-| rtl/ | adder RTL |
-| flow/ | ORFS configuration for the synthesised adder |
+| block/ | OpenROAD scripts for the routed block and the power-clock straps (not yet in the repository) |
+| macro/ | datapath macro generator, CDL and Verilog (next release) |
+| rtl/ | adder RTL (next release) |
+| flow/ | ORFS configuration for the synthesised adder (next release) |
 | lef/ | committed LEF, with the zi_dbl site |
 | lib/ | committed Liberty |
 | verilog/ | committed Verilog with specify blocks |
