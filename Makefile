@@ -108,8 +108,10 @@ mismatch: $(NETLISTS)
 	    done; \
 	done
 
-# widths of the two-input cells, on their schematics
+# Widths of the MQSERL cells on their schematics, over all fifteen corners.
+# The inverter goes first, because it drives the inputs of the others.
 sizing:
+	tclsh benches/sizing.tcl -cell zi_mq_inv_1
 	tclsh benches/sizing.tcl -cell zi_mq_nand2_1
 	tclsh benches/sizing.tcl -cell zi_mq_xor2_1
 

@@ -1,0 +1,3 @@
+# limits without corners
+kind = "cells"
+kit = "sky130"

@@ -1,0 +1,21 @@
+* two-input XOR for the sizing tests
+.SUBCKT zi_mq_xor2_1 A B Y VPHI VPHIB VPWR VGND
+XPA1 pa VPHIB VPHI VPWR sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XMPA AN A pa VPWR sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XMNA AN A na VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XNA1 na VPHI VPHIB VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XPB1 pb VPHIB VPHI VPWR sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XMPB BN B pb VPWR sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XMNB BN B nb VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XNB1 nb VPHI VPHIB VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XP1 p VPHIB VPHI VPWR sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
+XM1 q A p VPWR sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
+XM2 q B p VPWR sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
+XM3 Y AN q VPWR sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
+XM4 Y BN q VPWR sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
+XM6 Y A r VGND sky130_fd_pr__nfet_01v8 w=0.52 l=0.15
+XM8 r B n VGND sky130_fd_pr__nfet_01v8 w=0.52 l=0.15
+XM5 Y AN s VGND sky130_fd_pr__nfet_01v8 w=0.52 l=0.15
+XM7 s BN n VGND sky130_fd_pr__nfet_01v8 w=0.52 l=0.15
+XN1 n VPHI VPHIB VGND sky130_fd_pr__nfet_01v8 w=0.52 l=0.15
+.ENDS zi_mq_xor2_1

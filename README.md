@@ -14,7 +14,8 @@ Every cell is 5.44 um high on its own double-height site, zi_dbl, with ground on
 | `make corners` | Runs the sign-off at all fifteen corners (signoff/zirad_corners.toml), outside CI |
 | `make views` | Copies the rebuilt LEF, Liberty and Verilog over the committed ones after a change, which the rebuilt check then holds |
 | `make max-capacitance` | Sweeps the load of the full-sine bench at the CI corners for every characterised cell, or for one with `CELL=NAME`, the study that sets max_capacitance |
-| `make sizing` | Runs the sizing study of the two-input cells on their schematics (doc/sizing_study.rst), outside CI |
+| `make sizing` | Runs the sizing study of the MQSERL cells on their schematics over all fifteen corners (doc/sizing_study.rst), outside CI |
+| `make mismatch` | Runs the mismatch bench at the corner and rate that set each level of the stated swing, for every characterised cell or one with `CELL=NAME`, outside CI |
 | `make plots` | Runs the energy bench at tt 27 C and draws the energy plot of the zi_mq_inv_1 datasheet with gnuplot |
 
 Sign-off is `signoff`, the machine's sign-off command, which the project configures in signoff/zirad.toml. Its last line is the verdict. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, and that file lists every figure not met yet and every cell, row and fault of the specification that is not built yet. CI prints the file at the end of every run, whether the run passed or not.
