@@ -28,9 +28,10 @@ namespace eval sizing {
 
     # Device groups sized together, by instance name. A pfet group also has
     # a flavour, and in the mixed flavour its clock pfets stay hvt. A group
-    # may narrow its widths or flavours to what its layout can hold: the XOR
-    # bands take pfets from 0.55 um and nfets up to 0.52 um, and a NAND with
-    # standard data pfets beside an hvt P1 needs a fifth site (hvtp.4).
+    # may narrow its widths or flavours to what a layout of the cell can
+    # hold: the XOR's pfets from 0.55 um and nfets up to 0.52 um, where its
+    # bands keep the hvtp.4 spacing, and the NAND's pull-up hvt only, because
+    # standard data pfets beside an hvt P1 need a fifth site.
     variable groups {
         zi_mq_inv_1 {
             pullup {kind pfet devices {XP1 XMP} clock {XP1}}

@@ -44,7 +44,7 @@ The grids are the plan's. The VPHI and input slews are 0.74, 1.48, 2.95, 14.8 an
 Edges, levels and thresholds
 ----------------------------
 
-Every input edge is half a cosine, drawn from the ``[models] waveform`` points in ``signoff/library.toml``, so that the characteriser and sign-off drive the same edge. Its 10 to 90 percent time is 0.592 of its duration. Inputs swing between the levels that the same file gives for the cell (0.65 and 1.13 V for zi_mq_inv_1, from the swing bench), which are the stated swing of a driving MQSERL cell. Sharp edges that only set a start state have a 50 ps slew.
+Every input edge is half a cosine, drawn from the ``[models] waveform`` points in ``signoff/library.toml``, so that the characteriser and sign-off drive the same edge. Its 10 to 90 percent time is 0.592 of its duration. Inputs swing between the levels that the same file gives for the cell (0.65 and 1.11 V for every MQSERL pin, from the swing bench), which are the stated swing of a driving MQSERL cell. Sharp edges that only set a start state have a 50 ps slew.
 
 Delays run from the input's 50 percent point (the middle of its swing for A, 0.9 V for VPHI) to 0.9 V on the output. Slews run between 10 and 90 percent of vdd. A held output creeps by leakage, and at 125 C or 73.8 ns a held low can pass 0.18 V before VPHI rises. In that case the slew runs between 10 and 90 percent of the way from the output's start level to the rail. The cell is held for 4.5 ns plus half the VPHI edge's duration before the edge starts, so a slower clock holds it longer, as a sine would.
 
@@ -83,10 +83,10 @@ Leakage is the DC power of every source (VPWR, VPHI, VPHIB and the inputs) at ea
      - 1227
      - 38.6
      - 3499
-   * - open, A at 1.13 V
-     - 264
-     - 0.96
-     - 3527
+   * - open, A at 1.11 V
+     - 357
+     - 1.63
+     - 4193
    * - closed, either A
      - 0.013
      - 0.012

@@ -99,3 +99,28 @@ A second reading of the changed plan and the specification raised three more cas
      - major
      - Setup of every DC input rail to VPHI rising and hold to VPHI falling, as non-sequential constraints in Liberty and in the specify block, reported in the STA of the block.
      - added with zi_dc_maj3_1, listed in signoff/pending
+
+Fourth review
+-------------
+
+A review after the fourth landing ran ``make corners``, probes held out from the project's benches, and STA on the three MQSERL cells after extraction. The two findings below are the ones this release works on. The others belong to later parts and are listed with them in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 32 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R4-2
+     - The sizing study chose widths at the three CI corners only and judged a variant by Y's held levels behind 200 MHz drivers, whose lows sit near 0.3 to 0.5 V. zi_mq_xor2_1 then failed signoff logic at sf -40 C (23 of 96 steps) and sf 27 C (16 of 96). With A and B at the stated low and VPHI high, its complement inverters (0.42 um hvt pfets) gave AN and BN of only 0.5 to 0.6 V, and Y stayed at 1.75 V where the function says 0.
+     - major
+     - Partly fixed. The stated swing is set first (0.65 / 1.11 V, the swing bench's envelope over all fifteen corners). The sizing study now runs all fifteen corners and passes a variant only if the DC operating point of every input vector, with the inputs at the stated levels and VPHI held at 1.8 V, puts Y (and AN and BN in the XOR) beyond the level of its value, and the variant keeps the swing from 4 to 400 MHz and 5 fF to max_capacitance. It picks standard-threshold complement pull-ups for the XOR. A trial build at its choices still failed logic at sf -40 C on settling time and lowered the depth rule, so the cells keep their sizes until the study also holds the depth rule, max_capacitance and the check's settling time (Sizing of the MQSERL cells).
+     - the static cases of tests/bench_sizing.test; ``make corners`` logic, where zi_mq_xor2_1 still fails at sf -40 C and sf 27 C (listed in signoff/pending)
+   * - R4-5
+     - The stated swing was the corner envelope with no margin for mismatch. Our mismatch bench (30 samples, seeds 1 to 30, driver and cell both varied, 4 MHz and 5 fF) on the extracted cells holds lows up to 0.704 V at sf 125 C (zi_mq_nand2_1, 6 of 30 above 0.65 V; zi_mq_inv_1 9 of 30, up to 0.694 V) and highs down to 1.111 V at fs 125 C (zi_mq_xor2_1).
+     - major
+     - Open. We ran the sizing study at a swing widened to 0.71 / 1.11 V. With inputs at 0.71 V at sf -40 C only a standard-threshold data pfet wins the DC case, and then no NAND variant holds Y low with both inputs at 1.11 V at fs 125 C (the best leaves 0.776 V). The inverter does pass there (Sizing of the MQSERL cells). The stated swing therefore stays the corner envelope of 0.65 / 1.11 V, and the row release1:swing:mismatch in signoff/pending keeps the figures.
+     - ``make mismatch``, outside CI, with its figures in each datasheet

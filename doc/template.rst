@@ -123,6 +123,14 @@ gates for hvtp.
 The fourth column is why the cell is 10.01 um2, against 7.51 um2 for twice
 sky130_fd_sc_hd__inv_1. That miss is listed in signoff/pending.
 
+We also drew the inverter with each series stack split across the two bands
+of its kind (P1 in the lower pfet band, MP in the upper one, MN in the lower
+nfet band and N1 in the upper one), which keeps an hvt P1 apart from a
+standard MP. It passes drc, lvs and abutment in four sites but not in three.
+n, VPHIB and VPHI must all pass MP in li1, and MP's two contact stripes with
+one more stripe on each side need 1.28 um, where three sites leave 1.21 um
+between the 0.085 um edge keep-outs.
+
 zi_mq_nand2_1
 -------------
 
@@ -152,6 +160,16 @@ contacted node p, the n-well holds only two rows of pfets 0.65 um or wider,
 and a row of two devices around a contact needs 1.11 um of diffusion where
 three sites leave 1.08 um. The cell is 10.01 um2 against 7.51 um2 for twice
 sky130_fd_sc_hd__nand2_1, and that miss is listed in signoff/pending.
+
+Standard-threshold data pfets beside the hvt P1 do not fit four sites either.
+hvtp.4 keeps an hvt gate 0.36 um from a standard one, so the one row grows to
+1.62 um, while four sites leave 1.57 um once each side keeps 0.135 um towards
+a mirrored copy (diff/tap.3). Spreading the devices over all four bands fails
+too, because li1 can cross the contacted MPA and MPB row only beside its ends,
+and n, VPHIB and VPHI all need to cross it (1.88 um against 1.84 um). We drew
+such a NAND in five sites (2.30 um) with the row split by a 0.36 um p node,
+and it passes drc, lvs and abutment, but the sizing study keeps the NAND hvt
+and in four sites.
 
 zi_mq_xor2_1
 ------------

@@ -101,7 +101,7 @@ test bench_sine-4.5 {signoff gives the stated swing and the largest load} -setup
     set context [sine::context swing {}]
     list [dict get $context corner name] [dict get $context low] [dict get $context high] \
         [dict get $context max_capacitance]
-} -cleanup restore_environment -result {tt_027C_1v80 0.65 1.13 13e-15}
+} -cleanup restore_environment -result {tt_027C_1v80 0.65 1.11 13e-15}
 
 # Bench cases of the two-input cells
 set extracted [file join $cases extracted]
@@ -208,7 +208,7 @@ test bench_sine-7.7 {under signoff the cell's own netlist holds its driver} -set
     list [dict get $context inputs] [dict get $context function] [dict get $context low] \
         [dict get $context high] [expr {[dict get $context driver_netlist] eq $::env(SIGNOFF_NETLIST)}] \
         [regexp -all {\.include} [dict get $context header]]
-} -cleanup restore_environment -result {A !A 0.65 1.13 1 2}
+} -cleanup restore_environment -result {A !A 0.65 1.11 1 2}
 
 test bench_sine-7.8 {under signoff a netlist without the cell fails} -setup save_environment -body {
     signoff 1.8

@@ -11,7 +11,7 @@ set cases [file join $root tests cases char]
 test char_config-1.1 {the library settings give the edge and the levels} -body {
     set data [config::read_toml [file join $root signoff library.toml]]
     list [llength [dict get $data waveform]] [dict get $data levels zi_mq_inv_1 A]
-} -result {11 {0.65 1.13}}
+} -result {11 {0.65 1.11}}
 
 test char_config-1.2 {the locked limits give the three CI corners} -body {
     dict get [config::read_toml [file join $root signoff zirad.limits.toml]] corners

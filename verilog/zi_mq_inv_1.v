@@ -15,10 +15,10 @@ module zi_mq_inv_1 (A, Y, VPHI, VPHIB, VPWR, VGND);
       Y = !A;
 
   specify
-    (VPHI => Y) = (1.127:1.438:3.262, 0.9915:1.035:1.227);
-    (A => Y) = (0.714:1.068:3.016, 0.3235:0.3235:0.6646);
-    $setuphold(negedge VPHI, posedge A, 1.019:1.019:1.371, -0.9602:-0.745:-0.745);
-    $setuphold(negedge VPHI, negedge A, 1.162:1.602:2.921, -1.867:-1.217:-0.8198);
+    (VPHI => Y) = (1.126:1.437:3.263, 1.013:1.061:1.27);
+    (A => Y) = (0.69:1.049:3.002, 0.3588:0.3588:0.7161);
+    $setuphold(negedge VPHI, posedge A, 1.057:1.057:1.421, -0.99:-0.7717:-0.7717);
+    $setuphold(negedge VPHI, negedge A, 1.136:1.582:2.907, -1.843:-1.188:-0.784);
   endspecify
 endmodule
 `default_nettype wire

@@ -16,13 +16,13 @@ module zi_mq_nand2_1 (A, B, Y, VPHI, VPHIB, VPWR, VGND);
       Y = !(A & B);
 
   specify
-    (VPHI => Y) = (1.125:1.442:3.372, 1.115:1.175:1.446);
-    (A => Y) = (0.6766:1.049:2.993, 0.3887:0.3887:0.7669);
-    (B => Y) = (0.7184:1.084:3.137, 0.4591:0.4591:0.8959);
-    $setuphold(negedge VPHI, posedge A, 1.124:1.124:1.516, -1.038:-0.8203:-0.8203);
-    $setuphold(negedge VPHI, negedge A, 1.202:1.671:3.287, -1.918:-1.218:-0.7958);
-    $setuphold(negedge VPHI, posedge B, 1.177:1.192:1.632, -1.244:-0.9452:-0.9452);
-    $setuphold(negedge VPHI, negedge B, 1.261:1.718:3.45, -2.102:-1.324:-0.9036);
+    (VPHI => Y) = (1.119:1.438:3.363, 1.148:1.21:1.522);
+    (A => Y) = (0.6415:1.028:2.978, 0.4344:0.4344:0.8386);
+    (B => Y) = (0.6835:1.061:3.114, 0.5087:0.5087:0.9794);
+    $setuphold(negedge VPHI, posedge A, 1.173:1.173:1.586, -1.075:-0.8529:-0.8529);
+    $setuphold(negedge VPHI, negedge A, 1.168:1.649:3.272, -1.891:-1.185:-0.7494);
+    $setuphold(negedge VPHI, posedge B, 1.24:1.24:1.712, -1.292:-0.9831:-0.9831);
+    $setuphold(negedge VPHI, negedge B, 1.226:1.694:3.428, -2.069:-1.291:-0.8595);
   endspecify
 endmodule
 `default_nettype wire

@@ -16,13 +16,13 @@ module zi_mq_xor2_1 (A, B, Y, VPHI, VPHIB, VPWR, VGND);
       Y = A ^ B;
 
   specify
-    (VPHI => Y) = (1.157:1.444:3.45, 1.269:1.545:3.319);
-    (A => Y) = (0.6349:1.021:3.063, 1.046:1.257:3.03);
-    (B => Y) = (0.6871:1.073:3.261, 1.051:1.271:3.074);
-    $setuphold(negedge VPHI, posedge A, 1.261:1.304:3.282, -1.038:-0.8768:-0.8768);
-    $setuphold(negedge VPHI, negedge A, 1.748:2.075:3.969, -2.353:-1.331:-0.8007);
-    $setuphold(negedge VPHI, posedge B, 1.274:1.391:3.667, -1.218:-1.003:-0.9418);
-    $setuphold(negedge VPHI, negedge B, 1.763:2.085:4.07, -2.59:-1.444:-0.9249);
+    (VPHI => Y) = (1.172:1.443:3.427, 1.268:1.544:3.317);
+    (A => Y) = (0.6015:1.001:3.038, 1.028:1.241:3.016);
+    (B => Y) = (0.6535:1.051:3.227, 1.033:1.254:3.06);
+    $setuphold(negedge VPHI, posedge A, 1.331:1.331:3.324, -1.073:-0.9103:-0.9103);
+    $setuphold(negedge VPHI, negedge A, 1.73:2.058:3.954, -2.318:-1.3:-0.7601);
+    $setuphold(negedge VPHI, posedge B, 1.342:1.418:3.713, -1.263:-1.042:-0.9715);
+    $setuphold(negedge VPHI, negedge B, 1.745:2.069:4.041, -2.548:-1.414:-0.8852);
   endspecify
 endmodule
 `default_nettype wire
