@@ -39,6 +39,8 @@ The strings come from Performance Analysis of Modified QSERL Circuit, Sections 3
 
 The slowest input states of the full-sine bench are a table in benches/full_sine.tcl. The NAND falls from A1B0 to A1B1 through the series stack and rises back through one pfet, and the XOR falls from A0B1 to A0B0 and rises from A1B1 to A1B0. With `-walk` the bench runs every change of vector that moves Y instead, and after any change of sizes it must give the same margins as the table. On the schematics the two agree within 2 mV at tt 27 C and ss -40 C.
 
+The stated swing of every MQSERL pin is 0.65 / 1.11 V, the swing bench's envelope over all fifteen corners within max_capacitance, rounded outward. The mismatch bench (`make mismatch`, outside CI) runs 30 seeded samples of the kit's mismatch models at the corner and rate that set each level, and shows that lows up to 0.704 V are not covered yet (doc/sizing_study.rst). The sizing study (`make sizing`) sizes each cell against the stated swing at all fifteen corners.
+
 A bench runs by hand as, for example, `tclsh benches/swing.tcl -cell zi_mq_nand2_1 -corner ss_n40C_1v80`, with its runs under build/benches/swing/zi_mq_nand2_1/ss_n40C_1v80. `-workers N` sets the number of ngspice runs at once, which is otherwise one for each core.
 
 The chain bench sets the library's depth rule. A path of MQSERL cells that must settle in one E may hold at most 4 cells at a 200 MHz power clock and 2 at 400 MHz when each drives 5 fF, and 2 and 1 when each drives its max_capacitance (ss -40 C, datasheet of zi_mq_inv_1). zi_mq_xor2_1 counts as two cells, because it makes the complements of its inputs in a first stage of its own.
