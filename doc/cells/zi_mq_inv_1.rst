@@ -65,8 +65,11 @@ Devices
      - 0.42
      - 0.15
 
-These are the starting sizes of the plan. The sizing study at the nominal
-workload (200 MHz power clock, 50 MHz data, 20 fF) has not been run yet.
+These are the starting sizes of the plan. The fifteen-corner sizing study
+(doc/sizing_study.rst) would draw P1 hvt and MP standard-threshold, both at
+0.42 um, with 0.42 um nfets. A trial build at those sizes lowered
+max_capacitance to 9 fF and the depth rule to 2 stages at 200 MHz and 1 at
+400 MHz with 5 fF, so the drawn cell keeps the sizes above.
 
 Function
 --------
@@ -105,28 +108,29 @@ Figures
      - layout generator, LEF
    * - Area
      - 10.01 um2
-     - signoff run signoff/zirad.toml (lvs)
+     - signoff run signoff/zirad.toml on this change (lvs)
    * - Area of sky130_fd_sc_hd__inv_1
      - 3.75 um2 (1.38 by 2.72 um)
      - the kit's LEF
    * - Wiring capacitance
-     - 3.03 fF
-     - signoff run signoff/zirad.toml (pex)
+     - 3.15 fF
+     - signoff run signoff/zirad.toml on this change (pex)
    * - Stated swing, held low / held high
-     - at most 0.65 V / at least 1.13 V
-     - swing bench, signoff run signoff/zirad_corners.toml, fifteen corners
+     - at most 0.65 V / at least 1.11 V
+     - swing bench on the three MQSERL cells, ``make corners``, fifteen corners
    * - Input levels
-     - 0.65 V / 1.13 V
+     - 0.65 V / 1.11 V
      - the stated swing of the driving MQSERL cell
    * - max_capacitance
      - 13 fF
-     - ``make max-capacitance``, full-sine bench at ss -40 C
+     - ``make max-capacitance``, full-sine bench at ss -40 C with the
+       former high of 1.13 V
    * - Depth per E, 5 fF on each stage
      - 4 at 200 MHz, 2 at 400 MHz
-     - chain bench at ss -40 C, signoff run signoff/zirad.toml
+     - chain bench at ss -40 C, signoff run signoff/zirad.toml on this change
    * - Depth per E, 13 fF on each stage
      - 2 at 200 MHz, 1 at 400 MHz
-     - chain bench at ss -40 C, signoff run signoff/zirad.toml
+     - chain bench at ss -40 C, signoff run signoff/zirad.toml on this change
 
 The area is 2.67 times that of the kit's inverter, above the goal of twice,
 and stays listed in signoff/pending.
@@ -142,7 +146,9 @@ power-clock periods, as in the inverter chain of Performance Analysis of
 Modified QSERL Circuit (Section 3), and the held level is the least high and
 the greatest low of Y over the H after the second E of each value. The bench
 runs at 4, 10, 40, 100, 200 and 400 MHz with 5 fF, 13 fF (max_capacitance)
-and 20 fF on Y. Held levels in volts, the worst over those runs:
+and 20 fF on Y. Held levels in volts, the worst over those runs, from
+``signoff run signoff/zirad.toml`` on this change at the CI corners and from
+``make corners`` on this change at the two corners that bound the envelope:
 
 .. list-table::
    :header-rows: 1
@@ -174,12 +180,64 @@ and 20 fF on Y. Held levels in volts, the worst over those runs:
      - 4 MHz, 5 fF
 
 The slow end of the range always sets the envelope, because a slow sine keeps
-P1 and N1 weakly on for longer as they close. The stated swing is the
-envelope over all fifteen corners, rounded outward to 0.65 / 1.13 V. The CI
-corners alone would give 0.58 / 1.19 V, which the skewed corners at 125 C
-miss. signoff/library.toml carries the stated swing as the levels of A and
-Y, so signoff logic and arcs drive A at it and hold Y to it, and the swing
-bench holds every corner to it (rows swing_high and swing_low).
+P1 and N1 weakly on for longer as they close. A larger load only helps the
+inverter: with 20 fF the worst over the fifteen corners is 1.190 V high
+(fs 125 C) and 0.599 V low (sf 125 C).
+
+The stated swing is the envelope of all three MQSERL cells over the fifteen
+corners, rounded outward to 10 mV, which gives 0.65 / 1.11 V. The NAND sets
+the low (0.646 V at sf 125 C) and the XOR the high (1.120 V at fs 125 C). The
+inverter's own envelope of 0.642 / 1.135 V clears it by 8 mV on the low and
+25 mV on the high. At the CI corners the least margins are 70 mV on the low
+and 87 mV on the high, both at tt 125 C, and the CI corners alone would give
+0.58 / 1.19 V, which the skewed corners at 125 C miss. signoff/library.toml
+carries the stated swing as the levels of A and Y, so signoff logic and arcs
+drive A at it and hold Y to it, and the swing bench holds every corner to it
+(rows swing_high and swing_low). The Liberty and Verilog in this repository
+were characterised at 0.65 / 1.11 V.
+
+Mismatch
+--------
+
+The stated swing is a corner envelope, and it does not cover device mismatch
+yet. The mismatch bench (``benches/mismatch.tcl``, ``make mismatch``) runs the
+swing bench's slowest case, a 4 MHz power clock and 5 fF, on 30 samples
+(seeds 1 to 30) with the driver and the cell both varied under the PDK's
+mismatch models. It runs at the two corners that set the stated swing.
+Held levels in volts from ``make mismatch`` on the drawn cell:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 12 10 12 20 20
+
+   * - Corner
+     - Level
+     - Nominal
+     - Mean
+     - Sigma
+     - Extreme
+     - Beyond the stated swing
+   * - sf 125 C
+     - low
+     - 0.642
+     - 0.642
+     - 0.027
+     - 0.694 (seed 24)
+     - 9 of 30 above 0.65 V
+   * - fs 125 C
+     - high
+     - 1.135
+     - 1.135
+     - 0.007
+     - 1.126 (seed 14)
+     - none below 1.11 V
+
+Nine samples in 30 hold a low above 0.65 V, so the stated swing does not
+cover the lows yet. Every sample holds its high above 1.11 V. Widening the
+swing to about 0.71 V on the low would leave the NAND with no size that
+passes the sizing study (doc/sizing_study.rst), so this stays open as
+finding R4-5 of the design review and row release1:swing:mismatch of
+signoff/pending.
 
 Load and speed
 --------------
@@ -189,18 +247,39 @@ kinder than a sine. The full-sine bench (``benches/full_sine.tcl``) runs every
 point of the Liberty tables under a continuous sine instead, and Y must reach
 the stated swing by the time VPHI falls back through mid-swing, when P1 and N1
 have closed. A is driven as an MQSERL driver at the stated swing leaves it
-(at 0.65 or 1.13 V in H, following VPHIB down or VPHI up in E). At ss -40 C
-the rising edge at a 400 MHz power clock is the limit: 13.5 fF passes and
-14 fF fails in a sweep of 0.5 fF steps, so max_capacitance is 13 fF and the
-load index of every table ends there. In CI the bench runs the grid and one
-load of 14 fF, and the row full_sine_next_load requires 14 fF to miss the
-swing at ss -40 C (by 3.2 mV in the runs above), so a change that moves the
-limit by a whole femtofarad shows up. The largest passing loads at the other
-CI corners are 23 fF (tt 27 C) and 28 fF (tt 125 C). Note that the nominal
-20 fF load is beyond max_capacitance, because it fails at 400 MHz. At the
-nominal 200 MHz it passes at every CI corner, and Y reaches 1.48 V at
-ss -40 C (a one-off run of the full-sine bench at 1.48 ns and 20 fF). Higher
+(at 0.65 or 1.11 V in H, following VPHIB down or VPHI up in E). At ss -40 C
+the rising edge at a 400 MHz power clock is the limit. The sweep of ``make
+max-capacitance``, run when the stated high was 1.13 V, passed 13.5 fF and
+failed 14 fF in steps of 0.5 fF, so max_capacitance is 13 fF and the load
+index of every table ends there. In CI the bench runs the grid and one load
+of 14 fF, and the row full_sine_next_load requires 14 fF to miss the swing at
+ss -40 C, so that a change that moves the limit by a whole femtofarad shows
+up.
+
+With the high at 1.11 V that row fails. In ``signoff run signoff/zirad.toml``
+on this change, 14 fF reaches the stated high with 17 mV to spare at
+ss -40 C. The sweep has not been run again at 1.11 V, so max_capacitance
+stays 13 fF until it is. Over the grid, the least margins in the same run are
+79 mV on the rise (ss -40 C, 0.74 ns, 13 fF) and 86 mV on the fall
+(tt 125 C, 73.8 ns, 1 fF).
+
+The sweep at 1.13 V gave largest passing loads of 23 fF at tt 27 C and 28 fF
+at tt 125 C. The nominal 20 fF load is beyond max_capacitance, because it
+fails at 400 MHz. At the nominal 200 MHz it passed at every CI corner, and Y
+reached 1.48 V at ss -40 C in a one-off run of the full-sine bench at 1.48 ns
+and 20 fF with A at 1.13 V. Neither was run again on this change. Higher
 loads belong to a higher drive.
+
+Vectors
+-------
+
+The vectors bench (``benches/vectors.tcl``) runs A = 100100... behind a
+zi_mq_inv_1 driver with 13 fF on Y, at 200/50 MHz and 400/100 MHz, and checks
+each bit of Y against the function of the cell. In ``signoff run
+signoff/zirad.toml`` on this change no bit is wrong at the CI corners, and the
+least margin beyond the stated swing is 0.27 V (tt 125 C, 200 MHz, a held
+low). In ``make corners`` on this change no bit is wrong at any of the
+fifteen corners, and the least margin is 0.21 V (sf 125 C).
 
 Depth rule
 ----------
@@ -209,7 +288,8 @@ All MQSERL cells on one power clock open together, but a stage starts to move
 only once its input has moved. The chain bench (``benches/chain.tcl``) drives
 eight zi_mq_inv_1 in series from an ideal source that changes at a VPHI
 trough, and counts the leading stages that reach the stated swing by the
-close of that E. At ss -40 C, the worst CI corner:
+close of that E. At ss -40 C, the worst CI corner, in ``signoff run
+signoff/zirad.toml`` on this change:
 
 .. list-table::
    :header-rows: 1
@@ -228,17 +308,20 @@ close of that E. At ss -40 C, the worst CI corner:
 These are the library's depth rule. A path of MQSERL cells that must settle in
 one E has at most as many cells as the table gives for its clock and loads.
 The bench rows chain_200, chain_400, chain_200_max and chain_400_max hold
-every corner to these counts.
+every corner to these counts. In ``make corners`` on this change every one of
+the fifteen corners meets them, and sf -40 C, ss 27 C and ss 125 C match
+ss -40 C exactly.
 
 Timing
 ------
 
 The Liberty in lib/ models the cell as a latch open while VPHI is high
-(doc/characterisation.rst). The figures below are read from it at the 200 MHz
-point, a VPHI and A slew of 1.48 ns, with A at 0.65 / 1.13 V. They come from
-``make lib`` on the netlist of ``signoff extract``, and ``signoff run
-signoff/zirad.toml`` re-simulates the delays, slews, constraints, capacitances
-and leakage (arcs).
+(doc/characterisation.rst). The figures below are read from the committed
+Liberty of this change at the 200 MHz point, a VPHI and A slew of 1.48 ns,
+with A at 0.65 / 1.11 V. It comes from ``make lib`` on the netlist of
+``signoff extract``, and ``signoff run signoff/zirad.toml`` re-simulates the
+delays, slews, constraints, capacitances and leakage (arcs). On this change
+every arcs item of the inverter passes.
 
 .. list-table::
    :header-rows: 1
@@ -249,29 +332,29 @@ and leakage (arcs).
      - ss_n40C_1v80
      - tt_125C_1v80
    * - VPHI to Y rise / fall, 6.5 fF (ns)
-     - 1.44 / 1.03
-     - 3.26 / 1.23
-     - 1.13 / 0.99
+     - 1.44 / 1.06
+     - 3.26 / 1.27
+     - 1.13 / 1.01
    * - VPHI to Y rise / fall, 13 fF (ns)
-     - 1.92 / 1.22
-     - 5.20 / 1.49
-     - 1.43 / 1.19
+     - 1.92 / 1.26
+     - 5.20 / 1.55
+     - 1.43 / 1.22
    * - A to Y rise / fall, 6.5 fF (ns)
-     - 1.07 / 0.32
-     - 3.02 / 0.66
-     - 0.71 / 0.38
+     - 1.05 / 0.36
+     - 3.00 / 0.72
+     - 0.69 / 0.42
    * - setup of A rise / fall to VPHI falling (ns)
-     - 1.02 / 1.60
-     - 1.37 / 2.92
-     - 1.03 / 1.16
+     - 1.06 / 1.58
+     - 1.42 / 2.91
+     - 1.07 / 1.14
    * - hold of A rise / fall to VPHI falling (ns)
-     - -0.74 / -1.22
-     - -0.96 / -1.87
-     - -0.79 / -0.82
+     - -0.77 / -1.19
+     - -0.99 / -1.84
+     - -0.82 / -0.78
    * - capacitance of A / VPHI / VPHIB (fF)
-     - 3.08 / 3.62 / 3.69
-     - 2.85 / 3.76 / 3.56
-     - 3.18 / 3.48 / 3.88
+     - 3.13 / 3.62 / 3.67
+     - 2.89 / 3.76 / 3.57
+     - 3.22 / 3.48 / 3.62
 
 The delays are those of A held at the stated swing through the whole edge,
 which is slower than behind a real driver, whose output follows the clock to
@@ -280,7 +363,7 @@ real case.
 
 While the cell is open with A held at the stated swing, the device on the far
 side is partly on and draws a static current: 1.23 uW with A at 0.65 V and
-0.26 uW with A at 1.13 V at tt 27 C, and up to 3.5 uW at tt 125 C. A closed
+0.36 uW with A at 1.11 V at tt 27 C, and up to 4.2 uW at tt 125 C. A closed
 cell leaks under 0.1 nW. Behind a real driver A is at the rail while the cell
 is open, so the energy bench below does not see this current.
 
@@ -296,7 +379,7 @@ test. It runs sky130_fd_sc_hd__inv_1 beside it in the same deck, driven by
 another kit inverter from the same data, with its own 1.8 V VPWR. Both are the
 extracted layouts from ``signoff extract``. Energy per data cycle (one rise
 and one fall of Y) at the nominal point, 200 MHz power clock, 50 MHz data and
-20 fF, from ``signoff run signoff/zirad.toml`` (bench energy):
+20 fF, from ``signoff run signoff/zirad.toml`` on this change (bench energy):
 
 .. list-table::
    :header-rows: 1
@@ -331,18 +414,22 @@ percent at 50 MHz and 44 percent at 20 MHz.
 The plot comes from ``make plots`` (gnuplot, from the energy bench at
 tt 27 C). Our energy falls with the data rate, because a slower sine charges
 the load more gently, while the kit's stays at about C V^2. Every load past
-13 fF is beyond max_capacitance. With 70 fF (ss -40 C) and 100 fF (ss -40 C
-and tt 27 C) Y no longer reaches its stated high, so those points are misses
-and stay listed in signoff/pending. Their low energy comes from a swing that
-was never completed, not from a saving.
+13 fF is beyond max_capacitance. At ss -40 C Y no longer reaches the stated
+high with 70 fF (1.02 V) or 100 fF (0.77 V), so those points are misses and
+stay listed in signoff/pending. With 100 fF at tt 27 C it holds 1.118 V, 8 mV
+above the stated high. In ``make corners`` on this change 70 fF misses at
+2 of the 15 corners (ss -40 C and sf -40 C) and 100 fF at 6. The low energy
+of those points comes from a swing that was never completed, not from a
+saving.
 
 In the Liberty, each output edge is charged on the arc from VPHI to Y, and a
 period in which Y is evaluated again is charged on VPHI in that state of A.
 The Liberty energy bench (``benches/liberty_energy.tcl``) runs the 1.48 ns row
 of the tables under a continuous sine, A driven as by a real driver, and holds
 every entry to within 10 percent (rows liberty_energy_least and
-liberty_energy_greatest). At the three CI corners the entries agree within
-0.4 percent. Energy at 1.48 ns from the Liberty:
+liberty_energy_greatest). In ``signoff run signoff/zirad.toml`` on this change
+the entries agree within 0.4 percent at the three CI corners (least ratio
+0.997, greatest 1.003). Energy at 1.48 ns from the committed Liberty:
 
 .. list-table::
    :header-rows: 1
@@ -361,10 +448,11 @@ liberty_energy_greatest). At the three CI corners the entries agree within
      - 2.9 / 1.5
      - 2.2 / 0.8
    * - VPHI with Y unchanged, A low / high (fJ)
-     - 1.13 / 1.18
-     - 0.74 / 0.99
-     - 1.64 / 1.44
+     - 1.13 / 1.16
+     - 0.74 / 0.98
+     - 1.64 / 1.43
 
 VPHI's own table has no load axis, so it holds the value at the largest load,
-and a period with Y unchanged is overstated at light loads (1.13 fJ in the
-table against 0.27 fJ simulated at 1 fF, tt 27 C).
+and a period with Y unchanged is overstated at light loads. At tt 27 C the
+table gives 1.13 fJ, where a simulation at 1 fF with A at the former high of
+1.13 V gave 0.27 fJ. That simulation was not run again on this change.

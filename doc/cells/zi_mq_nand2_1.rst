@@ -61,10 +61,12 @@ Devices
      - 0.42
      - 0.15
 
-The widths come from the sizing study (doc/sizing_study.rst). It picks the
-lowest energy per data cycle at 200/50 MHz and 20 fF that still reaches the
-stated swing at every CI corner, and 0.65 um is the narrowest pfet that
-reaches 1.13 V by the end of the first E at ss -40 C.
+The widths come from the sizing study (doc/sizing_study.rst), which now runs
+all fifteen corners at the stated 0.65 / 1.11 V and keeps these sizes. With
+hvt pull-ups of 0.65 um and nfets of 0.42 um the NAND has the lowest energy
+per data cycle of the variants that pass, and 0.55 um pull-ups fail its DC
+case at sf -40 C, where Y with A at 0 and B at 1 stays 44 mV short of the
+stated high.
 
 Function
 --------
@@ -113,22 +115,23 @@ Figures
      - layout generator, LEF
    * - Area
      - 10.01 um2
-     - signoff run signoff/zirad.toml (lvs)
+     - signoff run signoff/zirad.toml on this change (lvs)
    * - Area of sky130_fd_sc_hd__nand2_1
      - 3.75 um2 (1.38 by 2.72 um)
      - the kit's LEF
    * - Wiring capacitance
      - 4.01 fF
-     - signoff run signoff/zirad.toml (pex)
+     - signoff run signoff/zirad.toml on this change (pex)
    * - Stated swing, held low / held high
-     - at most 0.65 V / at least 1.13 V
-     - swing bench, CI corners (one make-corners miss, below)
+     - at most 0.65 V / at least 1.11 V
+     - swing bench on the three MQSERL cells, ``make corners``, fifteen corners
    * - Input levels
-     - 0.65 V / 1.13 V
+     - 0.65 V / 1.11 V
      - the stated swing of the driving MQSERL cell
    * - max_capacitance
      - 9 fF
-     - ``make max-capacitance CELL=zi_mq_nand2_1``, full-sine bench at ss -40 C
+     - ``make max-capacitance CELL=zi_mq_nand2_1``, full-sine bench at
+       ss -40 C with the former high of 1.13 V
 
 The area is 2.67 times that of the kit's NAND, above the goal of twice, and
 stays listed in signoff/pending. doc/template.rst gives the reason.
@@ -139,8 +142,10 @@ Swing
 The swing bench drives A and B from two zi_mq_inv_1, whose inputs change at
 VPHI troughs, along a walk that takes every transition of Y once. It runs at
 4 to 400 MHz with 5 fF, 9 fF (max_capacitance) and 20 fF on Y. Held levels in
-volts, the worst over those runs, from ``signoff run signoff/zirad.toml``
-(bench swing_nand2):
+volts, the worst over the loads up to max_capacitance, from ``signoff run
+signoff/zirad.toml`` on this change (bench swing_nand2) at the CI corners and
+from ``make corners`` on this change at the two corners that bound the
+envelope:
 
 .. list-table::
    :header-rows: 1
@@ -155,21 +160,71 @@ volts, the worst over those runs, from ``signoff run signoff/zirad.toml``
      - 0.551
      - 4 MHz, 5 fF
    * - ss -40 C
-     - 1.150
+     - 1.428
      - 0.488
-     - high at 400 MHz and 20 fF, low at 4 MHz and 5 fF
+     - 4 MHz, 5 fF
    * - tt 125 C
      - 1.198
      - 0.580
      - 4 MHz, 5 fF
+   * - fs 125 C (worst high of fifteen)
+     - 1.127
+     - 0.512
+     - 4 MHz, 5 fF
+   * - sf 125 C (worst low of fifteen)
+     - 1.261
+     - 0.646
+     - 4 MHz, 5 fF
 
-We also ran the swing bench at all fifteen corners (``tclsh benches/swing.tcl
--cell zi_mq_nand2_1 -corner CORNER``). The low stays under 0.65 V everywhere,
-at most 0.646 V (sf 125 C). The high misses by 3 mV at fs 125 C, where Y holds
-1.127 V at 4 MHz and 5 fF, and is at least 1.138 V elsewhere. The miss is
-listed in signoff/pending. Stating a library swing of 1.12 V would cure it,
-but every cell would then have to be characterised again at the new input
-levels.
+The NAND's low at sf 125 C is the greatest of the three cells, so it sets the
+library's stated low of 0.65 V, with 4 mV to spare. Its least high, 1.127 V at
+fs 125 C, clears the stated 1.11 V by 17 mV. At the CI corners the least
+margins are 40 mV on the high (ss -40 C) and 70 mV on the low (tt 125 C),
+which are the figures of rows swing_nand2_high and swing_nand2_low. The high
+at ss -40 C is set by 20 fF at 400 MHz, beyond max_capacitance, where Y holds
+1.150 V. Over the fifteen corners with 20 fF the least high is that 1.150 V
+and the greatest low 0.595 V (sf 125 C).
+
+Mismatch
+--------
+
+The mismatch bench (``make mismatch``) runs the swing bench's 4 MHz, 5 fF
+case on 30 samples (seeds 1 to 30), with the NAND and its two zi_mq_inv_1
+drivers all varied under the PDK's mismatch models, at the two corners that
+set the stated swing. Held levels in volts from ``make mismatch`` on the drawn
+cell:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 12 10 12 20 20
+
+   * - Corner
+     - Level
+     - Nominal
+     - Mean
+     - Sigma
+     - Extreme
+     - Beyond the stated swing
+   * - sf 125 C
+     - low
+     - 0.646
+     - 0.633
+     - 0.026
+     - 0.704 (seed 25)
+     - 6 of 30 above 0.65 V
+   * - fs 125 C
+     - high
+     - 1.128
+     - 1.127
+     - 0.007
+     - 1.115 (seed 23)
+     - none below 1.11 V
+
+The stated swing does not cover the lows yet. Six samples hold a low above
+0.65 V, and the worst of them, 0.704 V, is the greatest low of the three
+cells. No NAND size passes the sizing study at a swing widened to
+0.71 / 1.11 V (doc/sizing_study.rst), so this stays open as finding R4-5 of
+the design review and row release1:swing:mismatch of signoff/pending.
 
 Load and speed
 --------------
@@ -177,12 +232,16 @@ Load and speed
 The full-sine bench runs every point of the Liberty tables under a continuous
 sine, from the slowest input state of each edge (B falling with A high for
 the rise through MPB alone, and the fall through the series stack). At
-ss -40 C the rise at a 400 MHz power clock is the limit: 9 fF passes and
-9.5 fF fails, so max_capacitance is 9 fF. The CI row full_sine_nand2_next_load
-requires 10 fF to miss the swing at ss -40 C, and it misses by 73 mV. The
-largest passing loads at the other CI corners are 16.5 fF (tt 27 C) and
-20.5 fF (tt 125 C). The NAND has less drive than the inverter, because its
-pfets are narrower and its wiring adds 4 fF.
+ss -40 C the rise at a 400 MHz power clock is the limit. The sweep of ``make
+max-capacitance``, run when the stated high was 1.13 V, passed 9 fF and
+failed 9.5 fF, so max_capacitance is 9 fF. The CI row
+full_sine_nand2_next_load requires 10 fF to miss the swing at ss -40 C, and in
+``signoff run signoff/zirad.toml`` on this change it misses 1.11 V by 53 mV.
+Over the grid the least margins in that run are 28 mV on the rise (ss -40 C,
+0.74 ns, 9 fF) and 90 mV on the fall (tt 125 C, 73.8 ns, 1 fF). The sweep at
+1.13 V gave largest passing loads of 16.5 fF at tt 27 C and 20.5 fF at
+tt 125 C, and it has not been run again at 1.11 V. The NAND has less drive
+than the inverter, because its pfets are narrower and its wiring adds 4 fF.
 
 Vectors
 -------
@@ -190,15 +249,20 @@ Vectors
 The vectors bench runs the strings of Figure 5 of Performance Analysis of
 Modified QSERL Circuit, A = 100100... and B = 110110..., behind zi_mq_inv_1
 drivers at max_capacitance. The expected output, 011011..., is computed from
-the function of the cell. Every bit holds its value at both the nominal rates
-(200 MHz power clock, 50 MHz data) and at 400/100 MHz, at every CI corner,
-with a least margin of 0.27 V beyond the stated swing (tt 125 C, 200 MHz).
+the function of the cell. In ``signoff run signoff/zirad.toml`` on this change
+every bit holds its value at both the nominal rates (200 MHz power clock,
+50 MHz data) and at 400/100 MHz, at every CI corner, with a least margin of
+0.27 V beyond the stated swing (tt 125 C, 200 MHz). In ``make corners`` on
+this change no bit is wrong at any of the fifteen corners, and the least
+margin is 0.20 V (sf 125 C).
 
 Timing
 ------
 
-Figures from the Liberty in lib/ at a VPHI and input slew of 1.48 ns (the
-200 MHz point), with A and B at 0.65 / 1.13 V, from ``make lib``:
+Figures from the committed Liberty of this change at a VPHI and input slew of
+1.48 ns (the 200 MHz point), with A and B at 0.65 / 1.11 V, from ``make
+lib``. Every arcs item of the NAND passes in ``signoff run signoff/zirad.toml``
+on this change.
 
 .. list-table::
    :header-rows: 1
@@ -209,43 +273,43 @@ Figures from the Liberty in lib/ at a VPHI and input slew of 1.48 ns (the
      - ss_n40C_1v80
      - tt_125C_1v80
    * - VPHI to Y rise / fall, 4.5 fF (ns)
-     - 1.44 / 1.18
-     - 3.37 / 1.45
-     - 1.13 / 1.12
+     - 1.44 / 1.21
+     - 3.36 / 1.52
+     - 1.12 / 1.15
    * - VPHI to Y rise / fall, 9 fF (ns)
-     - 1.87 / 1.40
-     - 5.13 / 1.81
-     - 1.39 / 1.36
+     - 1.87 / 1.46
+     - 5.12 / 1.93
+     - 1.38 / 1.41
    * - A to Y rise / fall, 4.5 fF (ns)
-     - 1.05 / 0.39
-     - 2.99 / 0.77
-     - 0.68 / 0.51
+     - 1.03 / 0.43
+     - 2.98 / 0.84
+     - 0.64 / 0.57
    * - B to Y rise / fall, 4.5 fF (ns)
-     - 1.08 / 0.46
-     - 3.14 / 0.90
-     - 0.72 / 0.51
+     - 1.06 / 0.51
+     - 3.11 / 0.98
+     - 0.68 / 0.57
    * - setup of A rise / fall to VPHI falling (ns)
-     - 1.12 / 1.67
-     - 1.52 / 3.29
-     - 1.17 / 1.20
+     - 1.17 / 1.65
+     - 1.59 / 3.27
+     - 1.23 / 1.17
    * - setup of B rise / fall to VPHI falling (ns)
-     - 1.19 / 1.72
-     - 1.63 / 3.45
-     - 1.18 / 1.26
+     - 1.24 / 1.69
+     - 1.71 / 3.43
+     - 1.24 / 1.23
    * - hold of A rise / fall to VPHI falling (ns)
-     - -0.82 / -1.22
-     - -1.04 / -1.92
-     - -0.89 / -0.80
+     - -0.85 / -1.19
+     - -1.08 / -1.89
+     - -0.93 / -0.75
    * - capacitance of A / B / VPHI / VPHIB (fF)
-     - 2.86 / 2.63 / 3.99 / 3.74
-     - 2.66 / 2.43 / 3.85 / 3.69
-     - 2.91 / 2.71 / 3.61 / 3.02
+     - 2.90 / 2.66 / 3.98 / 3.69
+     - 2.70 / 2.45 / 3.83 / 3.71
+     - 2.94 / 2.73 / 3.61 / 2.94
 
 As for the inverter, these delays hold the inputs at the stated swing through
 the edge and so are slower than behind a real driver. While the cell is open
 with the inputs at the stated swing, partly-on devices draw a static current
-of 0.2 to 1.1 uW at tt 27 C and up to 4.9 uW at tt 125 C. A closed cell leaks
-about 0.015 nW.
+of 0.2 to 1.1 uW at tt 27 C and up to 5.8 uW at tt 125 C. A closed cell leaks
+about 0.015 nW at tt 27 C.
 
 Energy
 ------
@@ -255,7 +319,7 @@ two power-clock periods a bit, and counts only the cell's own VPHI, VPHIB and
 VPWR sources. sky130_fd_sc_hd__nand2_1 runs beside it behind kit inverters,
 both as extracted by ``signoff extract``. Energy per data cycle (two bits) at
 200 MHz power clock, 50 MHz data and 20 fF, from ``signoff run
-signoff/zirad.toml`` (bench energy_nand2):
+signoff/zirad.toml`` on this change (bench energy_nand2):
 
 .. list-table::
    :header-rows: 1
@@ -285,7 +349,9 @@ crowbar current.
 
 Table 1 of Performance Analysis of Modified QSERL Circuit gives 7.2 fJ for its
 180 nm MQSERL NAND against 11.26 fJ for CMOS, a ratio of 0.64. Our ratio is
-1.15 to 1.17 times that, so the row energy_nand2_paper is a listed miss. The
+1.15 to 1.17 times that, so the row energy_nand2_paper is a listed miss. Over
+the fifteen corners of ``make corners`` on this change it runs from 1.12
+(ff -40 C) to 1.21 (fs 125 C). The
 paper's load is not stated, and its CMOS NAND uses 240 nm pfets, where the
 kit's NAND is sized for speed. Our loss is dominated by the step from the held
 level to the clock as P1 or N1 opens (doc/cells/zi_mq_inv_1.rst), which the
@@ -293,9 +359,11 @@ hvt switches and the held levels of SKY130 set.
 
 Over the sweeps, our energy falls with the data rate (14.8 fJ at 1 MHz data
 against 48.2 fJ for the kit, tt 27 C). Every load past 9 fF is beyond
-max_capacitance. With 50 fF and more at ss -40 C, and with 100 fF at tt 27 C,
-Y no longer reaches its stated high, and those points stay listed in
-signoff/pending.
+max_capacitance. Y no longer reaches the stated 1.11 V with 50 fF and more at
+ss -40 C (1.04 V at 50 fF, 0.69 V at 100 fF) or with 100 fF at tt 27 C
+(1.04 V), and those points stay listed in signoff/pending. In ``make
+corners`` on this change 50 fF misses at 1 of the 15 corners, 70 fF at 5 and
+100 fF at 10.
 
 The Liberty energy bench (``benches/liberty_energy.tcl -cell zi_mq_nand2_1``)
 holds the 1.48 ns row of the tables to a second full-sine simulation. It runs
@@ -304,8 +372,8 @@ and B driven as in characterisation, and compares every rise and fall entry
 with the worst arc of that edge, and each VPHI state at 9 fF with the worst
 period in which Y is evaluated again. The rows liberty_energy_nand2_least and
 liberty_energy_nand2_greatest hold every entry to within 10 percent. Ratios of
-the simulated energy to the Liberty entry, from the bench run with
-``-corner``:
+the simulated energy to the Liberty entry, from ``signoff run
+signoff/zirad.toml`` on this change:
 
 .. list-table::
    :header-rows: 1
@@ -317,12 +385,12 @@ the simulated energy to the Liberty entry, from the bench run with
      - tt_125C_1v80
    * - Least ratio
      - 0.996
-     - 0.995
+     - 0.996
      - 0.996
    * - Greatest ratio
      - 1.002
-     - 1.004
-     - 1.001
+     - 1.005
+     - 1.002
 
 The least ratio is the fall at 1 fF at tt 27 C and ss -40 C, and VPHI with A
 and B high at tt 125 C. The greatest is VPHI with A and B low at every corner.
