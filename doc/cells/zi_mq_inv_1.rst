@@ -122,13 +122,12 @@ Figures
      - 0.65 V / 1.11 V
      - the stated swing of the driving MQSERL cell
    * - max_capacitance
-     - 13 fF
-     - ``make max-capacitance``, full-sine bench at ss -40 C with the
-       former high of 1.13 V
+     - 14 fF
+     - full-sine sweep at ss -40 C on this change
    * - Depth per E, 5 fF on each stage
      - 4 at 200 MHz, 2 at 400 MHz
      - chain bench at ss -40 C, signoff run signoff/zirad.toml on this change
-   * - Depth per E, 13 fF on each stage
+   * - Depth per E, 14 fF on each stage
      - 2 at 200 MHz, 1 at 400 MHz
      - chain bench at ss -40 C, signoff run signoff/zirad.toml on this change
 
@@ -145,7 +144,7 @@ VPHI troughs, so A moves the way it does in a block. Each value lasts two
 power-clock periods, as in the inverter chain of Performance Analysis of
 Modified QSERL Circuit (Section 3), and the held level is the least high and
 the greatest low of Y over the H after the second E of each value. The bench
-runs at 4, 10, 40, 100, 200 and 400 MHz with 5 fF, 13 fF (max_capacitance)
+runs at 4, 10, 40, 100, 200 and 400 MHz with 5 fF, 14 fF (max_capacitance)
 and 20 fF on Y. Held levels in volts, the worst over those runs, from
 ``signoff run signoff/zirad.toml`` on this change at the CI corners and from
 ``make corners`` on this change at the two corners that bound the envelope:
@@ -248,38 +247,37 @@ point of the Liberty tables under a continuous sine instead, and Y must reach
 the stated swing by the time VPHI falls back through mid-swing, when P1 and N1
 have closed. A is driven as an MQSERL driver at the stated swing leaves it
 (at 0.65 or 1.11 V in H, following VPHIB down or VPHI up in E). At ss -40 C
-the rising edge at a 400 MHz power clock is the limit. The sweep of ``make
-max-capacitance``, run when the stated high was 1.13 V, passed 13.5 fF and
-failed 14 fF in steps of 0.5 fF, so max_capacitance is 13 fF and the load
-index of every table ends there. In CI the bench runs the grid and one load
-of 14 fF, and the row full_sine_next_load requires 14 fF to miss the swing at
-ss -40 C, so that a change that moves the limit by a whole femtofarad shows
-up.
+the rising edge at a 400 MHz power clock is the limit. The sweep ``tclsh
+benches/full_sine.tcl -sweep -cell zi_mq_inv_1 -corner ss_n40C_1v80``, run on
+this change at the stated 0.65 / 1.11 V in steps of 0.5 fF, passes 14 fF and
+fails 14.5 fF, so max_capacitance is 14 fF. The load index of every table runs
+1, 3.5, 7, 10.5 and 14 fF.
 
-With the high at 1.11 V that row fails. In ``signoff run signoff/zirad.toml``
-on this change, 14 fF reaches the stated high with 17 mV to spare at
-ss -40 C. The sweep has not been run again at 1.11 V, so max_capacitance
-stays 13 fF until it is. Over the grid, the least margins in the same run are
-79 mV on the rise (ss -40 C, 0.74 ns, 13 fF) and 86 mV on the fall
+In CI the bench runs the grid and one load of 15 fF, and the row
+full_sine_next_load requires 15 fF to miss the swing at ss -40 C, so that a
+change that moves the limit by a whole femtofarad shows up. In ``signoff run
+signoff/zirad.toml`` on this change 15 fF misses the stated high by 39 mV at
+ss -40 C, and the row passes. Over the grid, the least margins in the same run
+are 17 mV on the rise (ss -40 C, 0.74 ns, 14 fF) and 86 mV on the fall
 (tt 125 C, 73.8 ns, 1 fF).
 
-The sweep at 1.13 V gave largest passing loads of 23 fF at tt 27 C and 28 fF
-at tt 125 C. The nominal 20 fF load is beyond max_capacitance, because it
-fails at 400 MHz. At the nominal 200 MHz it passed at every CI corner, and Y
-reached 1.48 V at ss -40 C in a one-off run of the full-sine bench at 1.48 ns
-and 20 fF with A at 1.13 V. Neither was run again on this change. Higher
-loads belong to a higher drive.
+The other corners were not swept again. At the former high of 1.13 V the
+sweep gave largest passing loads of 23 fF at tt 27 C and 28 fF at tt 125 C,
+and the nominal 20 fF load, which is beyond max_capacitance, passed at the
+nominal 200 MHz at every CI corner. Y reached 1.48 V at ss -40 C in a one-off
+run of the full-sine bench at 1.48 ns and 20 fF with A at 1.13 V, which was
+not run again on this change either. Higher loads belong to a higher drive.
 
 Vectors
 -------
 
 The vectors bench (``benches/vectors.tcl``) runs A = 100100... behind a
-zi_mq_inv_1 driver with 13 fF on Y, at 200/50 MHz and 400/100 MHz, and checks
+zi_mq_inv_1 driver with 14 fF on Y, at 200/50 MHz and 400/100 MHz, and checks
 each bit of Y against the function of the cell. In ``signoff run
 signoff/zirad.toml`` on this change no bit is wrong at the CI corners, and the
-least margin beyond the stated swing is 0.27 V (tt 125 C, 200 MHz, a held
+least margin beyond the stated swing is 0.28 V (tt 125 C, 200 MHz, a held
 low). In ``make corners`` on this change no bit is wrong at any of the
-fifteen corners, and the least margin is 0.21 V (sf 125 C).
+fifteen corners, and the least margin is 0.22 V (sf 125 C).
 
 Depth rule
 ----------
@@ -301,7 +299,7 @@ signoff/zirad.toml`` on this change:
    * - 5 fF
      - 4
      - 2
-   * - 13 fF (max_capacitance)
+   * - 14 fF (max_capacitance)
      - 2
      - 1
 
@@ -331,18 +329,18 @@ every arcs item of the inverter passes.
      - tt_027C_1v80
      - ss_n40C_1v80
      - tt_125C_1v80
-   * - VPHI to Y rise / fall, 6.5 fF (ns)
-     - 1.44 / 1.06
-     - 3.26 / 1.27
-     - 1.13 / 1.01
-   * - VPHI to Y rise / fall, 13 fF (ns)
-     - 1.92 / 1.26
-     - 5.20 / 1.55
-     - 1.43 / 1.22
-   * - A to Y rise / fall, 6.5 fF (ns)
-     - 1.05 / 0.36
-     - 3.00 / 0.72
-     - 0.69 / 0.42
+   * - VPHI to Y rise / fall, 7 fF (ns)
+     - 1.47 / 1.08
+     - 3.41 / 1.29
+     - 1.15 / 1.03
+   * - VPHI to Y rise / fall, 14 fF (ns)
+     - 2.00 / 1.29
+     - 5.50 / 1.60
+     - 1.47 / 1.25
+   * - A to Y rise / fall, 7 fF (ns)
+     - 1.09 / 0.38
+     - 3.15 / 0.74
+     - 0.72 / 0.44
    * - setup of A rise / fall to VPHI falling (ns)
      - 1.06 / 1.58
      - 1.42 / 2.91
@@ -414,7 +412,7 @@ percent at 50 MHz and 44 percent at 20 MHz.
 The plot comes from ``make plots`` (gnuplot, from the energy bench at
 tt 27 C). Our energy falls with the data rate, because a slower sine charges
 the load more gently, while the kit's stays at about C V^2. Every load past
-13 fF is beyond max_capacitance. At ss -40 C Y no longer reaches the stated
+14 fF is beyond max_capacitance. At ss -40 C Y no longer reaches the stated
 high with 70 fF (1.02 V) or 100 fF (0.77 V), so those points are misses and
 stay listed in signoff/pending. With 100 fF at tt 27 C it holds 1.118 V, 8 mV
 above the stated high. In ``make corners`` on this change 70 fF misses at
@@ -428,8 +426,9 @@ The Liberty energy bench (``benches/liberty_energy.tcl``) runs the 1.48 ns row
 of the tables under a continuous sine, A driven as by a real driver, and holds
 every entry to within 10 percent (rows liberty_energy_least and
 liberty_energy_greatest). In ``signoff run signoff/zirad.toml`` on this change
-the entries agree within 0.4 percent at the three CI corners (least ratio
-0.997, greatest 1.003). Energy at 1.48 ns from the committed Liberty:
+the entries agree within 0.5 percent at the three CI corners (least ratio
+0.997, greatest 1.005, both at tt 125 C). Energy at 1.48 ns from the committed
+Liberty:
 
 .. list-table::
    :header-rows: 1
@@ -439,20 +438,21 @@ the entries agree within 0.4 percent at the three CI corners (least ratio
      - tt_027C_1v80
      - ss_n40C_1v80
      - tt_125C_1v80
-   * - Y rise / fall on VPHI, 13 fF (fJ)
-     - 14.4 / 13.6
-     - 15.8 / 16.1
-     - 13.5 / 12.4
+   * - Y rise / fall on VPHI, 14 fF (fJ)
+     - 15.5 / 14.9
+     - 16.8 / 17.4
+     - 14.6 / 13.6
    * - Y rise / fall on VPHI, 1 fF (fJ)
      - 2.4 / 1.0
      - 2.9 / 1.5
      - 2.2 / 0.8
    * - VPHI with Y unchanged, A low / high (fJ)
-     - 1.13 / 1.16
-     - 0.74 / 0.98
-     - 1.64 / 1.43
+     - 1.19 / 1.24
+     - 0.79 / 1.04
+     - 1.74 / 1.52
 
 VPHI's own table has no load axis, so it holds the value at the largest load,
 and a period with Y unchanged is overstated at light loads. At tt 27 C the
-table gives 1.13 fJ, where a simulation at 1 fF with A at the former high of
-1.13 V gave 0.27 fJ. That simulation was not run again on this change.
+table gives 1.19 fJ with A low, where a simulation at 1 fF with A at the
+former high of 1.13 V gave 0.27 fJ. That simulation was not run again on this
+change.

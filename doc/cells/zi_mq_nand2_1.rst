@@ -130,8 +130,7 @@ Figures
      - the stated swing of the driving MQSERL cell
    * - max_capacitance
      - 9 fF
-     - ``make max-capacitance CELL=zi_mq_nand2_1``, full-sine bench at
-       ss -40 C with the former high of 1.13 V
+     - full-sine sweep at ss -40 C on this change
 
 The area is 2.67 times that of the kit's NAND, above the goal of twice, and
 stays listed in signoff/pending. doc/template.rst gives the reason.
@@ -230,18 +229,20 @@ Load and speed
 --------------
 
 The full-sine bench runs every point of the Liberty tables under a continuous
-sine, from the slowest input state of each edge (B falling with A high for
-the rise through MPB alone, and the fall through the series stack). At
-ss -40 C the rise at a 400 MHz power clock is the limit. The sweep of ``make
-max-capacitance``, run when the stated high was 1.13 V, passed 9 fF and
-failed 9.5 fF, so max_capacitance is 9 fF. The CI row
+sine, from the slowest input state of each edge (B falling with A high for the
+rise through MPB alone, and the fall through the series stack). At ss -40 C
+the rise at a 400 MHz power clock is the limit. The sweep ``tclsh
+benches/full_sine.tcl -sweep -cell zi_mq_nand2_1 -corner ss_n40C_1v80``, run
+on this change at the stated 0.65 / 1.11 V in steps of 0.5 fF, finds 9 fF the
+largest load that passes, so max_capacitance stays 9 fF. The CI row
 full_sine_nand2_next_load requires 10 fF to miss the swing at ss -40 C, and in
 ``signoff run signoff/zirad.toml`` on this change it misses 1.11 V by 53 mV.
 Over the grid the least margins in that run are 28 mV on the rise (ss -40 C,
-0.74 ns, 9 fF) and 90 mV on the fall (tt 125 C, 73.8 ns, 1 fF). The sweep at
-1.13 V gave largest passing loads of 16.5 fF at tt 27 C and 20.5 fF at
-tt 125 C, and it has not been run again at 1.11 V. The NAND has less drive
-than the inverter, because its pfets are narrower and its wiring adds 4 fF.
+0.74 ns, 9 fF) and 90 mV on the fall (tt 125 C, 73.8 ns, 1 fF). The other
+corners were not swept again, and the sweep at the former high of 1.13 V gave
+largest passing loads of 16.5 fF at tt 27 C and 20.5 fF at tt 125 C. The NAND
+has less drive than the inverter, because its pfets are narrower and its
+wiring adds 4 fF.
 
 Vectors
 -------

@@ -143,8 +143,7 @@ Figures
      - the stated swing of the driving MQSERL cell
    * - max_capacitance
      - 7.5 fF
-     - ``make max-capacitance CELL=zi_mq_xor2_1``, full-sine bench at
-       ss -40 C with the former high of 1.13 V
+     - full-sine sweep at ss -40 C on this change
 
 The area is 2.57 times that of the kit's XOR, above the goal of twice, and
 stays listed in signoff/pending.
@@ -274,16 +273,18 @@ Load and speed
 --------------
 
 At ss -40 C the rise at a 400 MHz power clock is the limit of the full-sine
-bench. The sweep of ``make max-capacitance``, run when the stated high was
-1.13 V, passed 7.5 fF and failed 8 fF, so max_capacitance is 7.5 fF. The CI
+bench. The sweep
+``tclsh benches/full_sine.tcl -sweep -cell zi_mq_xor2_1 -corner ss_n40C_1v80``,
+run on this change at the stated 0.65 / 1.11 V in steps of 0.5 fF, finds
+7.5 fF the largest load that passes, so max_capacitance stays 7.5 fF. The CI
 row full_sine_xor2_next_load requires 8.5 fF to miss the swing at ss -40 C,
 and in ``signoff run signoff/zirad.toml`` on this change it misses 1.11 V by
 54 mV. Over the grid the least margins in that run are 35 mV on the rise
 (ss -40 C, 0.74 ns, 7.5 fF) and 77 mV on the fall (tt 125 C, 73.8 ns, 1 fF).
-The sweep at 1.13 V gave largest passing loads of 13.5 fF at tt 27 C and
-17 fF at tt 125 C, and it has not been run again at 1.11 V. The stage's
-series pull-up, the second stage and 9.6 fF of wiring make the XOR the
-weakest of the three cells.
+The other corners were not swept again, and the sweep at the former high of
+1.13 V gave largest passing loads of 13.5 fF at tt 27 C and 17 fF at
+tt 125 C. The stage's series pull-up, the second stage and 9.6 fF of wiring
+make the XOR the weakest of the three cells.
 
 Vectors
 -------
