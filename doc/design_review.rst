@@ -103,7 +103,7 @@ A second reading of the changed plan and the specification raised three more cas
 Fourth review
 -------------
 
-A review after the fourth landing ran ``make corners``, probes held out from the project's benches, and STA on the three MQSERL cells after extraction. The two findings below are the ones this release works on. The others belong to later parts and are listed with them in signoff/pending.
+A review after the fourth landing ran ``make corners``, probes held out from the project's benches, and STA on the three MQSERL cells after extraction. The two findings below are the ones this release works on. The others are taken up by their own repairs and by the parts they concern.
 
 .. list-table::
    :header-rows: 1
