@@ -307,16 +307,12 @@ proc sizing::least_margin {readings} {
     if {[llength $readings] == 0} {
         error "sizing: no margins to take the least of"
     }
-    set least ""
     foreach reading $readings {
         if {![string is double -strict [lindex $reading 0]]} {
             error "sizing: garbled margin in '$reading'"
         }
-        if {$least eq "" || [lindex $reading 0] < [lindex $least 0]} {
-            set least $reading
-        }
     }
-    return $least
+    return [sine::least $readings]
 }
 
 # Static check at one corner: every variant of a batch at every input
