@@ -128,7 +128,7 @@ test bench_sizing-2.1 {the NAND keeps hvt pull-ups, every width with every nfet 
     list [llength $variants] [lsort -unique [lmap variant $variants {lindex [dict get $variant pullup] 0}]]
 } -result {12 hvt}
 
-test bench_sizing-2.4 {one group's flavours leave the next cell's untouched} -body {
+test bench_sizing-2.6 {one group's flavours leave the next cell's untouched} -body {
     sizing::variants zi_mq_nand2_1
     set first [llength [sizing::variants zi_mq_xor2_1]]
     sizing::variants zi_mq_nand2_1
@@ -150,15 +150,15 @@ test bench_sizing-2.2 {the XOR has its four groups within its layout's widths} -
     list [llength $variants] [lsort -unique $stage] [lsort -unique $nfets] [lsort -unique $complements]
 } -result {324 {0.55 0.65 0.84} {0.42 0.52} {0.55 0.65 0.84}}
 
-test bench_sizing-2.5 {every device gets junctions from its width} -body {
+test bench_sizing-2.7 {every device gets junctions from its width} -body {
     sizing::diffusion "XMP Y A p VPWR sky130_fd_pr__pfet_01v8 w=0.42 l=0.15"
 } -result {XMP Y A p VPWR sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1113 as=0.1113 pd=1.37 ps=1.37}
 
-test bench_sizing-2.6 {a device with junctions of its own keeps them} -body {
+test bench_sizing-2.8 {a device with junctions of its own keeps them} -body {
     sizing::diffusion "X0 p A Y VPWR sky130_fd_pr__pfet_01v8 ad=0.1 pd=1 as=0.1 ps=1 w=0.42 l=0.15"
 } -result {X0 p A Y VPWR sky130_fd_pr__pfet_01v8 ad=0.1 pd=1 as=0.1 ps=1 w=0.42 l=0.15}
 
-test bench_sizing-2.7 {a device line without a width has no junctions to estimate} -body {
+test bench_sizing-2.9 {a device line without a width has no junctions to estimate} -body {
     sizing::diffusion "XMP Y A p VPWR sky130_fd_pr__pfet_01v8 l=0.15"
 } -returnCodes error -result {sizing: device line has no width: XMP Y A p VPWR sky130_fd_pr__pfet_01v8 l=0.15}
 
