@@ -2,6 +2,8 @@
 # Sizing study of an MQSERL cell over every corner: tclsh benches/sizing.tcl -cell NAME ?-low V -high V? ?-workers N? ?-out DIR?
 
 source [file join [file dirname [info script]] swing.tcl]
+source [file join [file dirname [info script]] full_sine.tcl]
+source [file join [file dirname [info script]] chain.tcl]
 
 namespace eval sizing {
     variable clock 200e6
@@ -18,6 +20,16 @@ namespace eval sizing {
     variable hvt_pfet sky130_fd_pr__pfet_01v8_hvt
     variable std_pfet sky130_fd_pr__pfet_01v8
     variable nfet sky130_fd_pr__nfet_01v8
+    # Without Liberty, as at the make-corners points, the logic check holds
+    # each input state 6 ns and reads the output 5.4 ns into it, with edges
+    # of about 60 ps. A variant must settle every driven node to its target
+    # level by then.
+    variable settle_slot 6e-9
+    variable settle_time 5.4e-9
+    variable settle_edge 60e-12
+    variable settle_load 5e-15
+    # max_capacitance and the depth rule are set at this corner
+    variable drive_corner ss_n40C_1v80
     # Variants in one deck of the static check. Setup time grows faster than
     # the device count past a few dozen instances, so larger decks are slower.
     variable dc_batch 12
@@ -517,31 +529,274 @@ proc sizing::swing_margin {results runs loads held low high} {
     return [least_margin $readings]
 }
 
-# Fate of a variant from its least static and swing margins. An empty swing
-# margin is a swing check that was not run.
-proc sizing::verdict {dc swing} {
+# Slots of the settling check, each {vphi vector read}. The inputs walk
+# every change of vector that moves Y, from every input low, twice: first
+# with VPHI held high, then with each change made while VPHI is low and
+# read after VPHI rises again. Only slots with VPHI high are read.
+proc sizing::settle_slots {inputs function} {
+    set start [dict create]
+    foreach pin $inputs {
+        dict set start $pin 0
+    }
+    set vectors [sine::walk $inputs $function $start]
+    set slots {}
+    foreach vector $vectors {
+        lappend slots [list 1 $vector 1]
+    }
+    set previous [lindex $vectors end]
+    foreach vector $vectors {
+        lappend slots [list 0 $previous 0] [list 0 $vector 0] [list 1 $vector 1]
+        set previous $vector
+    }
+    return $slots
+}
+
+# PWL points of a level that takes, in each slot, the value that pick gives
+# from that slot, moving along settle_edge at the slot's start
+proc sizing::slot_wave {slots pick low high} {
+    variable settle_slot
+    variable settle_edge
+    set previous [{*}$pick [lindex $slots 0]]
+    set points [list 0 [expr {$previous ? $high : $low}]]
+    set index 0
+    foreach slot $slots {
+        set value [{*}$pick $slot]
+        if {$value != $previous} {
+            set at [expr {$index * $settle_slot}]
+            lappend points [deck::number $at] [expr {$previous ? $high : $low}] \
+                [deck::number [expr {$at + $settle_edge}]] [expr {$value ? $high : $low}]
+        }
+        set previous $value
+        incr index
+    }
+    return "pwl([join $points { }])"
+}
+
+# Settling at one corner, as the logic check sees the cell: the slots of
+# settle_slots, the inputs at the target levels, and every driven node read
+# settle_time into each slot with VPHI high
+proc sizing::settle_deck {cell ports inputs output slots corner netlist low high} {
+    variable settle_slot
+    variable settle_time
+    variable settle_load
+    variable driven_nodes
+    set vdd $::deck::vdd
+    set text [deck::header "$cell sizing, settling at [dict get $corner name]" $corner $netlist]
+    append text "vvphi vphi 0 [slot_wave $slots sizing::slot_vphi 0 $vdd]\n"
+    append text "vvphib vphib 0 [slot_wave $slots sizing::slot_vphi $vdd 0]\n"
+    append text "vvpwr vpwr 0 $vdd\n"
+    set nets [dict create VPHI vphi VPHIB vphib VPWR vpwr VGND 0 $output y]
+    foreach pin $inputs {
+        set net in_[string tolower $pin]
+        append text "v$net $net 0 [slot_wave $slots [list sizing::slot_pin $pin] $low $high]\n"
+        dict set nets $pin $net
+    }
+    append text [deck::instance xdut $cell $ports $nets]\n
+    append text "cload y 0 [deck::number $settle_load]\n"
+    append text $::deck::options\n
+
+    append text ".control\n"
+    set stop [expr {[llength $slots] * $settle_slot}]
+    append text [deck::tran $stop [expr {$settle_slot / 200.0}] 2000]\n
+    set probes {}
+    set index 0
+    foreach slot $slots {
+        if {[lindex $slot 2]} {
+            set at [deck::number [expr {$index * $settle_slot + $settle_time}]]
+            foreach {node function} [dict get $driven_nodes $cell] {
+                set net [expr {$node eq $output ? "y" : "xdut.[string tolower $node]"}]
+                set probe s${index}_$node
+                append text "meas tran $probe find v($net) at=$at\necho \"result p0 $probe \$&$probe\"\n"
+                lappend probes $probe
+            }
+        }
+        incr index
+    }
+    append text ".endc\n.end\n"
+    return [list $text $probes]
+}
+
+proc sizing::slot_vphi {slot} {
+    return [lindex $slot 0]
+}
+
+proc sizing::slot_pin {pin slot} {
+    return [dict get [lindex $slot 1] $pin]
+}
+
+# Settling margins of one variant, as {margin corner slot node} readings.
+# values: corner -> probe -> level.
+proc sizing::settle_readings {cell slots values low high} {
+    variable driven_nodes
+    set readings {}
+    dict for {corner levels} $values {
+        set index 0
+        foreach slot $slots {
+            lassign $slot vphi vector read
+            if {$read} {
+                foreach {node function} [dict get $driven_nodes $cell] {
+                    if {![dict exists $levels s${index}_$node]} {
+                        error "sizing: no settled level of $node in slot $index at $corner"
+                    }
+                    set value [deck::evaluate $function $vector]
+                    lappend readings [list [level_margin [dict get $levels s${index}_$node] $value $low $high] \
+                        $corner $index:[deck::vector_name $vector] $node]
+                }
+            }
+            incr index
+        }
+    }
+    return $readings
+}
+
+# Settling check of one variant at every corner, as {margin where runs}
+proc sizing::settle_margin {study name} {
+    dict with study {}
+    set slots [settle_slots $inputs [dict get $spec function]]
+    set jobs {}
+    foreach corner $corners {
+        lassign [settle_deck $cell $ports $inputs $output $slots [deck::corner $corner] \
+            [dict get $netlists $name] $low $high] text probes
+        lappend jobs [list step/$name/$corner [file join $out step $name $corner] $text $probes]
+    }
+    set results [run $jobs $workers]
+    set values [dict create]
+    foreach corner $corners {
+        dict set values $corner [dict get $results step/$name/$corner p0]
+    }
+    lassign [least_margin [settle_readings $cell $slots $values $low $high]] margin corner slot node
+    return [list $margin $corner/$slot/$node [llength $jobs]]
+}
+
+# Context of the full-sine and chain benches for one variant at one
+# corner, its inputs driven at the targets
+proc sizing::bench_context {study name corner bench} {
+    dict with study {}
+    set netlist [dict get $netlists $name]
+    set context [swing_context $cell $spec $netlist [drivers $study $name] [deck::corner $corner]]
+    set levels [dict create]
+    foreach pin [concat $inputs [list $output]] {
+        dict set levels $pin [list $low $high]
+    }
+    set dir [file join $out $bench $name $corner]
+    file mkdir $dir
+    return [dict merge $context [dict create levels $levels dir $dir low $low high $high \
+        max_capacitance [dict get $spec max_capacitance]]]
+}
+
+# Least full-sine margin with the cell's present max_capacitance at the
+# drive corner, over every VPHI slew of the Liberty grid, as {margin where
+# runs}. A falling Y must reach the low and a rising Y the high as P1 and
+# N1 close.
+proc sizing::drive_margin {study name} {
+    variable drive_corner
+    set context [bench_context $study $name $drive_corner full_sine]
+    set load [dict get $context max_capacitance]
+    set slews $::characterise::slews
+    set levels [full_sine::levels $context $slews [list $load] 0]
+    set low [dict get $context low]
+    set high [dict get $context high]
+    set readings {}
+    foreach slew $slews {
+        lassign [dict get $levels $slew $load] fall rise fall_label rise_label
+        set at $drive_corner/[deck::number [expr {$slew * 1e9}]]ns
+        lappend readings [list [level_margin $fall 0 $low $high] "$at/$fall_label/fall"]
+        lappend readings [list [level_margin $rise 1 $low $high] "$at/$rise_label/rise"]
+    }
+    return [concat [least_margin $readings] [llength $slews]]
+}
+
+# Least depth of a chain of the variant beyond the library's depth rule at
+# the drive corner, in stages, as {margin where runs}. Only the inverter
+# forms such chains.
+proc sizing::depth_margin {study name rules} {
+    variable drive_corner
+    set context [bench_context $study $name $drive_corner chain]
+    set loads [list $::chain::wire [dict get $context max_capacitance]]
+    set jobs {}
+    set points [dict create]
+    foreach frequency $::chain::frequencies {
+        foreach load $loads suffix {"" _max} {
+            set figure depth_[expr {round($frequency / 1e6)}]$suffix
+            lappend jobs [list $figure [chain::deck $context $frequency $load]]
+            dict set points $figure p0
+        }
+    }
+    set names {}
+    foreach edge {rise fall} {
+        for {set stage 1} {$stage <= $::chain::stages} {incr stage} {
+            lappend names $edge$stage
+        }
+    }
+    set results [sine::run $context $jobs $points $names]
+    set readings {}
+    foreach job $jobs {
+        set figure [lindex $job 0]
+        if {![dict exists $rules $figure]} {
+            error "sizing: the library states no depth rule $figure"
+        }
+        set values [dict get $results $figure p0]
+        foreach edge {rise fall} input {1 0} {
+            set levels {}
+            for {set stage 1} {$stage <= $::chain::stages} {incr stage} {
+                lappend levels [dict get $values $edge$stage]
+            }
+            set depth [chain::depth $levels $input [dict get $context low] [dict get $context high]]
+            lappend readings [list [expr {$depth - [dict get $rules $figure]}] "$drive_corner/$figure/$edge"]
+        }
+    }
+    return [concat [least_margin $readings] [llength $jobs]]
+}
+
+# Depth rules of the library's chain rows, as figure -> least depth
+proc sizing::depth_rules {settings} {
+    set rules [dict create]
+    foreach row [dict get $settings spec] {
+        if {[dict exists $row figure] && [regexp {^chain\.(depth_\w+)$} [dict get $row figure] -> figure]} {
+            if {![dict exists $row min] || ![string is integer -strict [dict get $row min]]} {
+                error "sizing: chain row [dict get $row figure] has no whole least depth"
+            }
+            dict set rules $figure [dict get $row min]
+        }
+    }
+    if {[dict size $rules] == 0} {
+        error "sizing: signoff/library.toml states no depth rule"
+    }
+    return $rules
+}
+
+# Fate of a variant from its least static and swing margins, then the
+# {check margin} pairs of the later checks in the order they ran. An empty
+# margin is a check that was not run.
+proc sizing::verdict {dc swing {later {}}} {
     if {![string is double -strict $dc]} {
         error "sizing: garbled static margin '$dc'"
     }
     if {$dc < 0} {
         return fails_dc
     }
-    if {$swing eq ""} {
-        return unchecked
+    foreach pair [concat [list [list swing $swing]] $later] {
+        lassign $pair check margin
+        if {$margin eq ""} {
+            return unchecked
+        }
+        if {![string is double -strict $margin]} {
+            error "sizing: garbled $check margin '$margin'"
+        }
+        if {$margin < 0} {
+            return fails_$check
+        }
     }
-    if {![string is double -strict $swing]} {
-        error "sizing: garbled swing margin '$swing'"
-    }
-    return [expr {$swing < 0 ? "fails_swing" : "passes"}]
+    return passes
 }
 
-# Passing variant of least mean energy from {name energy dc swing} rows, or
-# empty if none passes
+# Passing variant of least mean energy from {name energy dc swing ?later?}
+# rows, or empty if none passes
 proc sizing::pick {rows} {
     set best ""
     foreach row $rows {
-        lassign $row name energy dc swing
-        if {[verdict $dc $swing] ne "passes"} {
+        lassign $row name energy dc swing later
+        if {[verdict $dc $swing $later] ne "passes"} {
             continue
         }
         if {![string is double -strict $energy]} {
@@ -636,9 +891,9 @@ proc sizing::table {rows} {
     foreach row $rows {
         set width [expr {max($width, [string length [dict get $row name]])}]
     }
-    set layout "%-*s %8s %-24s %9s %8s %-32s %9s %-20s %s"
+    set layout "%-*s %8s %-24s %9s %8s %-32s %9s %-20s %8s %-28s %8s %-40s %5s %-32s %s"
     set lines [list [format $layout $width "# variant" dc_v dc_at energy_fj swing_v swing_at \
-        settled_v settled_at verdict]]
+        settled_v settled_at step_v step_at drive_v drive_at depth depth_at verdict]]
     foreach pair [concat [lsort -real -index 0 $measured] [lsort -real -decreasing -index 0 $rest]] {
         set row [lindex $pair 1]
         lappend lines [format $layout $width [dict get $row name] \
@@ -646,6 +901,9 @@ proc sizing::table {rows} {
             [cell_or_dash [dict get $row energy] %.3f] \
             [cell_or_dash [dict get $row swing] %.4f] [cell_or_dash [dict get $row swing_at]] \
             [cell_or_dash [dict get $row settled] %.4f] [cell_or_dash [dict get $row settled_at]] \
+            [cell_or_dash [dict get $row step] %.4f] [cell_or_dash [dict get $row step_at]] \
+            [cell_or_dash [dict get $row drive] %.4f] [cell_or_dash [dict get $row drive_at]] \
+            [cell_or_dash [dict get $row depth]] [cell_or_dash [dict get $row depth_at]] \
             [dict get $row verdict]]
     }
     return [join $lines \n]
@@ -701,7 +959,8 @@ proc sizing::static_phase {study} {
         }
         lassign [least_margin [dc_readings $cell $inputs $values $low $high]] margin corner vector node
         dict set rows $name [dict create name $name dc $margin dc_at $corner/$vector/$node \
-            energy "" swing "" swing_at "" settled "" settled_at "" verdict [verdict $margin ""]]
+            energy "" swing "" swing_at "" settled "" settled_at "" step "" step_at "" \
+            drive "" drive_at "" depth "" depth_at "" verdict [verdict $margin ""]]
         incr index
     }
     return [list $rows [llength $jobs]]
@@ -735,8 +994,9 @@ proc sizing::energy_phase {study rows names} {
     return [list $rows [llength $jobs]]
 }
 
-# Swing of the static passers in order of rising energy, up to the first
-# that passes. Checking none past it gives the same choice as checking all.
+# Swing and the later checks of the static passers in order of rising
+# energy, up to the first that passes them all. Checking none past it gives
+# the same choice as checking all.
 proc sizing::swing_phase {study rows} {
     dict with study {}
     set order {}
@@ -758,15 +1018,49 @@ proc sizing::swing_phase {study rows} {
         set row [dict get $rows $name]
         dict set row swing $swing
         dict set row swing_at $where
-        dict set row verdict [verdict [dict get $row dc] $swing]
+        set later {}
+        if {$swing >= 0} {
+            foreach check [later_checks $cell] {
+                lassign [later_margin $study $name $check] margin at runs
+                incr count $runs
+                dict set row $check $margin
+                dict set row ${check}_at $at
+                lappend later [list $check $margin]
+                if {$margin < 0} {
+                    break
+                }
+            }
+        }
+        dict set row verdict [verdict [dict get $row dc] $swing $later]
         dict set rows $name $row
-        lappend checked [list $name [dict get $row energy] [dict get $row dc] $swing]
-        puts [format "sizing: swing of %s, %.3f fJ, margin %.4f V at %s" $name [dict get $row energy] $swing $where]
+        lappend checked [list $name [dict get $row energy] [dict get $row dc] $swing $later]
+        puts [format "sizing: %s, %.3f fJ, swing %.4f V at %s, %s" $name [dict get $row energy] \
+            $swing $where [dict get $row verdict]]
         if {[dict get $row verdict] eq "passes"} {
             break
         }
     }
     return [list $rows $checked $count]
+}
+
+# Checks after the swing, in order: settling within the logic check's step
+# at every corner, and the present max_capacitance at the drive corner.
+# The inverter also holds the depth rule.
+proc sizing::later_checks {cell} {
+    set checks {step drive}
+    if {$cell eq "zi_mq_inv_1"} {
+        lappend checks depth
+    }
+    return $checks
+}
+
+proc sizing::later_margin {study name check} {
+    switch -- $check {
+        step {return [settle_margin $study $name]}
+        drive {return [drive_margin $study $name]}
+        depth {return [depth_margin $study $name [dict get $study depth_rules]]}
+    }
+    error "sizing: unknown check $check"
 }
 
 # The zi_mq_inv_1 drivers of a variant: the variant itself for the inverter,
@@ -809,6 +1103,8 @@ proc sizing::main {arguments} {
     if {![info exists ::env(PDK_ROOT)]} {
         error "sizing: PDK_ROOT is not set"
     }
+    # the full-sine and chain benches run on the queue's own worker count
+    set ::runqueue::workers $workers
     if {$out eq ""} {
         set out [file join $root build studies sizing $cell]
     }
@@ -861,7 +1157,8 @@ proc sizing::main {arguments} {
 
     set study [dict create driver $driver cell $cell spec $spec inputs [dict get $spec inputs] output $output \
         ports [deck::ports $schematic_file $cell] corners $corners low $low high $high \
-        schematics $schematics netlists $netlists out $out workers $workers]
+        schematics $schematics netlists $netlists out $out workers $workers \
+        depth_rules [depth_rules $settings]]
     puts "sizing: $cell, targets $low / $high V, [llength $corners] corners, [dict size $netlists] variants"
 
     set phase [clock milliseconds]
@@ -875,7 +1172,7 @@ proc sizing::main {arguments} {
 
     set phase [clock milliseconds]
     lassign [swing_phase $study $rows] rows checked count
-    puts "sizing: swing, [llength $checked] variants, $count runs, [seconds $phase] s"
+    puts "sizing: swing and later checks, [llength $checked] variants, $count runs, [seconds $phase] s"
 
     set table [table [dict values $rows]]
     write_file [file join $out sizing.txt] $table\n

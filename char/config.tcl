@@ -3,7 +3,8 @@
 namespace eval config {}
 
 # Reads the few keys we need from the sign-off configuration: [models]
-# waveform, the levels of each [[cell]] and the names of the corners. Values
+# waveform, the levels of each [[cell]], the names of the corners and the
+# name, figure and bounds of each [[spec]] row. Values
 # are written there once, so that signoff and the characteriser drive the
 # same edge at the same levels and corners.
 proc config::read_toml {file} {
@@ -30,7 +31,8 @@ proc config::read_toml {file} {
 
     set section ""
     set cell ""
-    set data [dict create waveform {} levels {} corners {}]
+    set data [dict create waveform {} levels {} corners {} spec {}]
+    set row ""
     foreach line [split $joined \n] {
         set line [string trim $line]
         if {$line eq ""} {
@@ -38,9 +40,17 @@ proc config::read_toml {file} {
         }
         if {[regexp {^\[\[(\w+)\]\]$} $line -> section]} {
             set cell ""
+            if {$row ne ""} {
+                dict lappend data spec $row
+            }
+            set row [expr {$section eq "spec" ? [dict create] : ""}]
             continue
         }
         if {[regexp {^\[([\w.]+)\]$} $line -> section]} {
+            if {$row ne ""} {
+                dict lappend data spec $row
+            }
+            set row ""
             continue
         }
         if {![regexp {^(\w+)\s*=\s*(.*)$} $line -> key value]} {
@@ -62,7 +72,20 @@ proc config::read_toml {file} {
             dict set data levels $cell [parse_levels $value $file]
         } elseif {$section eq "models" && $key eq "waveform"} {
             dict set data waveform [parse_waveform $value $file]
+        } elseif {$section eq "spec" && $key in {name figure}} {
+            if {![regexp {^"([\w.]+)"$} $value -> word]} {
+                error "config: garbled spec $key $value in $file"
+            }
+            dict set row $key $word
+        } elseif {$section eq "spec" && $key in {min max}} {
+            if {![string is double -strict $value]} {
+                error "config: garbled spec $key $value in $file"
+            }
+            dict set row $key $value
         }
+    }
+    if {$row ne ""} {
+        dict lappend data spec $row
     }
     return $data
 }

@@ -363,9 +363,103 @@ test bench_sizing-8.6 {the table lists measured variants by energy before the st
     set rows {}
     foreach {name dc energy swing verdict} {a 0.1 36.2 0.01 passes b 0.2 35.1 -0.02 fails_swing c -0.3 {} {} fails_dc} {
         lappend rows [dict create name $name dc $dc dc_at sf_n40C_1v80/A0/Y energy $energy swing $swing \
-            swing_at [expr {$swing eq "" ? "" : "fs_125C_1v80/4MHz/5fF/low"}] settled "" settled_at "" verdict $verdict]
+            swing_at [expr {$swing eq "" ? "" : "fs_125C_1v80/4MHz/5fF/low"}] settled "" settled_at "" \
+            step "" step_at "" drive "" drive_at "" depth "" depth_at "" verdict $verdict]
     }
-    lmap line [lrange [split [sizing::table $rows] \n] 1 end] {lmap field {0 3 4 8} {lindex $line $field}}
+    lmap line [lrange [split [sizing::table $rows] \n] 1 end] {lmap field {0 3 4 14} {lindex $line $field}}
 } -result {{b 35.100 -0.0200 fails_swing} {a 36.200 0.0100 passes} {c - - fails_dc}}
+
+# Checks after the swing
+proc settle_levels {cell slots changes} {
+    set levels [dict create]
+    set index 0
+    foreach slot $slots {
+        lassign $slot vphi vector read
+        if {$read} {
+            foreach {node function} [dict get $sizing::driven_nodes $cell] {
+                set value [deck::evaluate $function $vector]
+                dict set levels s${index}_$node [expr {$value ? 1.40 : 0.30}]
+            }
+        }
+        incr index
+    }
+    return [dict merge $levels $changes]
+}
+
+test bench_sizing-9.1 {the settling slots walk the XOR with VPHI high, then change each vector with VPHI low} -body {
+    set slots [sizing::settle_slots {A B} A^B]
+    list [llength $slots] [llength [lsearch -all -index 2 $slots 1]] [lindex $slots 0] [lrange $slots 9 11]
+} -result {36 18 {1 {A 0 B 0} 1} {{0 {A 0 B 0} 0} {0 {A 0 B 0} 0} {1 {A 0 B 0} 1}}}
+
+test bench_sizing-9.2 {the settling deck moves VPHI and the inputs at slot starts and reads each node late in every slot with VPHI high} -setup {
+    set saved [array get ::env PDK_ROOT]
+    if {![info exists ::env(PDK_ROOT)]} {
+        set ::env(PDK_ROOT) pdk
+    }
+} -body {
+    set slots {{1 {A 0 B 0} 1} {0 {A 0 B 0} 0} {0 {A 1 B 0} 0} {1 {A 1 B 0} 1}}
+    lassign [sizing::settle_deck zi_mq_xor2_1 {A B Y VPHI VPHIB VPWR VGND} {A B} Y $slots \
+        [deck::corner sf_n40C_1v80] xor.spice $low $high] text probes
+    list [regexp -inline {vvphi vphi 0 pwl\([^)]*\)} $text] [regexp -inline {vvphib vphib 0 pwl\([^)]*\)} $text] \
+        [regexp -inline {vin_a in_a 0 pwl\([^)]*\)} $text] [regexp -inline {vin_b in_b 0 pwl\([^)]*\)} $text] \
+        [regexp -all -inline {meas tran s3_AN find v\(xdut.an\) at=\S+} $text] $probes
+} -cleanup {
+    array unset ::env PDK_ROOT
+    array set ::env $saved
+} -result {{{vvphi vphi 0 pwl(0 1.8 6e-09 1.8 6.06e-09 0 1.8e-08 0 1.806e-08 1.8)}} {{vvphib vphib 0 pwl(0 0 6e-09 0 6.06e-09 1.8 1.8e-08 1.8 1.806e-08 0)}} {{vin_a in_a 0 pwl(0 0.7 1.2e-08 0.7 1.206e-08 1.09)}} {{vin_b in_b 0 pwl(0 0.7)}} {{meas tran s3_AN find v(xdut.an) at=2.34e-08}} {s0_Y s0_AN s0_BN s3_Y s3_AN s3_BN}}
+
+test bench_sizing-9.3 {a variant that settles late at the first corner only is rejected} -body {
+    set slots [sizing::settle_slots {A B} A^B]
+    set values [dict create]
+    foreach corner $three_corners {
+        dict set values $corner [settle_levels zi_mq_xor2_1 $slots {}]
+    }
+    dict set values tt_027C_1v80 s1_Y 1.08
+    set least [sizing::least_margin [sizing::settle_readings zi_mq_xor2_1 $slots $values $low $high]]
+    list [format %.3f [lindex $least 0]] [lrange $least 1 end] \
+        [sizing::verdict 0.1 0.1 [list [list step [lindex $least 0]]]]
+} -result {-0.010 {tt_027C_1v80 1:A0B1 Y} fails_step}
+
+test bench_sizing-9.4 {a variant that settles late at the last corner only, after VPHI rises, is rejected} -body {
+    set slots [sizing::settle_slots {A B} A^B]
+    set values [dict create]
+    foreach corner $three_corners {
+        dict set values $corner [settle_levels zi_mq_xor2_1 $slots {}]
+    }
+    dict set values sf_n40C_1v80 s35_BN 1.085
+    set least [sizing::least_margin [sizing::settle_readings zi_mq_xor2_1 $slots $values $low $high]]
+    list [format %.3f [lindex $least 0]] [lrange $least 1 end]
+} -result {-0.005 {sf_n40C_1v80 35:A0B0 BN}}
+
+test bench_sizing-9.5 {a missing settled level fails} -body {
+    set slots [sizing::settle_slots {A B} A^B]
+    set levels [dict remove [settle_levels zi_mq_xor2_1 $slots {}] s3_AN]
+    sizing::settle_readings zi_mq_xor2_1 $slots [dict create ss_n40C_1v80 $levels] $low $high
+} -returnCodes error -result {sizing: no settled level of AN in slot 3 at ss_n40C_1v80}
+
+test bench_sizing-9.6 {the later checks run in order, and the first short one names the verdict} -body {
+    list [sizing::verdict 0.1 0.1 {{step -0.01} {drive -0.2}}] [sizing::verdict 0.1 0.1 {{step 0.01} {drive -0.2}}] \
+        [sizing::verdict 0.1 0.1 {{step 0.01} {drive ""}}] [sizing::verdict 0.1 0.1 {{step 0.0} {drive 0.0} {depth 0}}] \
+        [sizing::verdict 0.1 0.1 {{step 0.1} {drive 0.1} {depth -1}}]
+} -result {fails_step fails_drive unchecked passes fails_depth}
+
+test bench_sizing-9.7 {a garbled later margin is never a pass} -body {
+    sizing::verdict 0.1 0.1 {{step 0.1} {drive 0.1y}}
+} -returnCodes error -result {sizing: garbled drive margin '0.1y'}
+
+test bench_sizing-9.8 {the least energy that fails a later check is passed over, whichever comes first} -body {
+    set weak {a 38.0 0.2 0.1 {{step 0.1} {drive -0.05}}}
+    set strong {b 40.0 0.1 0.1 {{step 0.1} {drive 0.05}}}
+    list [lindex [sizing::pick [list $weak $strong]] 0] [lindex [sizing::pick [list $strong $weak]] 0]
+} -result {b b}
+
+test bench_sizing-9.9 {the depth rules come from the library's chain rows} -body {
+    sizing::depth_rules [config::read_toml [file join $root signoff library.toml]]
+} -result {depth_200 4 depth_400 2 depth_200_max 2 depth_400_max 1}
+
+test bench_sizing-9.10 {a library without a chain row or with a fractional depth fails} -body {
+    list [catch {sizing::depth_rules {spec {{figure energy.margin_d1 min 0}}}} one] $one \
+        [catch {sizing::depth_rules {spec {{figure chain.depth_200 min 3.5}}}} two] $two
+} -result {1 {sizing: signoff/library.toml states no depth rule} 1 {sizing: chain row chain.depth_200 has no whole least depth}}
 
 cleanupTests
