@@ -195,8 +195,22 @@ against 17.52 um2).
 The pins are A on the left edge, B in the lower right corner and Y on the
 output contact of the pull-up chain. A lands on four met1 tracks, B and Y on
 two each. The generator takes one width for each band and accepts upper nfets
-up to 0.56 um, upper pfets from 0.48 um and lower nfets up to 0.65 um while
-the lower pfets stay at 0.42 um.
+up to 0.56 um and upper pfets from 0.48 um.
+
+The four pfets of the input inverters (PA1, MPA, PB1 and MPB) share one width
+and one threshold, hvt or standard, both set at the top of the generator. The
+band hangs down from under VPWR, so its width runs from 0.42 um to 0.855 um,
+where the n-well edge at 1.305 um stops it (diff/tap.8). The lower nfets and
+pfets share the gap between them, and their widths may add up to 1.43 um
+before the clock pads come too close to the pfet diffusion (licon.9 +
+psdm.5a). For example, 0.65 um nfets fit beside pfets up to 0.78 um.
+
+With standard inverter pfets the stage keeps its hvt pfets, and hvtp.4 wants
+0.18 um between the hvtp they carry and any standard gate. Neither Magic nor
+the sign-off deck checks that rule for these devices, so the generator checks
+it itself and stops with an error. Magic grows hvtp 0.18 um around each hvt
+gate, which puts the stage's hvtp edge 0.57 um above the inverter gates at
+every width.
 
 zi_tap_1
 --------

@@ -13,19 +13,31 @@
 # of licon.14 above), so M8's pad and the A pin strap both need room left of
 # the chains.
 #
-# Supported widths: upper nfet up to 0.56 um, upper pfet from 0.48 um; the
-# lower gap fits lower nfets up to 0.65 um while the lower pfets stay at
-# 0.42 um. Outside these the generator stops with an error.
+# Supported widths: upper nfet up to 0.56 um, upper pfet from 0.48 um. The
+# four inverter pfets take 0.42 to 0.855 um, hvt or standard, until diff/tap.8
+# stops them at the n-well edge. Lower nfets and pfets share the lower gap and
+# may add up to 1.43 um (licon.9 + psdm.5a from the clock pads), for example
+# 0.65 um nfets beside 0.78 um pfets. Outside these the generator stops with
+# an error.
 
 source [file join [file dirname [info script]] .. .. layout template.tcl]
 set params [zi::open_cell [info script]]
 set name [dict get $params cell]
 
-# device widths, one for each band, as in the schematic
+# device widths, one for each band, and the threshold (hvt or std) of the
+# inverter pfets, as in the schematic
 set lower_nfet 0.42
 set lower_pfet 0.42
+set lower_flavour hvt
 set upper_pfet 0.84
 set upper_nfet 0.52
+
+# Magic device type of each pfet threshold
+set pfet_types {hvt scpfethvt std scpfet}
+if {![dict exists $pfet_types $lower_flavour]} {
+    error "zi_mq_xor2_1: lower pfet flavour '$lower_flavour' is neither hvt nor std"
+}
+set lower_pfet_type [dict get $pfet_types $lower_flavour]
 
 # band edges
 set lower_n0 0.315
@@ -45,10 +57,18 @@ set m8_pad [expr {max($upper_p1 + 0.475, 4.405)}]
 set middle_pad 2.665
 set lower_pad [expr {$lower_n1 + 0.275}]
 if {$upper_pad + 0.085 > $upper_n0 - 0.19 || $m8_pad + 0.015 > $upper_n0 - 0.075
-        || $lower_pad + 0.085 > $lower_p0 - 0.235} {
+        || $lower_pad + 0.085 > $lower_p0 - 0.235 + 1e-6} {
     error "zi_mq_xor2_1: these band widths leave no room for the gap pads"
 }
 set jog [expr {$lower_pad + 0.34}]
+
+# lower pfet band inside the n-well
+if {$lower_pfet < 0.42} {
+    error "zi_mq_xor2_1: lower pfets of $lower_pfet um are under the 0.42 um minimum"
+}
+if {$lower_p0 < $zi::nwell_y0 + 0.18 - 1e-6} {
+    error "zi_mq_xor2_1: lower pfets of $lower_pfet um reach out of the n-well"
+}
 
 # contact rows inside the bands, 0.34 um apart
 proc cut_rows {first step count} {
@@ -108,13 +128,50 @@ foreach x {1.41 1.86 2.28 2.73} {
 }
 
 # lower pfets: VPHI | PA1 (VPHIB) | pa | MPA (A) | AN   and   BN | MPB (B) | pb | PB1 (VPHIB) | VPHI
+set hvt_gates {}
+set std_gates {}
 foreach x {0.99 1.41 2.73 3.15} {
-    zi::gate scpfethvt [expr {$x - 0.075}] $lower_p0 [expr {$x + 0.075}] $lower_p1
+    set gate [list [expr {$x - 0.075}] $lower_p0 [expr {$x + 0.075}] $lower_p1]
+    zi::gate $lower_pfet_type {*}$gate
+    if {$lower_flavour eq "hvt"} {
+        lappend hvt_gates $gate
+    } else {
+        lappend std_gates $gate
+    }
 }
 
 # upper pfets: VPHI | P1 (VPHIB) | p | M1 (A) | q | M3 (AN) | Y | M4 (BN) | q | M2 (B) | p
 foreach x {0.99 1.41 1.83 2.31 2.73} {
-    zi::gate scpfethvt [expr {$x - 0.075}] $upper_p0 [expr {$x + 0.075}] $upper_p1
+    set gate [list [expr {$x - 0.075}] $upper_p0 [expr {$x + 0.075}] $upper_p1]
+    zi::gate scpfethvt {*}$gate
+    lappend hvt_gates $gate
+}
+
+# Neither Magic (for scpfethvt) nor the sign-off deck checks hvtp.4, so we
+# keep standard gates 0.18 um clear of hvtp here. Magic grows hvtp 0.18 um
+# around each hvt gate and then only closes gaps, so the box of the hvt gates
+# grown by 0.18 um bounds it. A neighbour's hvtp may reach its own edge, as in
+# the kit's hd cells, so the cell sides count as hvtp too.
+proc rect_distance {a b} {
+    lassign $a ax0 ay0 ax1 ay1
+    lassign $b bx0 by0 bx1 by1
+    set dx [expr {max(0.0, $bx0 - $ax1, $ax0 - $bx1)}]
+    set dy [expr {max(0.0, $by0 - $ay1, $ay0 - $by1)}]
+    return [expr {hypot($dx, $dy)}]
+}
+set hvt_box [list 1e9 1e9 -1e9 -1e9]
+foreach gate $hvt_gates {
+    lassign $gate x0 y0 x1 y1
+    lassign $hvt_box bx0 by0 bx1 by1
+    set hvt_box [list [expr {min($bx0, $x0 - 0.18)}] [expr {min($by0, $y0 - 0.18)}] \
+        [expr {max($bx1, $x1 + 0.18)}] [expr {max($by1, $y1 + 0.18)}]]
+}
+foreach gate $std_gates {
+    lassign $gate x0 y0 x1 y1
+    set clearance [expr {min([rect_distance $gate $hvt_box], $x0, $zi::width - $x1)}]
+    if {$clearance < 0.18 - 1e-6} {
+        error "zi_mq_xor2_1: standard pfet gate at x $x0 um is [format %.3f $clearance] um from hvtp (hvtp.4 needs 0.18 um)"
+    }
 }
 
 # upper nfets: n | M8 (B) | r | M6 (A) | Y | M5 (AN) | s | M7 (BN) | n | N1 (VPHI) | VPHIB
