@@ -8,10 +8,11 @@
 # source, VPHIB goes up the right (R1) to N1's source.
 #
 # The cell is nine sites wide, not seven, because li1 can cross the fully
-# contacted XOR pull-up band only beside its two ends, and with 0.52 um nfets
-# M8's pad cannot sit over P1's end cap (0.21 um poly spacing below it, 0.19 um
-# of licon.14 above), so M8's pad and the A pin strap both need room left of
-# the chains.
+# contacted XOR pull-up band only beside its two ends, and with the 0.52 um
+# nfets first drawn M8's pad could not sit over P1's end cap (0.21 um poly
+# spacing below it, 0.19 um of licon.14 above), so M8's pad and the A pin
+# strap both need room left of the chains. We have not tried that again with
+# the present 0.42 um nfets.
 #
 # Supported widths: upper nfet up to 0.56 um, upper pfet from 0.48 um. The
 # four inverter pfets take 0.42 to 0.855 um, hvt or standard, until diff/tap.8
@@ -27,10 +28,10 @@ set name [dict get $params cell]
 # device widths, one for each band, and the threshold (hvt or std) of the
 # inverter pfets, as in the schematic
 set lower_nfet 0.42
-set lower_pfet 0.42
+set lower_pfet 0.65
 set lower_flavour hvt
 set upper_pfet 0.84
-set upper_nfet 0.52
+set upper_nfet 0.42
 
 # Magic device type of each pfet threshold
 set pfet_types {hvt scpfethvt std scpfet}
