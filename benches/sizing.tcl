@@ -22,12 +22,12 @@ namespace eval sizing {
     variable nfet sky130_fd_pr__nfet_01v8
     # Without Liberty, as at the make-corners points, the logic check holds
     # each input state 6 ns and reads the output 5.4 ns into it, with edges
-    # of about 60 ps. A variant must settle every driven node to its target
-    # level by then.
+    # of about 60 ps and 2 fF on the output. A variant must settle every
+    # driven node to its target level by then.
     variable settle_slot 6e-9
     variable settle_time 5.4e-9
     variable settle_edge 60e-12
-    variable settle_load 5e-15
+    variable settle_load 2e-15
     # max_capacitance and the depth rule are set at this corner
     variable drive_corner ss_n40C_1v80
     # Variants in one deck of the static check. Setup time grows faster than
@@ -41,9 +41,10 @@ namespace eval sizing {
     # Device groups sized together, by instance name. A pfet group also has
     # a flavour, and in the mixed flavour its clock pfets stay hvt. A group
     # may narrow its widths or flavours to what a layout of the cell can
-    # hold: the XOR's pfets from 0.55 um and nfets up to 0.52 um, where its
-    # bands keep the hvtp.4 spacing, and the NAND's pull-up hvt only, because
-    # standard data pfets beside an hvt P1 need a fifth site.
+    # hold. The NAND's pull-up is hvt only, because standard data pfets
+    # beside an hvt P1 need a fifth site. The XOR's stage pfets share one
+    # hvt band, and its complement pfets share the lower band in either
+    # threshold, 0.57 um below the stage's hvtp.
     variable groups {
         zi_mq_inv_1 {
             pullup {kind pfet devices {XP1 XMP} clock {XP1}}
@@ -54,9 +55,9 @@ namespace eval sizing {
             pulldown {kind nfet devices {XMNA XMNB XN1}}
         }
         zi_mq_xor2_1 {
-            stage_pullup {kind pfet devices {XP1 XM1 XM2 XM3 XM4} clock {XP1} widths {0.55 0.65 0.84}}
+            stage_pullup {kind pfet devices {XP1 XM1 XM2 XM3 XM4} clock {XP1} widths {0.55 0.65 0.84} flavours {hvt}}
             stage_pulldown {kind nfet devices {XM5 XM6 XM7 XM8 XN1} widths {0.42 0.52}}
-            complement_pullup {kind pfet devices {XPA1 XMPA XPB1 XMPB} clock {XPA1 XPB1} widths {0.55 0.65 0.84}}
+            complement_pullup {kind pfet devices {XPA1 XMPA XPB1 XMPB} clock {XPA1 XPB1} flavours {hvt std}}
             complement_pulldown {kind nfet devices {XMNA XNA1 XMNB XNB1} widths {0.42 0.52}}
         }
     }
@@ -765,9 +766,10 @@ proc sizing::depth_rules {settings} {
     return $rules
 }
 
-# Fate of a variant from its least static and swing margins, then the
-# {check margin} pairs of the later checks in the order they ran. An empty
-# margin is a check that was not run.
+# Fate of a variant from its least static margin, its swing margin and the
+# {check margin} pairs of the later checks. The first short one of these in
+# that order fails it, and it passes only when every one ran and held. An
+# empty margin is a check that was not run.
 proc sizing::verdict {dc swing {later {}}} {
     if {![string is double -strict $dc]} {
         error "sizing: garbled static margin '$dc'"
@@ -775,19 +777,23 @@ proc sizing::verdict {dc swing {later {}}} {
     if {$dc < 0} {
         return fails_dc
     }
-    foreach pair [concat [list [list swing $swing]] $later] {
+    set checks [concat [list [list swing $swing]] $later]
+    set unchecked 0
+    foreach pair $checks {
         lassign $pair check margin
         if {$margin eq ""} {
-            return unchecked
-        }
-        if {![string is double -strict $margin]} {
+            set unchecked 1
+        } elseif {![string is double -strict $margin]} {
             error "sizing: garbled $check margin '$margin'"
         }
-        if {$margin < 0} {
+    }
+    foreach pair $checks {
+        lassign $pair check margin
+        if {$margin ne "" && $margin < 0} {
             return fails_$check
         }
     }
-    return passes
+    return [expr {$unchecked ? "unchecked" : "passes"}]
 }
 
 # Passing variant of least mean energy from {name energy dc swing ?later?}
@@ -994,9 +1000,10 @@ proc sizing::energy_phase {study rows names} {
     return [list $rows [llength $jobs]]
 }
 
-# Swing and the later checks of the static passers in order of rising
+# Later checks and then the swing of the static passers in order of rising
 # energy, up to the first that passes them all. Checking none past it gives
-# the same choice as checking all.
+# the same choice as checking all. The swing goes last because it takes the
+# most runs.
 proc sizing::swing_phase {study rows} {
     dict with study {}
     set order {}
@@ -1009,33 +1016,36 @@ proc sizing::swing_phase {study rows} {
     set checked {}
     foreach pair [lsort -real -index 1 $order] {
         set name [lindex $pair 0]
-        lassign [swing_jobs $cell $spec [dict get $netlists $name] [drivers $study $name] $corners \
-            swing/$name [file join $out swing $name]] jobs runs loads held
-        set results [run $jobs $workers]
-        incr count [llength $jobs]
-
-        lassign [swing_margin $results $runs $loads $held $low $high] swing where
         set row [dict get $rows $name]
-        dict set row swing $swing
-        dict set row swing_at $where
         set later {}
-        if {$swing >= 0} {
-            foreach check [later_checks $cell] {
-                lassign [later_margin $study $name $check] margin at runs
-                incr count $runs
-                dict set row $check $margin
-                dict set row ${check}_at $at
-                lappend later [list $check $margin]
-                if {$margin < 0} {
-                    break
-                }
+        set short 0
+        foreach check [later_checks $cell] {
+            lassign [later_margin $study $name $check] margin at runs
+            incr count $runs
+            dict set row $check $margin
+            dict set row ${check}_at $at
+            lappend later [list $check $margin]
+            if {$margin < 0} {
+                set short 1
+                break
             }
+        }
+        set swing ""
+        set where ""
+        if {!$short} {
+            lassign [swing_jobs $cell $spec [dict get $netlists $name] [drivers $study $name] $corners \
+                swing/$name [file join $out swing $name]] jobs runs loads held
+            set results [run $jobs $workers]
+            incr count [llength $jobs]
+            lassign [swing_margin $results $runs $loads $held $low $high] swing where
+            dict set row swing $swing
+            dict set row swing_at $where
         }
         dict set row verdict [verdict [dict get $row dc] $swing $later]
         dict set rows $name $row
         lappend checked [list $name [dict get $row energy] [dict get $row dc] $swing $later]
-        puts [format "sizing: %s, %.3f fJ, swing %.4f V at %s, %s" $name [dict get $row energy] \
-            $swing $where [dict get $row verdict]]
+        puts [format "sizing: %s, %.3f fJ, %s, margins %s swing %s" $name [dict get $row energy] \
+            [dict get $row verdict] [join $later] [cell_or_dash $swing %.4f]]
         if {[dict get $row verdict] eq "passes"} {
             break
         }
@@ -1043,9 +1053,9 @@ proc sizing::swing_phase {study rows} {
     return [list $rows $checked $count]
 }
 
-# Checks after the swing, in order: settling within the logic check's step
-# at every corner, and the present max_capacitance at the drive corner.
-# The inverter also holds the depth rule.
+# Checks besides the swing, in the order they run: settling within the
+# logic check's step at every corner, and the present max_capacitance at
+# the drive corner. The inverter also holds the depth rule.
 proc sizing::later_checks {cell} {
     set checks {step drive}
     if {$cell eq "zi_mq_inv_1"} {

@@ -130,12 +130,12 @@ test bench_sizing-2.1 {the NAND keeps hvt pull-ups, every width with every nfet 
 
 test bench_sizing-2.6 {one group's flavours leave the next cell's untouched} -body {
     sizing::variants zi_mq_nand2_1
-    set first [llength [sizing::variants zi_mq_xor2_1]]
+    set first [llength [sizing::variants zi_mq_inv_1]]
     sizing::variants zi_mq_nand2_1
-    list $first [llength [sizing::variants zi_mq_xor2_1]]
-} -result {324 324}
+    list $first [llength [sizing::variants zi_mq_inv_1]]
+} -result {36 36}
 
-test bench_sizing-2.2 {the XOR has its four groups within its layout's widths} -body {
+test bench_sizing-2.2 {the XOR has its four groups within its layout's widths and thresholds} -body {
     set variants [sizing::variants zi_mq_xor2_1]
     set stage {}
     set nfets {}
@@ -145,10 +145,12 @@ test bench_sizing-2.2 {the XOR has its four groups within its layout's widths} -
     }
     set complements {}
     foreach variant $variants {
-        lappend complements [lindex [dict get $variant complement_pullup] 1]
+        lappend complements [dict get $variant complement_pullup]
+        lappend stage_flavours [lindex [dict get $variant stage_pullup] 0]
     }
-    list [llength $variants] [lsort -unique $stage] [lsort -unique $nfets] [lsort -unique $complements]
-} -result {324 {0.55 0.65 0.84} {0.42 0.52} {0.55 0.65 0.84}}
+    list [llength $variants] [lsort -unique $stage] [lsort -unique $stage_flavours] [lsort -unique $nfets] \
+        [lsort -unique $complements]
+} -result {96 {0.55 0.65 0.84} hvt {0.42 0.52} {{hvt 0.42} {hvt 0.55} {hvt 0.65} {hvt 0.84} {std 0.42} {std 0.55} {std 0.65} {std 0.84}}}
 
 test bench_sizing-2.7 {every device gets junctions from its width} -body {
     sizing::diffusion "XMP Y A p VPWR sky130_fd_pr__pfet_01v8 w=0.42 l=0.15"
@@ -437,11 +439,12 @@ test bench_sizing-9.5 {a missing settled level fails} -body {
     sizing::settle_readings zi_mq_xor2_1 $slots [dict create ss_n40C_1v80 $levels] $low $high
 } -returnCodes error -result {sizing: no settled level of AN in slot 3 at ss_n40C_1v80}
 
-test bench_sizing-9.6 {the later checks run in order, and the first short one names the verdict} -body {
+test bench_sizing-9.6 {the first short check names the verdict, whether or not the swing ran} -body {
     list [sizing::verdict 0.1 0.1 {{step -0.01} {drive -0.2}}] [sizing::verdict 0.1 0.1 {{step 0.01} {drive -0.2}}] \
         [sizing::verdict 0.1 0.1 {{step 0.01} {drive ""}}] [sizing::verdict 0.1 0.1 {{step 0.0} {drive 0.0} {depth 0}}] \
-        [sizing::verdict 0.1 0.1 {{step 0.1} {drive 0.1} {depth -1}}]
-} -result {fails_step fails_drive unchecked passes fails_depth}
+        [sizing::verdict 0.1 0.1 {{step 0.1} {drive 0.1} {depth -1}}] [sizing::verdict 0.1 "" {{step 0.1} {drive -0.1}}] \
+        [sizing::verdict 0.1 "" {{step 0.1} {drive 0.1}}]
+} -result {fails_step fails_drive unchecked passes fails_depth fails_drive unchecked}
 
 test bench_sizing-9.7 {a garbled later margin is never a pass} -body {
     sizing::verdict 0.1 0.1 {{step 0.1} {drive 0.1y}}
