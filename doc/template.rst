@@ -104,63 +104,32 @@ runs of signoff on zi_mq_inv_1 and zi_tap_1.
    * - Poly contact from pfet diffusion
      - 0.235
      - licon.9 with psdm.5a, stricter than the 0.19 of licon.14
-   * - mcon from the left and right edges
-     - 0.095
-     - mcon spacing of 0.19 (ct.2) against a mirrored neighbour
 
 zi_mq_inv_1
 -----------
 
-The inverter is four sites wide (1.84 um), with all four devices 0.65 um wide.
-Each series stack is split across the two bands of its kind. P1 sits in the
-lower pfet band and MP in the upper one, MN in the lower nfet band and N1 in
-the upper one. P1 is hvt and MP is standard threshold. Because they sit in
-different bands, the hvtp that Magic grows around P1 ends 0.57 um below MP's
-gate.
+The inverter is four sites wide (1.84 um). The pull-down pair (MN, then N1)
+sits in the lower nfet band and the pull-up pair (MP, then P1) in the upper
+pfet band, both with the shared gate A in the left column, so neither stack
+needs a contact on its inner node. Gate A leaves through a pad above the pfet
+band, under the A pin. N1 and P1 share the second gate column. N1's gate
+reaches a pad in the empty lower pfet band and climbs the third column to the
+VPHI track, joining P1's source. P1's gate leaves through a pad under the VPWR
+rail and drops to the VPHIB track in the fourth column, which N1's source
+reaches from below. Both pfets are hvt, because P1 and MP share one diffusion
+with no contact between them and a mixed stack would need 0.36 um between the
+gates for hvtp.
 
-Five li1 columns cross the middle of the cell, from the left VPHIB, VPHI, p, Y
-and n. P1's contacts feed VPHI and p, MP's feed p and Y, so p steps 0.09 um
-left under VPWR. VPHIB runs down the left edge from N1's source to its track
-and on to P1's gate pad below P1. VPHI climbs from P1's source to its track
-and to N1's gate pad above MP. n runs up the right edge from MN and crosses
-above MP to N1's drain. A stays in poly. From MN's gate it climbs beside P1,
-steps left under VPWR into MP's gate and ends in a pad beside N1.
+The fourth column is why the cell is 10.01 um2, against 7.51 um2 for twice
+sky130_fd_sc_hd__inv_1. That miss is listed in signoff/pending.
 
-The pins take the room the columns leave:
-
-.. list-table::
-   :header-rows: 1
-   :widths: 15 15 30 40
-
-   * - Pin
-     - x (um)
-     - y (um)
-     - Free met1 tracks (y, um)
-   * - Y
-     - 1.15
-     - 0.405 to 1.50
-     - 0.51, 0.85, 1.19
-   * - A
-     - 1.61
-     - 4.25 to 5.185
-     - 4.59, 4.93
-
-The five columns take 1.62 um of li1 out of the 1.67 um between the edge
-keep-outs. They start 0.01 um further in than the li1 keep-out, so that the
-VPHIB mcon keeps its own distance from the left edge. The generator takes the
-four widths at its top and is clean for every device from 0.42 um to 0.65 um.
-A wider MP or P1 fits only beside a narrower N1 or with a shorter Y pin, and
-the generator stops with an error where a pad or a pin loses its room.
-
-Neither Magic nor the sign-off deck checks hvtp.4 for these devices, so the
-generator checks it itself, as the XOR's does. It stops with an error when
-MP's gate comes within 0.18 um of P1's grown hvtp or of either cell side.
-
-Three sites cannot hold the cell. n, VPHIB and VPHI must all pass MP in li1,
-and MP's two contact stripes with one more stripe on each side need 1.28 um,
-where three sites leave 1.21 um between the edge keep-outs. The cell is
-10.01 um2, against 7.51 um2 for twice sky130_fd_sc_hd__inv_1, and that miss is
-listed in signoff/pending.
+We also drew the inverter with each series stack split across the two bands
+of its kind (P1 in the lower pfet band, MP in the upper one, MN in the lower
+nfet band and N1 in the upper one), which keeps an hvt P1 apart from a
+standard MP. It passes drc, lvs and abutment in four sites but not in three.
+n, VPHIB and VPHI must all pass MP in li1, and MP's two contact stripes with
+one more stripe on each side need 1.28 um, where three sites leave 1.21 um
+between the 0.085 um edge keep-outs.
 
 zi_mq_nand2_1
 -------------
