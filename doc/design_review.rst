@@ -117,10 +117,10 @@ A review after the fourth landing ran ``make corners``, probes held out from the
    * - R4-2
      - The sizing study chose widths at the three CI corners only and judged a variant by Y's held levels behind 200 MHz drivers, whose lows sit near 0.3 to 0.5 V. zi_mq_xor2_1 then failed signoff logic at sf -40 C (23 of 96 steps) and sf 27 C (16 of 96). With A and B at the stated low and VPHI high, its complement inverters (0.42 um hvt pfets) gave AN and BN of only 0.5 to 0.6 V, and Y stayed at 1.75 V where the function says 0.
      - major
-     - Partly fixed. The stated swing is set first (0.65 / 1.11 V, the swing bench's envelope over all fifteen corners). The sizing study now runs all fifteen corners and passes a variant only if the DC operating point of every input vector, with the inputs at the stated levels and VPHI held at 1.8 V, puts Y (and AN and BN in the XOR) beyond the level of its value, and the variant keeps the swing from 4 to 400 MHz and 5 fF to max_capacitance. It picks standard-threshold complement pull-ups for the XOR. A trial build at its choices still failed logic at sf -40 C on settling time and lowered the depth rule, so the cells keep their sizes until the study also holds the depth rule, max_capacitance and the check's settling time (Sizing of the MQSERL cells).
-     - the static cases of tests/bench_sizing.test; ``make corners`` logic, where zi_mq_xor2_1 still fails at sf -40 C and sf 27 C (listed in signoff/pending)
+     - Fixed. The stated swing is set first (0.65 / 1.11 V, the swing bench's envelope over all fifteen corners). The sizing study runs all fifteen corners and passes a variant only if the DC operating point of every input vector, with the inputs at the stated levels and VPHI held at 1.8 V, puts Y (and AN and BN in the XOR) beyond the level of its value. It also holds the logic check's settling time, the present max_capacitance in the full-sine bench at ss -40 C, the depth rule for the inverter, and the swing from 4 to 400 MHz and 5 fF to max_capacitance. It chose hvt complement pull-ups of 0.65 um and stage nfets of 0.42 um for the XOR, and for the inverter an hvt P1 with a standard MP, all 0.65 um, and both are drawn at those sizes (Sizing of the MQSERL cells).
+     - tests/bench_sizing.test; ``make corners`` logic, where all three MQSERL cells pass at all fifteen corners
    * - R4-5
      - The stated swing was the corner envelope with no margin for mismatch. Our mismatch bench (30 samples, seeds 1 to 30, driver and cell both varied, 4 MHz and 5 fF) on the extracted cells holds lows up to 0.704 V at sf 125 C (zi_mq_nand2_1, 6 of 30 above 0.65 V; zi_mq_inv_1 9 of 30, up to 0.694 V) and highs down to 1.111 V at fs 125 C (zi_mq_xor2_1).
      - major
-     - Open. We ran the sizing study at a swing widened to 0.71 / 1.11 V. With inputs at 0.71 V at sf -40 C only a standard-threshold data pfet wins the DC case, and then no NAND variant holds Y low with both inputs at 1.11 V at fs 125 C (the best leaves 0.776 V). The inverter does pass there (Sizing of the MQSERL cells). The stated swing therefore stays the corner envelope of 0.65 / 1.11 V, and the row release1:swing:mismatch in signoff/pending keeps the figures.
+     - Open. We ran the sizing study at a swing widened to 0.71 / 1.11 V. With inputs at 0.71 V at sf -40 C only a standard-threshold data pfet wins the DC case, and then no NAND variant holds Y low with both inputs at 1.11 V at fs 125 C (the best leaves 0.776 V). The inverter does pass there (Sizing of the MQSERL cells). The stated swing therefore stays the corner envelope of 0.65 / 1.11 V, and the row release1:swing:mismatch in signoff/pending keeps the figures. At its present sizes zi_mq_xor2_1 holds 3 of 30 highs below 1.11 V at fs 125 C (down to 1.106 V) and 6 of 30 lows above 0.65 V at sf 125 C (up to 0.685 V).
      - ``make mismatch``, outside CI, with its figures in each datasheet

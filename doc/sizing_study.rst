@@ -17,8 +17,11 @@ bench on the drawn cells over all fifteen corners, 4 to 400 MHz, 5 fF to
 max_capacitance, rounded outward to 10 mV. On the drawn cells the greatest
 held low is 0.646 V (zi_mq_nand2_1, sf 125 C, 4 MHz,
 5 fF) and the least held high 1.120 V (zi_mq_xor2_1, fs 125 C, 4 MHz, 5 fF),
-so the study sizes against 0.65 / 1.11 V. The mismatch bench shows that this
-envelope does not cover mismatch; see the last section.
+so the study sizes against 0.65 / 1.11 V. At the present sizes, in ``make
+corners`` on this change, the envelope within max_capacitance is 0.646 V
+(the NAND, unchanged) and 1.119 V (the XOR, fs 125 C, 4 MHz, 5 fF), still
+inside the stated swing. The mismatch bench shows that this envelope does not
+cover mismatch; see the last section.
 
 Method
 ------
@@ -36,14 +39,33 @@ A variant passes only if, at every corner:
   vectors and readings, 4, 10, 40, 100, 200 and 400 MHz) with 5 fF and with
   the cell's max_capacitance stay beyond the stated swing. The inverter is
   driven by copies of itself, the other cells by the chosen inverter.
+- With the timing of signoff's logic check where it has no Liberty, as at
+  the make-corners points (each input state held 6 ns, the output read 5.4 ns
+  into it, 60 ps edges, 2 fF on Y), every node that drives a gate or a pin
+  settles beyond the level of its value. The inputs sit at the stated levels
+  and walk every change of vector that moves Y, first with VPHI held high,
+  then with each change made while VPHI is low and read after VPHI rises.
+  On the XOR as first drawn this check reads Y at 1.786 V at sf -40 C where
+  the function gives 0, and signoff's logic check on the extracted cell read
+  1.751 V where its model gives 0.
+- At ss -40 C, where max_capacitance is set, the full-sine bench with the
+  cell's present max_capacitance on Y and its inputs at the stated levels
+  brings Y to the stated swing as P1 and N1 close, at every VPHI slew of the
+  Liberty grid (0.74 to 73.8 ns). A variant that passes keeps the drawn
+  cell's max_capacitance.
+- For the inverter only, chains of the variant at ss -40 C reach the depth
+  rule of the library's chain rows (4 and 2 stages with 5 fF at 200 and
+  400 MHz, 2 and 1 with max_capacitance).
 
 Energy is measured as in the energy bench, on the paper's strings (Performance
 Analysis of Modified QSERL Circuit, Sections 3.3 and 3.4, and A = 100100... for
 the inverter). It counts the cell's own VPHI, VPHIB and VPWR sources and those
 of its drivers, per data cycle, and is the mean over the fifteen corners. The
 DC check runs on every variant first. Energy runs on every DC passer, and the
-swing check then runs in order of rising energy until one variant passes,
-which gives the same answer as checking all of them. The table also reports,
+other checks then run in order of rising energy until one variant passes them
+all, which gives the same answer as checking every variant. For each variant
+the settling, full-sine and chain checks go before the swing, which takes the
+most runs, and the first that misses ends its turn. The table also reports,
 without judging it, Y's margin at the close of the first E of each bit in the
 energy run.
 
@@ -56,135 +78,191 @@ at fs 125 C, 4 MHz, 5 fF reads 1.115 V against 1.127 V on the extracted cell.
 Each pull-up group has a width (0.42, 0.55, 0.65 or 0.84 um) and a threshold:
 hvt for every pfet, mixed (the clock pfet P1, PA1 or PB1 hvt and the data pfets
 standard), or standard for every pfet. Each pull-down group has a width (0.42,
-0.52 or 0.65 um), and L stays 0.15 um. The groups follow what a layout can hold.
-With its clock pfets 0.36 um from standard data gates (hvtp.4), the XOR's
-bands take pfets from 0.55 um and nfets up to 0.52 um. A NAND with standard
-data pfets beside an hvt P1 does not fit four sites (Cell template), so the
-NAND's pull-up stays hvt.
+0.52 or 0.65 um), and L stays 0.15 um. The groups follow what a layout can
+hold. A NAND with standard data pfets beside an hvt P1 does not fit four sites
+(Cell template), so the NAND's pull-up stays hvt. The XOR's stage pfets share
+one hvt band from 0.55 um, its stage nfets take 0.42 or 0.52 um, and its
+complement pfets share the lower pfet band at any of the four widths, all hvt
+or all standard, 0.57 um below the stage's hvtp.
 
 Results
 -------
 
-The runs are ``tclsh benches/sizing.tcl -cell NAME -low 0.65 -high 1.11
--workers 4`` on the study as committed. Energy is in fJ per data cycle.
-Margins are in volts, and a negative one fails. The inverter took 298 s, the
-NAND 294 s and the XOR 2,028 s on a shared 8-core machine.
+The runs are ``make sizing`` on the study as committed (``tclsh
+benches/sizing.tcl -cell NAME`` with the stated 0.65 / 1.11 V as targets).
+Energy is in fJ per data cycle. Margins are in volts, or in stages for the
+depth rule, and a negative one fails. The tables give the cheapest variants
+of each kind, the choice, and the sizes drawn before it. A dash is a check
+that the study did not run, because an earlier one had already failed or a
+cheaper variant had passed.
 
-.. list-table:: zi_mq_inv_1 (36 variants, 29 pass DC)
+.. list-table:: zi_mq_inv_1 (36 variants, 29 pass DC; 694 s with 3 workers)
    :header-rows: 1
 
    * - Pull-up / pull-down
-     - DC margin
      - Energy
-     - Swing margin
+     - Settling
+     - Full sine at 14 fF
+     - Depth
+     - Swing
      - Verdict
    * - standard 0.42 / 0.65
-     - 0.219
      - 35.31
-     - -0.057 (fs 125 C, 4 MHz, high)
+     - 0.199
+     - -0.152 (0.74 ns, rise)
+     - \-
+     - \-
+     - fails full sine
+   * - mixed 0.42 / 0.42
+     - 35.63
+     - 0.236
+     - -0.269 (0.74 ns, rise)
+     - \-
+     - \-
+     - fails full sine
+   * - standard 0.55 / 0.65
+     - 35.90
+     - 0.495
+     - -0.013 (0.74 ns, rise)
+     - \-
+     - \-
+     - fails full sine
+   * - standard 0.65 / 0.65
+     - 36.18
+     - 0.535
+     - 0.174
+     - 0
+     - -0.060 (fs 125 C, 4 MHz, high)
      - fails swing
-   * - standard 0.42 / 0.42
-     - 0.282
-     - 35.35
-     - -0.052 (fs 125 C, 4 MHz, high)
-     - fails swing
-   * - standard 0.42 / 0.52
-     - 0.298
-     - 35.37
-     - -0.055 (fs 125 C, 4 MHz, high)
-     - fails swing
-   * - **mixed 0.42 / 0.42**
-     - **0.259**
-     - **35.63**
-     - **0.014 (sf 125 C, 4 MHz, low)**
-     - **chosen**
-   * - hvt 0.84 / 0.42 (as drawn)
-     - 0.203
-     - 37.35
-     - not run
-     - passes DC
    * - hvt 0.65 / 0.42
-     - 0.051
      - 36.66
-     - not run
+     - 0.022
+     - -0.188 (0.74 ns, rise)
+     - \-
+     - \-
+     - fails full sine
+   * - **mixed 0.65 / 0.65**
+     - **36.74**
+     - **0.524**
+     - **0.040**
+     - **0**
+     - **0.011 (sf 125 C, 4 MHz, low)**
+     - **chosen**
+   * - hvt 0.84 / 0.42 (drawn before)
+     - 37.35
+     - \-
+     - \-
+     - \-
+     - \-
      - passes DC
 
-An all-standard pull-up releases Y early as VPHI falls, so its held high at
-fs 125 C misses by 50 to 60 mV. Keeping P1 hvt holds it. Every hvt variant
-under 0.65 um, and the one at 0.65 um with 0.65 um nfets, fails the DC case at
-sf -40 C, where A at 0.65 V leaves MN well on against a slow hvt pull-up.
+Every narrow pull-up loses the full-sine rise at ss -40 C with the 14 fF of
+max_capacitance, which is what lowered max_capacitance in the earlier trial.
+A pull-up of standard pfets only releases Y early as VPHI falls, so its held
+high at fs 125 C misses by 50 to 60 mV, and keeping P1 hvt holds it. Every
+hvt variant under 0.65 um fails the DC case at sf -40 C, where A at 0.65 V
+leaves MN well on against a slow hvt pull-up. The choice draws 0.6 fJ (1.6
+percent) less than the sizes drawn before, and holds the depth rule with no
+stage to spare, as those did.
 
-.. list-table:: zi_mq_nand2_1 (hvt pull-ups, 12 variants, 6 pass DC)
+We drew the chosen inverter, with each series stack split across the two
+bands of its kind so that the hvtp around P1 stays clear of the standard MP,
+characterised it and ran ``signoff run signoff/zirad.toml``. After extraction
+it fails the depth rule at ss -40 C with max_capacitance at 400 MHz (row
+chain_400_max, 0 stages against 1), where the schematic in the study held it
+with no stage to spare, and one arcs item, the VPHI-to-Y rise slew at the
+73.8 ns slew and 1 fF (the table 17.6 ns, ngspice 164 ns), as in the earlier
+trial. The inverter therefore stays at hvt 0.84 / 0.42 um. On those sizes the
+study's own procedures give a settling margin of 0.186 V (sf -40 C), a
+full-sine margin of 0.048 V at 14 fF and a depth margin of 0, and the signed-off
+runs of the extracted cell hold every row. A zero margin on the schematic
+does not carry over to the extracted cell.
+
+.. list-table:: zi_mq_nand2_1 (hvt pull-ups, 12 variants, 6 pass DC; 210 s with 3 workers)
    :header-rows: 1
 
    * - Pull-up / pull-down
-     - DC margin
      - Energy
-     - Swing margin
+     - Settling
+     - Full sine at 9 fF
+     - Swing
      - Verdict
    * - **hvt 0.65 / 0.42**
-     - **0.130**
-     - **41.34**
-     - **0.011 (fs 125 C, 4 MHz, high)**
+     - **41.97**
+     - **0.068**
+     - **0.045**
+     - **0.007 (fs 125 C, 4 MHz, high)**
      - **chosen, as drawn**
-   * - hvt 0.65 / 0.52
-     - 0.138
-     - 41.66
-     - not run
-     - passes DC
    * - hvt 0.84 / 0.42
-     - 0.280
-     - 42.38
-     - not run
+     - 42.98
+     - \-
+     - \-
+     - \-
      - passes DC
    * - hvt 0.55 / 0.42
-     - -0.044 (sf -40 C, A0B1)
-     - 
-     - 
-     - fails DC
+     - \-
+     - \-
+     - \-
+     - \-
+     - fails DC (-0.044, sf -40 C, A0B1)
 
-.. list-table:: zi_mq_xor2_1 (324 variants, 96 pass DC)
+.. list-table:: zi_mq_xor2_1 (hvt stage, 96 variants, 48 pass DC; 1,238 s with 5 workers)
    :header-rows: 1
 
    * - Stage pull-up / pull-down, complement pull-up / pull-down
-     - DC margin
      - Energy
-     - Swing margin
+     - Settling
+     - Full sine at 7.5 fF
+     - Swing
      - Verdict
-   * - **hvt 0.65 / 0.42, standard 0.55 / 0.42**
-     - **0.096**
-     - **50.73**
-     - **0.024 (sf 125 C, 4 MHz, low)**
-     - **chosen**
-   * - hvt 0.65 / 0.42, mixed 0.55 / 0.42
-     - 0.096
-     - 50.86
-     - not run
-     - passes DC
+   * - hvt 0.65 / 0.42, standard 0.42 / 0.42
+     - 50.42
+     - -0.229 (sf -40 C, A0B1, Y)
+     - \-
+     - \-
+     - fails settling
    * - hvt 0.65 / 0.42, hvt 0.65 / 0.42
-     - 0.051 (sf -40 C, AN)
-     - 51.17
-     - not run
-     - passes DC
-   * - hvt 0.84 / 0.52, hvt 0.84 / 0.42 (the drawn stage, wider complements)
-     - 0.203 (sf -40 C, AN)
-     - 55.70
-     - not run
-     - passes DC
-   * - hvt 0.65 / 0.42, hvt 0.55 / 0.52
-     - -0.098 (sf -40 C, AN)
-     - 
-     - 
-     - fails DC
+     - 51.51
+     - -0.212 (sf -40 C, A0B1, Y)
+     - \-
+     - \-
+     - fails settling
+   * - hvt 0.84 / 0.42, standard 0.42 / 0.42
+     - 53.09
+     - -0.002 (sf -40 C, A0B1, Y)
+     - \-
+     - \-
+     - fails settling
+   * - hvt 0.84 / 0.42, standard 0.55 / 0.42
+     - 53.74
+     - -0.028 (sf -40 C, A0B1, Y)
+     - \-
+     - \-
+     - fails settling
+   * - **hvt 0.84 / 0.42, hvt 0.65 / 0.42**
+     - **54.18**
+     - **0.008**
+     - **0.001**
+     - **0.023 (sf 125 C, 4 MHz, low)**
+     - **chosen, drawn**
+   * - hvt 0.84 / 0.52, hvt 0.42 / 0.42 (drawn before)
+     - \-
+     - \-
+     - \-
+     - \-
+     - fails DC (-1.133, sf -40 C, A0B0, Y)
 
-The drawn XOR has hvt complement pull-ups of 0.42 um. Its AN at sf -40 C with
-A at 0.65 V is 0.58 V, where the study needs 1.11 V. Even hvt pull-ups of
-0.55 um miss that case by 98 mV, while standard-threshold ones of 0.55 um
-clear it. The chosen stage
-is narrower than the drawn one (0.65 / 0.42 um against 0.84 / 0.52 um),
-because the held swing does not need the first E to settle at 20 fF. Its
-first-E margin in the energy run is -0.24 V at ss -40 C, so it does not settle
-in the E in which its inputs arrive at 20 fF.
+The XOR's settling is set by a rising Y at sf -40 C when B rises with A at
+0.65 V and VPHI high. The pull-up then runs through M1, whose gate sits at the
+stated low, and M4, whose gate BN is still falling, so it needs the widest
+stage pfets that the band holds. Every stage of 0.65 um misses by about
+0.2 V. The 0.42 um stage nfets settle faster than 0.52 um ones, because M6,
+with its gate at 0.65 V, fights the rise. The complements need hvt pull-ups
+of at least 0.65 um for the DC case. Standard ones are cheaper, but with the
+0.84 um stage they settle 2 to 28 mV short. The choice
+holds the full sine at 7.5 fF by only 1 mV on the schematic, and the
+full-sine sweep of the extracted cell at ss -40 C gives its max_capacitance
+(Load and speed in the datasheet).
 
 The study's choices are:
 
@@ -195,57 +273,33 @@ The study's choices are:
      - pfets
      - nfets
    * - zi_mq_inv_1
-     - P1 hvt 0.42 um, MP standard 0.42 um
+     - hvt 0.84 um (drawn; the study's mixed 0.65 um fails after extraction)
      - 0.42 um
    * - zi_mq_nand2_1
      - hvt 0.65 um (as drawn)
      - 0.42 um (as drawn)
    * - zi_mq_xor2_1, stage
-     - hvt 0.65 um
+     - hvt 0.84 um
      - 0.42 um
    * - zi_mq_xor2_1, complements
-     - standard 0.55 um
+     - hvt 0.65 um
      - 0.42 um
 
-Trial of the chosen sizes
--------------------------
-
-We drew the inverter and the XOR at these sizes (the inverter with each series
-stack split across the two bands of its kind, so that the hvt P1 and the
-standard MP sit apart, and the XOR with its clock pfet columns 0.36 um from
-the data gates for hvtp.4), characterised all three cells at 0.65 / 1.11 V and
-ran ``signoff run signoff/zirad.toml`` and ``signoff/zirad_corners.toml`` on
-that trial build. It is not in the repository, because it makes the library
-worse in ways that the study does not judge:
-
-- max_capacitance from the full-sine sweep at ss -40 C fell from 13 to 9 fF
-  for the inverter and from 7.5 to 5 fF for the XOR.
-- The depth rule fell at ss -40 C to 2 inverters at 200 MHz and 1 at 400 MHz
-  with 5 fF on each, and none at 400 MHz with max_capacitance (rows chain_200,
-  chain_400 and chain_400_max, against 4, 2 and 1).
-- Logic still failed for the XOR at sf -40 C. Its DC operating points pass,
-  but with A at 0.65 V its hvt stage pull-up brings Y only to 0.90 V within
-  the 5.4 ns that the check holds each vector.
-- Seven arcs items failed: the inverter's VPHI-to-Y rise slew at the 73.8 ns
-  slew and 1 fF (the table 16.5 ns, ngspice 163 ns), the XOR's rise slews at
-  1.48 to 14.8 ns slews by 18 to 70 percent, and the XOR's setup at ss -40 C
-  (the table 3.8 ns where the cell works at 2.7 ns).
-
-So the drawn cells keep their sizes, and the study must grow before it sizes
-them again. It needs the depth rule and the present max_capacitance as
-criteria, and the logic check's settling time next to its DC case. The slew
-mismatch with standard-threshold pull-ups also needs finding in the
-characteriser first. The stated swing of 0.65 / 1.11 V stands, because it is
-the envelope of the cells as drawn. zi_mq_xor2_1 still fails logic at sf -40 C
-and sf 27 C, and that row stays in signoff/pending.
+An earlier version of the study had only the DC and swing checks. It chose a
+mixed 0.42 um inverter and an XOR with a 0.65 um stage and standard 0.55 um
+complements, and a trial build of those lowered max_capacitance from 13 to
+9 fF for the inverter and from 7.5 to 5 fF for the XOR, lowered the depth
+rule to 2, 1 and 0 stages, and still failed logic at sf -40 C on settling
+time. The settling, full-sine and chain checks come from that trial.
 
 A swing that covers mismatch
 ----------------------------
 
 The mismatch bench (``make mismatch``) holds lows up to 0.704 V at sf 125 C
-and highs down to 1.111 V at fs 125 C on the drawn cells, so
-a swing that covers mismatch is about 0.71 / 1.11 V. We ran the study there
-too. The inverter passes with a mixed 0.84 / 0.52 um variant (37.39 fJ). No
+and highs down to 1.111 V at fs 125 C on the cells as first drawn, so a swing
+that covers mismatch is about 0.71 / 1.11 V. At its present sizes the XOR
+holds highs down to 1.106 V (3 of 30 below 1.11 V) and lows up to 0.685 V.
+We ran the earlier study, with the DC and swing checks only, at 0.71 / 1.11 V. The inverter passes with a mixed 0.84 / 0.52 um variant (37.39 fJ). No
 NAND variant passes the DC check, whatever its threshold. The best,
 mixed 0.84 / 0.65 um, leaves Y at 0.776 V with both inputs at 1.11 V at
 fs 125 C, and every hvt variant loses the high at sf -40 C with one input at

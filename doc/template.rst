@@ -186,10 +186,11 @@ The pull-up chain is contacted at every node, so li1 crosses the upper pfet
 band only beside its ends. The left end carries VPHI down from P1's source to
 the inverters, the right end carries VPHIB up to N1's source. B is the input
 left over: M8 and M2 sit at opposite ends of the stage, so their pads in the
-gap above the pfets are joined in met1 above the VPHI track. M8's pad cannot
-sit over P1's end cap, where poly spacing below and licon.14 above leave no
-room with the 0.52 um nfets, so it moves left of the chains next to the A pin
-strap. Together these cost the two sites over the kit's xor2_1 (22.52 um2
+gap above the pfets are joined in met1 above the VPHI track. M8's pad could
+not sit over P1's end cap with the 0.52 um nfets first drawn, where poly
+spacing below and licon.14 above left no room, so it moved left of the chains
+next to the A pin strap. We have not tried it again with the present 0.42 um
+nfets. Together these cost the two sites over the kit's xor2_1 (22.52 um2
 against 17.52 um2).
 
 The pins are A on the left edge, B in the lower right corner and Y on the

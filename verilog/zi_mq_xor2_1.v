@@ -16,13 +16,13 @@ module zi_mq_xor2_1 (A, B, Y, VPHI, VPHIB, VPWR, VGND);
       Y = A ^ B;
 
   specify
-    (VPHI => Y) = (1.172:1.443:3.427, 1.268:1.544:3.317);
-    (A => Y) = (0.6015:1.001:3.038, 1.028:1.241:3.016);
-    (B => Y) = (0.6535:1.051:3.227, 1.033:1.254:3.06);
-    $setuphold(negedge VPHI, posedge A, 1.331:1.331:3.324, -1.073:-0.9103:-0.9103);
-    $setuphold(negedge VPHI, negedge A, 1.73:2.058:3.954, -2.318:-1.3:-0.7601);
-    $setuphold(negedge VPHI, posedge B, 1.342:1.418:3.713, -1.263:-1.042:-0.9715);
-    $setuphold(negedge VPHI, negedge B, 1.745:2.069:4.041, -2.548:-1.414:-0.8852);
+    (VPHI => Y) = (1.15:1.411:3.302, 1.196:1.327:2.586);
+    (A => Y) = (0.5447:0.9701:2.969, 0.737:0.9692:2.288);
+    (B => Y) = (0.5889:0.9995:3.089, 0.7352:0.974:2.317);
+    $setuphold(negedge VPHI, posedge A, 1.347:1.347:3.186, -1.233:-0.9826:-0.9826);
+    $setuphold(negedge VPHI, negedge A, 1.411:1.76:3.797, -2.241:-1.267:-0.7428);
+    $setuphold(negedge VPHI, posedge B, 1.416:1.416:3.491, -1.432:-1.103:-1.052);
+    $setuphold(negedge VPHI, negedge B, 1.421:1.771:3.885, -2.426:-1.359:-0.8466);
   endspecify
 endmodule
 `default_nettype wire

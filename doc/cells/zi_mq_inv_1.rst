@@ -65,11 +65,17 @@ Devices
      - 0.42
      - 0.15
 
-These are the starting sizes of the plan. The fifteen-corner sizing study
-(doc/sizing_study.rst) would draw P1 hvt and MP standard-threshold, both at
-0.42 um, with 0.42 um nfets. A trial build at those sizes lowered
-max_capacitance to 9 fF and the depth rule to 2 stages at 200 MHz and 1 at
-400 MHz with 5 fF, so the drawn cell keeps the sizes above.
+These are the starting sizes of the plan. The sizing study (Sizing of the
+MQSERL cells) now also holds the logic check's settling time, the present
+14 fF of max_capacitance and the depth rule. In ``make sizing`` on this
+change its cheapest variant that passes on the schematic is P1 hvt and MP
+standard-threshold, all four devices 0.65 um, at 36.74 fJ per data cycle
+against 37.35 fJ for the sizes above. We drew it with each series stack split
+across the two bands of its kind. After extraction it held no stage of the
+depth rule at 400 MHz with max_capacitance (row chain_400_max, 0 against 1,
+ss -40 C) and missed the VPHI-to-Y rise slew at the 73.8 ns slew and 1 fF
+(the table 17.6 ns, ngspice 164 ns) in ``signoff run signoff/zirad.toml``, so
+the cell keeps the sizes above, which hold every row.
 
 Function
 --------
@@ -234,7 +240,7 @@ Held levels in volts from ``make mismatch`` on the drawn cell:
 Nine samples in 30 hold a low above 0.65 V, so the stated swing does not
 cover the lows yet. Every sample holds its high above 1.11 V. Widening the
 swing to about 0.71 V on the low would leave the NAND with no size that
-passes the sizing study (doc/sizing_study.rst), so this stays open as
+passes the sizing study (Sizing of the MQSERL cells), so this stays open as
 finding R4-5 of the design review and row release1:swing:mismatch of
 signoff/pending.
 
@@ -314,7 +320,7 @@ Timing
 ------
 
 The Liberty in lib/ models the cell as a latch open while VPHI is high
-(doc/characterisation.rst). The figures below are read from the committed
+(Characterisation). The figures below are read from the committed
 Liberty of this change at the 200 MHz point, a VPHI and A slew of 1.48 ns,
 with A at 0.65 / 1.11 V. It comes from ``make lib`` on the netlist of
 ``signoff extract``, and ``signoff run signoff/zirad.toml`` re-simulates the

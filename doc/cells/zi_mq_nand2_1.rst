@@ -61,12 +61,14 @@ Devices
      - 0.42
      - 0.15
 
-The widths come from the sizing study (doc/sizing_study.rst), which now runs
-all fifteen corners at the stated 0.65 / 1.11 V and keeps these sizes. With
-hvt pull-ups of 0.65 um and nfets of 0.42 um the NAND has the lowest energy
-per data cycle of the variants that pass, and 0.55 um pull-ups fail its DC
-case at sf -40 C, where Y with A at 0 and B at 1 stays 44 mV short of the
-stated high.
+The widths come from the sizing study (Sizing of the MQSERL cells), which
+runs all fifteen corners at the stated 0.65 / 1.11 V and keeps these sizes.
+In ``make sizing`` on this change, hvt pull-ups of 0.65 um and nfets of
+0.42 um give the NAND the lowest energy per data cycle of the variants that
+pass (41.97 fJ), with margins of 0.068 V on the logic check's settling time,
+0.045 V on the full sine at its 9 fF of max_capacitance and 0.007 V on the
+swing. Pull-ups of 0.55 um fail its DC case at sf -40 C, where Y with A at 0
+and B at 1 stays 44 mV short of the stated high.
 
 Function
 --------
@@ -133,7 +135,7 @@ Figures
      - full-sine sweep at ss -40 C on this change
 
 The area is 2.67 times that of the kit's NAND, above the goal of twice, and
-stays listed in signoff/pending. doc/template.rst gives the reason.
+stays listed in signoff/pending. The cell template document gives the reason.
 
 Swing
 -----
@@ -222,7 +224,7 @@ cell:
 The stated swing does not cover the lows yet. Six samples hold a low above
 0.65 V, and the worst of them, 0.704 V, is the greatest low of the three
 cells. No NAND size passes the sizing study at a swing widened to
-0.71 / 1.11 V (doc/sizing_study.rst), so this stays open as finding R4-5 of
+0.71 / 1.11 V (Sizing of the MQSERL cells), so this stays open as finding R4-5 of
 the design review and row release1:swing:mismatch of signoff/pending.
 
 Load and speed

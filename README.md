@@ -37,9 +37,9 @@ Swing, full_sine, energy, vectors and liberty_energy take the cell under test wi
 
 The strings come from Performance Analysis of Modified QSERL Circuit, Sections 3.3 and 3.4: A = 100100... and B = 110110... for the NAND, A = 110110... and B = 100100... for the XOR. The inverter takes A = 100100... in the vectors bench. Each bit lasts two power-clock periods, as each value of the inverter's energy bench does, so a data cycle is two bits. Energy per data cycle is the energy of the DUT's own VPHI, VPHIB and VPWR sources, drawn less returned, over whole data cycles (three for the strings, after one repeat of warm-up) and divided by their number. A bit of the vectors bench is wrong when its held level is nearer the other value's stated level than its own, and its margin is how far it lies beyond its own.
 
-The slowest input states of the full-sine bench are a table in benches/full_sine.tcl. The NAND falls from A1B0 to A1B1 through the series stack and rises back through one pfet, and the XOR falls from A0B1 to A0B0 and rises from A1B1 to A1B0. With `-walk` the bench runs every change of vector that moves Y instead, and after any change of sizes it must give the same margins as the table. On the schematics the two agree within 2 mV at tt 27 C and ss -40 C.
+The slowest input states of the full-sine bench are a table in benches/full_sine.tcl. The NAND falls from A1B0 to A1B1 through the series stack and rises back through one pfet, and the XOR falls from A0B1 to A0B0 and rises from A1B1 to A1B0. With `-walk` the bench runs every change of vector that moves Y instead, and after any change of sizes it must give the same margins as the table. On the schematics the two agree within 2 mV at tt 27 C and ss -40 C, and on the extracted XOR at its present sizes within 0.2 mV.
 
-The stated swing of every MQSERL pin is 0.65 / 1.11 V, the swing bench's envelope over all fifteen corners within max_capacitance, rounded outward. The mismatch bench (`make mismatch`, outside CI) runs 30 seeded samples of the kit's mismatch models at the corner and rate that set each level, and shows that lows up to 0.704 V are not covered yet (doc/sizing_study.rst). The sizing study (`make sizing`) sizes each cell against the stated swing at all fifteen corners.
+The stated swing of every MQSERL pin is 0.65 / 1.11 V, the swing bench's envelope over all fifteen corners within max_capacitance, rounded outward. The mismatch bench (`make mismatch`, outside CI) runs 30 seeded samples of the kit's mismatch models at the corner and rate that set each level, and shows that lows up to 0.704 V and highs down to 1.106 V are not covered yet (doc/sizing_study.rst). The sizing study (`make sizing`) sizes each cell against the stated swing at all fifteen corners, with the logic check's settling time, the present max_capacitance and, for the inverter, the depth rule.
 
 A bench runs by hand as, for example, `tclsh benches/swing.tcl -cell zi_mq_nand2_1 -corner ss_n40C_1v80`, with its runs under build/benches/swing/zi_mq_nand2_1/ss_n40C_1v80. `-workers N` sets the number of ngspice runs at once, which is otherwise one for each core.
 
