@@ -42,7 +42,7 @@ Ports
      - both outer met1 rails, joined by the level above
 
 B and Y each reach two free met1 tracks, fewer than A's four, because the
-stage's wiring takes the rest (doc/template.rst).
+stage's wiring takes the rest (Cell template).
 
 Devices
 -------
@@ -57,7 +57,7 @@ Devices
      - L (um)
    * - PA1, MPA, PB1, MPB (complements)
      - sky130_fd_pr__pfet_01v8_hvt
-     - 0.42
+     - 0.65
      - 0.15
    * - MNA, NA1, MNB, NB1 (complements)
      - sky130_fd_pr__nfet_01v8
@@ -69,14 +69,21 @@ Devices
      - 0.15
    * - M5 to M8, N1
      - sky130_fd_pr__nfet_01v8
-     - 0.52
+     - 0.42
      - 0.15
 
-The widths come from the first sizing study, which ran the CI corners alone.
-The stage's pull-up is three pfets in series, so it takes the widest pfet that
-the band holds. The complement inverters drive only the stage's gates and are
-drawn at the least width, which fails the DC case of signoff logic at two
-skewed corners (Logic at the skewed corners).
+The widths are the variant of least energy that passes the sizing study over
+all fifteen corners (Sizing of the MQSERL cells, ``make sizing`` on this
+change), at 54.18 fJ per data cycle as the mean over the corners. On the
+schematic it settles with 8 mV to spare, holds the full sine at 7.5 fF by
+1 mV and keeps the stated swing by 23 mV (the low at sf 125 C). The stage's
+pull-up is three pfets in series and must bring Y up within the logic check's
+5.4 ns at sf -40 C with A at the stated low, so it takes the widest pfet that
+the band holds, 0.84 um. Its nfets are 0.42 um, because M6, with its gate at
+0.65 V, fights that rise less than at 0.52 um. The complement inverters need
+hvt pull-ups of 0.65 um to hold AN and BN high with their inputs at 0.65 V and
+VPHI high at sf -40 C. Every pfet is hvt, because a standard stage pfet with
+its gate at the stated high still conducts at fs 125 C.
 
 Function
 --------
@@ -109,9 +116,10 @@ Function
 The complements settle only after the inverters inside the cell have moved,
 and until then the stage sees A and AN (or B and BN) at the same value, so Y
 can start towards the wrong rail before it turns. The cell counts as two
-stages against the depth rule of zi_mq_inv_1, which allows four stages with
-5 fF each at 200 MHz and two at 400 MHz (ss -40 C). At 400 MHz an XOR
-therefore fills a whole E on its own.
+stages against the depth rule of zi_mq_inv_1. In ``signoff run
+signoff/zirad.toml`` on this change (bench chain) that rule allows four
+stages with 5 fF each at 200 MHz and two at 400 MHz (ss -40 C). At 400 MHz an
+XOR therefore fills a whole E on its own.
 
 Figures
 -------
@@ -133,11 +141,12 @@ Figures
      - 8.76 um2 (3.22 by 2.72 um)
      - the kit's LEF
    * - Wiring capacitance
-     - 9.61 fF
+     - 9.62 fF
      - signoff run signoff/zirad.toml on this change (pex)
    * - Stated swing, held low / held high
      - at most 0.65 V / at least 1.11 V
-     - swing bench on the three MQSERL cells, ``make corners``, fifteen corners
+     - envelope of the swing bench on the three MQSERL cells over the fifteen
+       corners, ``make corners`` on this change
    * - Input levels
      - 0.65 V / 1.11 V
      - the stated swing of the driving MQSERL cell
@@ -167,38 +176,56 @@ two corners that bound the envelope:
      - Held low
      - Set by
    * - tt 27 C
-     - 1.291
-     - 0.538
+     - 1.290
+     - 0.530
      - 4 MHz, 5 fF
    * - ss -40 C
-     - 1.407
-     - 0.488
+     - 1.406
+     - 0.464
      - 4 MHz, 5 fF
    * - tt 125 C
-     - 1.186
-     - 0.571
+     - 1.185
+     - 0.562
      - 4 MHz, 5 fF
    * - fs 125 C (worst high of fifteen)
-     - 1.120
-     - 0.510
+     - 1.119
+     - 0.492
      - 4 MHz, 5 fF
    * - sf 125 C (worst low of fifteen)
-     - 1.249
+     - 1.248
      - 0.629
      - 4 MHz, 5 fF
 
 Within max_capacitance the XOR's high at fs 125 C is the least of the three
-cells, so it sets the library's stated high of 1.11 V, with 10 mV to spare.
-Its greatest low, 0.629 V at sf 125 C, is 21 mV under the stated low. At the
-CI corners the least margins within max_capacitance are 76 mV on the high and
-79 mV on the low, both at tt 125 C.
+cells, so it sets the library's stated high of 1.11 V, with 9 mV to spare. Its
+greatest low, 0.629 V at sf 125 C, is 21 mV under the stated low. At the CI
+corners the least margins within max_capacitance are 75 mV on the high and
+88 mV on the low, both at tt 125 C.
 
 With 20 fF, which is beyond max_capacitance, Y falls short of the stated high
-at 400 MHz. It holds only 0.742 V at ss -40 C, so the row swing_xor2_high
-misses in CI and stays listed in signoff/pending. In ``make
-corners`` on this change 20 fF falls short at four more corners, sf -40 C
-(0.775 V), ss 27 C (0.961 V), sf 27 C (1.048 V) and tt -40 C (1.086 V). The
-greatest low with 20 fF is 0.592 V (sf 125 C).
+at 400 MHz at five corners. At ss -40 C it holds only 0.766 V, so the row
+swing_xor2_high misses in CI and stays listed in signoff/pending. Held high
+with 20 fF at 400 MHz where it misses, from ``signoff run signoff/zirad.toml``
+(ss -40 C) and ``make corners`` on this change:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30
+
+   * - Corner
+     - Held high (V)
+   * - ss -40 C
+     - 0.766
+   * - sf -40 C
+     - 0.799
+   * - ss 27 C
+     - 0.983
+   * - sf 27 C
+     - 1.070
+   * - tt -40 C
+     - 1.107
+
+The greatest low with 20 fF is 0.591 V (sf 125 C).
 
 Mismatch
 --------
@@ -206,8 +233,8 @@ Mismatch
 The mismatch bench (``make mismatch``) runs the swing bench's 4 MHz, 5 fF
 case on 30 samples (seeds 1 to 30), with the XOR and its two zi_mq_inv_1
 drivers all varied under the PDK's mismatch models, at the two corners that
-set the stated swing. Held levels in volts from ``make mismatch`` on the drawn
-cell:
+set the stated swing. Held levels in volts from ``make mismatch`` on this
+change:
 
 .. list-table::
    :header-rows: 1
@@ -222,69 +249,61 @@ cell:
      - Beyond the stated swing
    * - sf 125 C
      - low
-     - 0.629
-     - 0.630
-     - 0.021
-     - 0.680 (seed 23)
-     - 5 of 30 above 0.65 V
+     - 0.628
+     - 0.628
+     - 0.026
+     - 0.685 (seed 25)
+     - 6 of 30 above 0.65 V
    * - fs 125 C
      - high
-     - 1.120
-     - 1.120
-     - 0.005
-     - 1.111 (seed 13)
-     - none below 1.11 V
+     - 1.119
+     - 1.118
+     - 0.007
+     - 1.106 (seed 25)
+     - 3 of 30 below 1.11 V
 
-The stated swing does not cover the lows yet, because five samples hold a low
-above 0.65 V. Every high stays above 1.11 V, but the least of them is within
-1 mV of it, so the XOR has no mismatch margin on the high either. This stays
-open as finding R4-5 of the design review and row release1:swing:mismatch of
-signoff/pending.
+The stated swing covers neither level of the XOR under mismatch. At sf 125 C
+six samples hold a low above 0.65 V, up to 0.685 V, and at fs 125 C three
+samples hold a high below 1.11 V, down to 1.106 V. This stays open as finding
+R4-5 of the design review and row release1:swing:mismatch of signoff/pending.
 
 Logic at the skewed corners
 ---------------------------
 
 ``make corners`` runs sign-off's logic check at all fifteen corners, with VPHI
-held high or low and the inputs at the stated 0.65 / 1.11 V. In ``make
-corners`` on this change the XOR fails it at sf -40 C, where 22 of 96 steps
-differ and Y is at 1.751 V after 5.4 ns where the function gives 0, and at
-sf 27 C, where 16 steps differ (0.961 V). It passes at the other thirteen
-corners. With A and B at
-0.65 V and VPHI high, the complement inverters give AN and BN of only 0.5 to
-0.6 V, because their 0.42 um hvt pfets, each in series with its switch, lose
-against a slow nfet that 0.65 V already turns on. The stage then sees no valid
-complement and Y stays high. Under a sine the drivers take a 0 towards VPHIB
-while the cell is open, so the swing bench passes at these corners, but the
-cell is not signed off there.
-
-The sizing study now runs all fifteen corners and checks this DC case for
-every input vector (doc/sizing_study.rst). Standard-threshold complement
-pull-ups of 0.55 um pass it, where hvt ones of 0.55 um still miss by 98 mV,
-and the study picks them with a stage of 0.65 um hvt pfets and 0.42 um nfets.
-They are not drawn yet. A trial build at the study's sizes still failed logic
-at sf -40 C, this time on settling time, because the narrower hvt stage
-brought Y only to 0.90 V within the 5.4 ns that the check holds each vector.
-The trial also lowered the XOR's max_capacitance from 7.5 to 5 fF and, with
-the inverter at its study sizes, the library's depth rule. The study must hold
-the depth rule, max_capacitance and the check's settling time before the XOR
-is redrawn, and until then the miss stays listed in signoff/pending.
+held high or low, the inputs at the stated 0.65 / 1.11 V, each state held
+6 ns and Y read 5.4 ns into it. With the complement pull-ups first drawn at
+0.42 um, the XOR failed it at sf -40 C and sf 27 C. With A and B at 0.65 V
+and VPHI high, AN and BN reached only 0.5 to 0.6 V and Y stayed near 1.75 V
+where the function gives 0. The sizing study now checks that case and the
+check's settling time at every corner. At the present sizes the XOR passes
+logic at all fifteen corners in ``make corners`` on this change. Each of its
+fifteen items there compares Y with the Verilog model at one corner, and all
+96 steps agree in every one. In ``signoff run signoff/zirad.toml`` on this
+change it also agrees with the Liberty and the Verilog model at the three CI
+corners (51 steps each).
 
 Load and speed
 --------------
 
-At ss -40 C the rise at a 400 MHz power clock is the limit of the full-sine
-bench. The sweep
+The full-sine bench runs every point of the Liberty tables under a continuous
+sine, from the slowest input state of each edge (B falling with A high for the
+rise, B falling with A low for the fall). At ss -40 C the rise at a 400 MHz
+power clock is the limit. The sweep
 ``tclsh benches/full_sine.tcl -sweep -cell zi_mq_xor2_1 -corner ss_n40C_1v80``,
 run on this change at the stated 0.65 / 1.11 V in steps of 0.5 fF, finds
 7.5 fF the largest load that passes, so max_capacitance stays 7.5 fF. The CI
 row full_sine_xor2_next_load requires 8.5 fF to miss the swing at ss -40 C,
 and in ``signoff run signoff/zirad.toml`` on this change it misses 1.11 V by
-54 mV. Over the grid the least margins in that run are 35 mV on the rise
-(ss -40 C, 0.74 ns, 7.5 fF) and 77 mV on the fall (tt 125 C, 73.8 ns, 1 fF).
-The other corners were not swept again, and the sweep at the former high of
-1.13 V gave largest passing loads of 13.5 fF at tt 27 C and 17 fF at
-tt 125 C. The stage's series pull-up, the second stage and 9.6 fF of wiring
-make the XOR the weakest of the three cells.
+59 mV. Over the grid the least margins in that run are 34 mV on the rise
+(ss -40 C, 0.74 ns, 7.5 fF) and 86 mV on the fall (tt 125 C, 73.8 ns, 1 fF).
+A run with ``-walk``, which takes every change of vector instead of the
+slowest states, agrees with them within 0.2 mV at ss -40 C and tt 27 C on
+this change. In ``make corners`` on this change the grid holds at all fifteen
+corners, with least margins of 34 mV on the rise (ss -40 C) and 24 mV on the
+fall (sf 125 C, 73.8 ns, 1 fF). Only ss -40 C was swept for the largest load.
+The stage's series pull-up, the second stage and 9.6 fF of wiring make the
+XOR the weakest of the three cells.
 
 Vectors
 -------
@@ -294,7 +313,7 @@ and B = 100100..., behind zi_mq_inv_1 drivers at max_capacitance. The
 expected output, 010010..., comes from the function of the cell. In ``signoff
 run signoff/zirad.toml`` on this change every bit holds its value at
 200/50 MHz and at 400/100 MHz at every CI corner, with a least margin of
-0.25 V beyond the stated swing (tt 125 C, 200 MHz). In ``make corners`` on
+0.27 V beyond the stated swing (tt 125 C, 200 MHz). In ``make corners`` on
 this change no bit is wrong at any of the fifteen corners, and the least
 margin is 0.20 V (sf 125 C).
 
@@ -302,7 +321,8 @@ Timing
 ------
 
 Figures from the committed Liberty of this change at a VPHI and input slew of
-1.48 ns, with A and B at 0.65 / 1.11 V, from ``make lib``:
+1.48 ns, with A and B at 0.65 / 1.11 V, from ``make lib``. Every arcs item of
+the XOR passes in ``signoff run signoff/zirad.toml`` on this change.
 
 .. list-table::
    :header-rows: 1
@@ -313,88 +333,40 @@ Figures from the committed Liberty of this change at a VPHI and input slew of
      - ss_n40C_1v80
      - tt_125C_1v80
    * - VPHI to Y rise / fall, 3.75 fF (ns)
-     - 1.44 / 1.54
-     - 3.43 / 3.32
-     - 1.17 / 1.27
+     - 1.41 / 1.33
+     - 3.30 / 2.59
+     - 1.15 / 1.20
    * - VPHI to Y rise / fall, 7.5 fF (ns)
-     - 1.77 / 1.61
-     - 4.87 / 3.46
-     - 1.32 / 1.32
+     - 1.74 / 1.44
+     - 4.77 / 2.71
+     - 1.30 / 1.41
    * - A to Y rise / fall, 3.75 fF (ns)
-     - 1.00 / 1.24
-     - 3.04 / 3.02
-     - 0.60 / 1.03
+     - 0.97 / 0.97
+     - 2.97 / 2.29
+     - 0.54 / 0.74
    * - B to Y rise / fall, 3.75 fF (ns)
-     - 1.05 / 1.25
-     - 3.23 / 3.06
-     - 0.65 / 1.03
+     - 1.00 / 0.97
+     - 3.09 / 2.32
+     - 0.59 / 0.74
    * - setup of A rise / fall to VPHI falling (ns)
-     - 1.33 / 2.06
-     - 3.32 / 3.95
-     - 1.33 / 1.73
+     - 1.35 / 1.76
+     - 3.19 / 3.80
+     - 1.44 / 1.41
    * - hold of A rise / fall to VPHI falling (ns)
-     - -0.91 / -1.30
-     - -1.07 / -2.32
-     - -0.96 / -0.76
+     - -0.98 / -1.27
+     - -1.23 / -2.24
+     - -1.04 / -0.74
    * - capacitance of A / B / VPHI / VPHIB (fF)
-     - 6.01 / 6.22 / 10.65 / 10.72
-     - 5.62 / 5.83 / 10.44 / 10.36
-     - 6.10 / 6.33 / 11.23 / 8.58
+     - 6.12 / 6.38 / 11.33 / 10.81
+     - 5.67 / 5.92 / 10.89 / 10.55
+     - 6.25 / 6.54 / 10.38 / 8.77
 
 Each input drives three gates (its complement inverter and two devices of the
 stage), which is why A and B load a driver twice as much as the inputs of the
 NAND. The falls are slower than in the NAND, because the stage waits for the
 complements. With the inputs at the stated swing and VPHI high, the
-partly-on devices of three stages draw 0.64 to 2.85 uW at tt 27 C and up to
-8.6 uW at tt 125 C. A closed cell leaks about 0.05 nW at tt 27 C.
-
-In ``signoff run signoff/zirad.toml`` on this change four arcs items of the
-XOR fail, all on the slew of Y after VPHI rises at light loads, where the
-table is slower than the re-simulation:
-
-.. list-table::
-   :header-rows: 1
-   :widths: 22 12 16 10 14 14 12
-
-   * - Corner
-     - Edge
-     - VPHI slew (ns)
-     - Load (fF)
-     - Table (ps)
-     - ngspice (ps)
-     - Over
-   * - tt 27 C
-     - rise
-     - 2.95
-     - 1
-     - 4350
-     - 2474
-     - 76 %
-   * - tt 125 C
-     - rise
-     - 0.74
-     - 5.625
-     - 1835
-     - 1342
-     - 37 %
-   * - tt 125 C
-     - rise
-     - 2.95
-     - 5.625
-     - 3465
-     - 2486
-     - 39 %
-   * - tt 125 C
-     - fall
-     - 14.8
-     - 1
-     - 8520
-     - 7034
-     - 21 %
-
-Before this change, with the inputs at 1.13 V, every arcs item passed. The
-rises start from A at 0 and B at 1 and the fall from both at 1. The cause is
-not yet shown, so these items are listed in signoff/pending.
+partly-on devices of three stages draw 0.98 to 2.66 uW at tt 27 C and up to
+12.0 uW at tt 125 C. A closed cell leaks about 0.04 nW at tt 27 C.
 
 Energy
 ------
@@ -414,17 +386,17 @@ energy_xor2):
      - ss_n40C_1v80
      - tt_125C_1v80
    * - zi_mq_xor2_1 (fJ)
-     - 48.8
-     - 48.8
-     - 49.9
+     - 48.5
+     - 48.4
+     - 49.4
    * - sky130_fd_sc_hd__xor2_1 (fJ)
      - 64.4
      - 63.8
      - 65.6
    * - Ratio
+     - 0.75
      - 0.76
-     - 0.77
-     - 0.76
+     - 0.75
 
 With the strings, Y rises and falls once every three bits, so the load alone
 takes two thirds of C V^2 (43.2 fJ) per data cycle from the kit cell. The kit's
@@ -433,22 +405,22 @@ moves or not. Ours pays for the same thing in its complement inverters and in
 the wrong-way start of the stage.
 
 Table 1 of Performance Analysis of Modified QSERL Circuit gives 19.52 fJ for
-its MQSERL XOR against 31.6 fJ for CMOS, a ratio of 0.62. Ours is 1.23 to 1.24
+its MQSERL XOR against 31.6 fJ for CMOS, a ratio of 0.62. Ours is 1.22 to 1.23
 times that, a listed miss (row energy_xor2_paper), and over the fifteen
-corners of ``make corners`` on this change it runs from 1.19 (ff -40 C) to
-1.25 (ss 125 C). The paper's XOR takes its complements from outside the cell
+corners of ``make corners`` on this change it runs from 1.18 (ff 27 C) to
+1.23 (ss 27 C). The paper's XOR takes its complements from outside the cell
 and does not count them.
 
 Every load past 7.5 fF is beyond max_capacitance. With 50 fF and more at
 ss -40 C, 70 fF and more at tt 27 C, 100 fF at tt 125 C, and 100 MHz data with
-20 fF at ss -40 C, Y no longer reaches the stated 1.11 V (0.94 V at 50 fF and
-1.02 V at 100 MHz data, ss -40 C), and those points stay listed in
+20 fF at ss -40 C, Y no longer reaches the stated 1.11 V (0.91 V at 50 fF and
+1.01 V at 100 MHz data, ss -40 C), and those points stay listed in
 signoff/pending. In ``make corners`` on this change 100 MHz data with 20 fF
-misses at 2 of the 15 corners, 50 fF at 3, 70 fF at 8 and 100 fF at all 15.
+misses at 2 of the 15 corners, 50 fF at 3, 70 fF at 9 and 100 fF at all 15.
 
 The Liberty energy bench (``benches/liberty_energy.tcl -cell zi_mq_xor2_1``)
 runs one copy of the XOR for each of its four transition pairs and each load
 of the 1.48 ns row under a continuous sine, and holds every entry to within
 10 percent of the worst simulated arc. In ``signoff run signoff/zirad.toml``
-on this change the entries agree within 0.3 percent at the three CI corners
-(least ratio 0.997 at tt 125 C, greatest 1.002 at tt 27 C).
+on this change the entries agree within 0.4 percent at the three CI corners
+(least ratio 0.998 at tt 125 C, greatest 1.003 at ss -40 C).
