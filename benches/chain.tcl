@@ -65,22 +65,23 @@ proc chain::depth {levels input low high} {
     return $depth
 }
 
-proc chain::main {arguments} {
+# Depths of every frequency and load, as figure -> edge -> {depth levels},
+# where figure is depth_MHZ for 5 fF on each stage and depth_MHZ_max for
+# max_capacitance
+proc chain::depths {context} {
     variable stages
     variable frequencies
     variable wire
-    set context [sine::context chain $arguments]
-    set low [dict get $context low]
-    set high [dict get $context high]
-
     set loads [list $wire [dict get $context max_capacitance]]
     set jobs {}
     set points [dict create]
+    set figures [dict create]
     foreach frequency $frequencies {
-        foreach load $loads {
+        foreach load $loads suffix {"" _max} {
             set name f[expr {round($frequency / 1e6)}]_c[deck::number [expr {$load * 1e15}]]
             lappend jobs [list $name [deck $context $frequency $load]]
             dict set points $name p0
+            dict set figures $name depth_[expr {round($frequency / 1e6)}]$suffix
         }
     }
     set names {}
@@ -91,23 +92,38 @@ proc chain::main {arguments} {
     }
     set results [sine::run $context $jobs $points $names]
 
+    set depths [dict create]
+    dict for {name figure} $figures {
+        set values [dict get $results $name p0]
+        foreach edge {rise fall} input {1 0} {
+            set levels {}
+            for {set stage 1} {$stage <= $stages} {incr stage} {
+                lappend levels [dict get $values $edge$stage]
+            }
+            dict set depths $figure $edge \
+                [list [depth $levels $input [dict get $context low] [dict get $context high]] $levels]
+        }
+    }
+    return $depths
+}
+
+proc chain::main {arguments} {
+    variable frequencies
+    variable wire
+    set context [sine::context chain $arguments]
+    set depths [depths $context]
     foreach frequency $frequencies {
         set mhz [expr {round($frequency / 1e6)}]
-        foreach load $loads suffix {"" _max} {
-            set values [dict get $results f${mhz}_c[deck::number [expr {$load * 1e15}]] p0]
-            set depths {}
-            foreach edge {rise fall} input {1 0} {
-                set levels {}
-                for {set stage 1} {$stage <= $stages} {incr stage} {
-                    lappend levels [dict get $values $edge$stage]
-                }
-                set depth [depth $levels $input $low $high]
-                lappend depths [list $depth $edge]
+        foreach load [list $wire [dict get $context max_capacitance]] suffix {"" _max} {
+            set least {}
+            foreach edge {rise fall} {
+                lassign [dict get $depths depth_$mhz$suffix $edge] depth levels
+                lappend least [list $depth $edge]
                 puts [format "chain: %d MHz, %s fF on each stage, input %s: %d stages, levels %s" \
                     $mhz [deck::number [expr {$load * 1e15}]] $edge $depth \
                     [join [lmap level $levels {format %.3f $level}] " "]]
             }
-            sine::figure depth_$mhz$suffix [lindex [sine::least $depths] 0]
+            sine::figure depth_$mhz$suffix [lindex [sine::least $least] 0]
         }
     }
 }

@@ -713,40 +713,17 @@ proc sizing::drive_margin {study name} {
 proc sizing::depth_margin {study name rules} {
     variable drive_corner
     set context [bench_context $study $name $drive_corner chain]
-    set loads [list $::chain::wire [dict get $context max_capacitance]]
-    set jobs {}
-    set points [dict create]
-    foreach frequency $::chain::frequencies {
-        foreach load $loads suffix {"" _max} {
-            set figure depth_[expr {round($frequency / 1e6)}]$suffix
-            lappend jobs [list $figure [chain::deck $context $frequency $load]]
-            dict set points $figure p0
-        }
-    }
-    set names {}
-    foreach edge {rise fall} {
-        for {set stage 1} {$stage <= $::chain::stages} {incr stage} {
-            lappend names $edge$stage
-        }
-    }
-    set results [sine::run $context $jobs $points $names]
     set readings {}
-    foreach job $jobs {
-        set figure [lindex $job 0]
+    dict for {figure edges} [chain::depths $context] {
         if {![dict exists $rules $figure]} {
             error "sizing: the library states no depth rule $figure"
         }
-        set values [dict get $results $figure p0]
-        foreach edge {rise fall} input {1 0} {
-            set levels {}
-            for {set stage 1} {$stage <= $::chain::stages} {incr stage} {
-                lappend levels [dict get $values $edge$stage]
-            }
-            set depth [chain::depth $levels $input [dict get $context low] [dict get $context high]]
-            lappend readings [list [expr {$depth - [dict get $rules $figure]}] "$drive_corner/$figure/$edge"]
+        dict for {edge result} $edges {
+            lappend readings [list [expr {[lindex $result 0] - [dict get $rules $figure]}] \
+                "$drive_corner/$figure/$edge"]
         }
     }
-    return [concat [least_margin $readings] [llength $jobs]]
+    return [concat [least_margin $readings] [expr {[llength $::chain::frequencies] * 2}]]
 }
 
 # Depth rules of the library's chain rows, as figure -> least depth
