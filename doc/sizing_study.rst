@@ -52,7 +52,9 @@ A variant passes only if, at every corner:
   cell's present max_capacitance on Y and its inputs at the stated levels
   brings Y to the stated swing as P1 and N1 close, at every VPHI slew of the
   Liberty grid (0.74 to 73.8 ns). A variant that passes keeps the drawn
-  cell's max_capacitance.
+  cell's max_capacitance. The bench runs the slowest input states of its
+  table, and ``-walk`` confirmed them on the chosen XOR only, not on every
+  variant.
 - For the inverter only, chains of the variant at ss -40 C reach the depth
   rule of the library's chain rows (4 and 2 stages with 5 fF at 200 and
   400 MHz, 2 and 1 with max_capacitance).
