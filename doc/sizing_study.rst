@@ -90,8 +90,9 @@ or all standard, 0.57 um below the stage's hvtp.
 Results
 -------
 
-The runs are ``make sizing`` on the study as committed (``tclsh
-benches/sizing.tcl -cell NAME`` with the stated 0.65 / 1.11 V as targets).
+The runs are the commands of ``make sizing`` (``tclsh benches/sizing.tcl
+-cell NAME``, with ``-workers`` as given) on the study as committed, with the
+stated 0.65 / 1.11 V as targets and the drawn zi_mq_inv_1 as the driver.
 Energy is in fJ per data cycle. Margins are in volts, or in stages for the
 depth rule, and a negative one fails. The tables give the cheapest variants
 of each kind, the choice, and the sizes drawn before it. A dash is a check
@@ -176,9 +177,9 @@ with no stage to spare, and one arcs item, the VPHI-to-Y rise slew at the
 73.8 ns slew and 1 fF (the table 17.6 ns, ngspice 164 ns), as in the earlier
 trial. The inverter therefore stays at hvt 0.84 / 0.42 um. On those sizes the
 study's own procedures give a settling margin of 0.186 V (sf -40 C), a
-full-sine margin of 0.048 V at 14 fF and a depth margin of 0, and the signed-off
-runs of the extracted cell hold every row. A zero margin on the schematic
-does not carry over to the extracted cell.
+full-sine margin of 0.048 V at 14 fF and a depth margin of 0, and in the
+sign-off runs the extracted cell holds every row within max_capacitance. A
+zero margin on the schematic does not carry over to the extracted cell.
 
 .. list-table:: zi_mq_nand2_1 (hvt pull-ups, 12 variants, 6 pass DC; 210 s with 3 workers)
    :header-rows: 1
