@@ -981,7 +981,7 @@ proc sizing::energy_phase {study rows names} {
 # energy, up to the first that passes them all. Checking none past it gives
 # the same choice as checking all. The swing goes last because it takes the
 # most runs.
-proc sizing::swing_phase {study rows} {
+proc sizing::check_phase {study rows} {
     dict with study {}
     set order {}
     dict for {name row} $rows {
@@ -1158,7 +1158,7 @@ proc sizing::main {arguments} {
     puts "sizing: energy, $count runs, [seconds $phase] s"
 
     set phase [clock milliseconds]
-    lassign [swing_phase $study $rows] rows checked count
+    lassign [check_phase $study $rows] rows checked count
     puts "sizing: swing and later checks, [llength $checked] variants, $count runs, [seconds $phase] s"
 
     set table [table [dict values $rows]]

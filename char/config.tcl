@@ -4,9 +4,9 @@ namespace eval config {}
 
 # Reads the few keys we need from the sign-off configuration: [models]
 # waveform, the levels of each [[cell]], the names of the corners and the
-# name, figure and bounds of each [[spec]] row. Values
-# are written there once, so that signoff and the characteriser drive the
-# same edge at the same levels and corners.
+# name, figure and bounds of each [[spec]] row. Values are written there
+# once, so that signoff and the characteriser drive the same edge at the
+# same levels and corners.
 proc config::read_toml {file} {
     if {![file isfile $file]} {
         error "config: no file $file"
@@ -38,15 +38,8 @@ proc config::read_toml {file} {
         if {$line eq ""} {
             continue
         }
-        if {[regexp {^\[\[(\w+)\]\]$} $line -> section]} {
+        if {[regexp {^\[\[(\w+)\]\]$} $line -> section] || [regexp {^\[([\w.]+)\]$} $line -> section]} {
             set cell ""
-            if {$row ne ""} {
-                dict lappend data spec $row
-            }
-            set row [expr {$section eq "spec" ? [dict create] : ""}]
-            continue
-        }
-        if {[regexp {^\[([\w.]+)\]$} $line -> section]} {
             if {$row ne ""} {
                 dict lappend data spec $row
             }
