@@ -19,7 +19,7 @@ VERILOG := $(CHAR_CELLS:%=$(BUILD)/verilog/%.v)
 CHAR := char/characterise.tcl char/queue.tcl char/measure.tcl char/config.tcl \
 	char/edges.tcl char/decks.tcl char/mqserl.tcl char/liberty.tcl char/specify.tcl
 
-.PHONY: all build check test signoff corners views extract lib clean max-capacitance plots sizing mismatch
+.PHONY: all build check test signoff corners views extract lib char-compare clean max-capacitance plots sizing mismatch
 .DELETE_ON_ERROR:
 
 all: build signoff
@@ -62,6 +62,24 @@ lib: $(LIB) $(VERILOG)
 $(LIB) $(VERILOG) &: $(NETLISTS) $(CHAR) $(foreach cell,$(CHAR_CELLS),cells/$(cell)/$(cell).char) \
 		$(foreach cell,$(CHAR_CELLS),cells/$(cell)/$(cell).v) $(CHAR_CELLS:%=lef/%.lef) signoff/library.toml
 	tclsh char/characterise.tcl $(CHAR_CELLS)
+
+# Liberty of the characteriser at COMPARE_REF against the current one. The
+# old char/ runs in its own root beside copies of the current cells, sign-off
+# settings and LEF, and on the current netlists, so that only the decks differ.
+COMPARE_REF ?= e01bf2c
+COMPARE := $(BUILD)/compare
+
+char-compare: $(LIB) $(NETLISTS)
+	rm -rf $(COMPARE)
+	mkdir -p $(COMPARE)/old/build
+	git archive $(COMPARE_REF) char | tar -x -C $(COMPARE)/old
+	cp -R cells signoff lef $(COMPARE)/old/
+	ln -s $(BUILD)/extracted $(COMPARE)/old/build/extracted
+	tclsh $(COMPARE)/old/char/characterise.tcl $(CHAR_CELLS) >$(COMPARE)/characterise.log 2>&1 \
+	    || { cat $(COMPARE)/characterise.log; exit 1; }
+	tclsh char/compare.tcl $(foreach corner,$(CORNERS),$(COMPARE)/old/build/lib/zirad__$(corner).lib \
+	    $(BUILD)/lib/zirad__$(corner).lib) >$(COMPARE)/report.txt 2>&1; \
+	    status=$$?; cat $(COMPARE)/report.txt; exit $$status
 
 # copy rebuilt views over the committed ones after a change, so that the
 # rebuilt check holds the new ones

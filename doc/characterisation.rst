@@ -94,7 +94,41 @@ Leakage is the DC power of every source (VPWR, VPHI, VPHIB and the inputs) at ea
 
 These figures come from the committed Liberty, made by ``make lib``.
 
+Comparing two versions of the decks
+-----------------------------------
+
+When we change the decks, for example to cut runs, we show that the Liberty has not moved. ``make char-compare`` takes ``char/`` from the commit ``COMPARE_REF`` (by default e01bf2c), sets it in ``build/compare/old`` beside copies of the current ``cells/``, ``signoff/`` and ``lef/`` and a link to the current ``build/extracted``, and runs that characteriser there. Both versions therefore see the same netlists and settings. ``char/compare.tcl`` then reads the old and the new Liberty of each CI corner and writes its report to ``build/compare/report.txt``. It can also be run by hand on any pairs of files::
+
+    tclsh char/compare.tcl OLD.lib NEW.lib ?OLD.lib NEW.lib ...?
+
+The two files of a pair must have the same structure: the same cells, pins, timing groups (by related_pin, timing_type and timing_sense), internal_power groups (by related_pin and when), leakage_power groups (by when) and tables, each with the same template, indices and shape. Every other attribute must be equal. A difference in structure, a missing or unreadable file or a time_unit other than 1ns fails. Each figure is then held to the bound of its kind, taken relative to the larger magnitude of the two, so that the order of the files does not matter:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Kind
+     - Tables or attributes
+     - Bound
+   * - delay
+     - cell_rise, cell_fall
+     - 1 percent or 1 ps, whichever is looser
+   * - slew
+     - rise_transition, fall_transition
+     - 1 percent or 1 ps, whichever is looser
+   * - constraint
+     - rise_constraint, fall_constraint under setup and hold
+     - 1 percent or 2 ps (the search resolution), whichever is looser
+   * - energy
+     - rise_power, fall_power
+     - 2 percent
+   * - scalar
+     - capacitance, max_capacitance, area, cell_leakage_power, leakage_power value
+     - 1 percent
+
+The report gives one line for each kind with the number of entries, the largest difference (in ps for times, in percent for the others) and where it is, then every entry past its bound and a last line of ``compare: PASS`` or ``compare: FAIL``. A kind with no entries fails too.
+
 Tests
 -----
 
-tests/char_measure.test, tests/char_liberty.test, tests/char_config.test, tests/char_specify.test and tests/char_energy.test cover the measure reader, the table writer and its bounds, the values read from the sign-off configuration, the specify writer and the energy integrator. The 125 C table fault (tests/faults/scale_125c_table.tcl) scales one delay table of the committed tt_125C_1v80 Liberty by 1.2, and the faults check of ``signoff run`` expects arcs to fail on it.
+tests/char_measure.test, tests/char_liberty.test, tests/char_config.test, tests/char_specify.test, tests/char_energy.test and tests/char_compare.test cover the measure reader, the table writer and its bounds, the values read from the sign-off configuration, the specify writer, the energy integrator and the Liberty comparison. The 125 C table fault (tests/faults/scale_125c_table.tcl) scales one delay table of the committed tt_125C_1v80 Liberty by 1.2, and the faults check of ``signoff run`` expects arcs to fail on it.
