@@ -5,6 +5,16 @@ namespace eval deck {
     # 10 to 90 percent time of the preset edges that put a cell in its start state
     variable preset_slew 50e-12
     variable options ".option noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=8e-10"
+    # Kit model files under libs.tech/combined, PROCESS standing for the
+    # corner's process. Our cells hold only the 1.8 V fets, so the bjt,
+    # diode, resistor, capacitor and corner files are left out.
+    variable model_files {
+        continuous/parameters_fet_PROCESS
+        continuous/parameters_res_nom
+        continuous/parameters_cap_nom
+        continuous/models_global
+        continuous/models_fet
+    }
 }
 
 # tt_027C_1v80 -> process tt, temperature 27
@@ -17,10 +27,9 @@ proc deck::corner {name} {
         vdd [expr {$volts + $hundredths / 100.0}]]
 }
 
-# Kit models from libs.tech/combined, which load in a fraction of a second
+# Head of every deck
 proc deck::header {title corner netlist} {
-    set models [file join $::env(PDK_ROOT) sky130A libs.tech combined]
-    set process [dict get $corner process]
+    set paths [model_paths [dict get $corner process]]
     set text "* $title\n"
     foreach name {MC_MM_SWITCH MC_PR_SWITCH} {
         append text ".param $name=0\n"
@@ -28,17 +37,23 @@ proc deck::header {title corner netlist} {
     foreach name {corner_factor process_mc_factor mismatch_factor} {
         append text ".param $name=1\n"
     }
-    foreach file [list continuous/parameters_fet_$process continuous/parameters_res_nom \
-                      continuous/parameters_cap_nom continuous/models_global \
-                      continuous/models_fet continuous/models_bjt continuous/models_diodes \
-                      continuous/models_resistors continuous/models_capacitors \
-                      corners/$process corners/$process/specialized_cells \
-                      rescap/res_typical__cap_typical rescap/res_typical__cap_typical__lin] {
-        append text ".include $models/$file.spice\n"
+    foreach path $paths {
+        append text ".include $path\n"
     }
     append text ".temp [dict get $corner temperature]\n"
     append text ".include \"$netlist\"\n"
     return $text
+}
+
+proc deck::model_paths {process} {
+    variable model_files
+    if {![info exists ::env(PDK_ROOT)]} {
+        error "deck: PDK_ROOT is not set"
+    }
+    set models [file join $::env(PDK_ROOT) sky130A libs.tech combined]
+    return [lmap file $model_files {
+        file join $models [string map [list PROCESS $process] $file].spice
+    }]
 }
 
 # Port order of a subcircuit, from its .subckt line
