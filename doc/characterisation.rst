@@ -3,7 +3,7 @@ Characterisation
 
 The kit's characterisation assumes a DC supply, so we characterise our cells ourselves. ``make lib`` extracts every cell with ``signoff extract`` and runs ``char/characterise.tcl`` on those netlists, which are the ones that sign-off simulates again. The characteriser writes ngspice decks, runs them through the run queue in ``char/queue.tcl`` (one folder and one ngspice thread for each run, as many runs at once as there are cores), reads back the measures and writes one Liberty file for each CI corner (``build/lib/zirad__CORNER.lib``) and the Verilog of each cell with its specify block (``build/verilog/CELL.v``). ``make views`` copies both into ``lib/`` and ``verilog/``, and the rebuilt check holds the committed files to the rebuilt ones.
 
-The decks include the kit's device models from ``libs.tech/combined`` (the continuous model files and ``corners/PROCESS.spice``), as sign-off does. Many grid points run in one ngspice process, each with ``alterparam`` and ``reset``, and every run is limited by its step count, never by time.
+The decks include only the kit model files from ``libs.tech/combined`` that our netlists need: the fet parameters of the corner's process, the nominal resistor and capacitor parameters, ``models_global.spice`` and ``models_fet.spice``. The list is kept in ``char/decks.tcl``, and the swing study reads it too. Before ``deck::header`` writes a deck, it checks that every subcircuit and model that the netlist takes from outside itself is defined in those files, so a netlist with a device outside them (a poly resistor, say) stops with a message that names the device and the netlist. Without the bjt, diode, resistor, capacitor and corner files, the models load in about 0.15 s instead of 0.35 s. Many grid points run in one ngspice process, each with ``alterparam`` and ``reset``, and every run is limited by its step count, never by time.
 
 The model
 ---------

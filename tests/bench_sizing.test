@@ -200,20 +200,12 @@ test bench_sizing-3.5 {the inverter takes A = 100, as in the vectors bench} -bod
 } -result {6 {0 1 1 0 1 1}}
 
 # Static check
-test bench_sizing-4.1 {the static deck alters the inputs for each vector and probes AN and BN inside} -setup {
-    set saved [array get ::env PDK_ROOT]
-    if {![info exists ::env(PDK_ROOT)]} {
-        set ::env(PDK_ROOT) pdk
-    }
-} -body {
+test bench_sizing-4.1 {the static deck alters the inputs for each vector and probes AN and BN inside} -body {
     lassign [sizing::dc_deck zi_mq_xor2_1 {A B Y VPHI VPHIB VPWR VGND} {A B} Y {3 4} \
-        [deck::corner sf_n40C_1v80] batch.spice $low $high] text probes
+        [deck::corner sf_n40C_1v80] [file join $cases xor2.cdl] $low $high] text probes
     list [regexp -all {\nop\n} $text] [regexp -inline {alter vin_a = [0-9.]+\nalter vin_b = [0-9.]+\ndestroy all\nop} $text] \
         [regexp -inline {xv3 in_a in_b y_v3 vphi vphib vpwr 0 zi_mq_xor2_1_v3} $text] \
         [regexp -inline {let r\d+ = v\(xv4.bn\)} $text] [llength $probes] [lindex $probes 0]
-} -cleanup {
-    array unset ::env PDK_ROOT
-    array set ::env $saved
 } -result {4 {{alter vin_a = 0.7
 alter vin_b = 0.7
 destroy all
@@ -393,21 +385,13 @@ test bench_sizing-9.1 {the settling slots walk the XOR with VPHI high, then chan
     list [llength $slots] [llength [lsearch -all -index 2 $slots 1]] [lindex $slots 0] [lrange $slots 9 11]
 } -result {36 18 {1 {A 0 B 0} 1} {{0 {A 0 B 0} 0} {0 {A 0 B 0} 0} {1 {A 0 B 0} 1}}}
 
-test bench_sizing-9.2 {the settling deck moves VPHI and the inputs at slot starts and reads each node late in every slot with VPHI high} -setup {
-    set saved [array get ::env PDK_ROOT]
-    if {![info exists ::env(PDK_ROOT)]} {
-        set ::env(PDK_ROOT) pdk
-    }
-} -body {
+test bench_sizing-9.2 {the settling deck moves VPHI and the inputs at slot starts and reads each node late in every slot with VPHI high} -body {
     set slots {{1 {A 0 B 0} 1} {0 {A 0 B 0} 0} {0 {A 1 B 0} 0} {1 {A 1 B 0} 1}}
     lassign [sizing::settle_deck zi_mq_xor2_1 {A B Y VPHI VPHIB VPWR VGND} {A B} Y $slots \
-        [deck::corner sf_n40C_1v80] xor.spice $low $high] text probes
+        [deck::corner sf_n40C_1v80] [file join $cases xor2.cdl] $low $high] text probes
     list [regexp -inline {vvphi vphi 0 pwl\([^)]*\)} $text] [regexp -inline {vvphib vphib 0 pwl\([^)]*\)} $text] \
         [regexp -inline {vin_a in_a 0 pwl\([^)]*\)} $text] [regexp -inline {vin_b in_b 0 pwl\([^)]*\)} $text] \
         [regexp -all -inline {meas tran s3_AN find v\(xdut.an\) at=\S+} $text] $probes
-} -cleanup {
-    array unset ::env PDK_ROOT
-    array set ::env $saved
 } -result {{{vvphi vphi 0 pwl(0 1.8 6e-09 1.8 6.06e-09 0 1.8e-08 0 1.806e-08 1.8)}} {{vvphib vphib 0 pwl(0 0 6e-09 0 6.06e-09 1.8 1.8e-08 1.8 1.806e-08 0)}} {{vin_a in_a 0 pwl(0 0.7 1.2e-08 0.7 1.206e-08 1.09)}} {{vin_b in_b 0 pwl(0 0.7)}} {{meas tran s3_AN find v(xdut.an) at=2.34e-08}} {s0_Y s0_AN s0_BN s3_Y s3_AN s3_BN}}
 
 test bench_sizing-9.3 {a variant that settles late at the first corner only is rejected} -body {

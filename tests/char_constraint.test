@@ -31,7 +31,7 @@ test char_constraint-1.3 {a level nearer the rail than the reference works} -bod
 test char_constraint-2.1 {a NAND hold reference keeps the old output} -body {
     set cell [dict create name zi_mq_nand2_1 inputs {A B} output Y function {!(A&B)} \
         levels {A {0.65 1.13} B {0.65 1.13} Y {0.65 1.13}} corner [deck::corner tt_027C_1v80] \
-        netlist unused.spice ports {A B Y VPHI VPHIB VPWR VGND} \
+        netlist [file join $root cells zi_mq_nand2_1 zi_mq_nand2_1.cdl] ports {A B Y VPHI VPHIB VPWR VGND} \
         waveform {{0 0} {0.5 0.5} {1 1}}]
     set deck [mqserl::constraint_deck $cell hold A {B 1} 0 {0.74e-9} {0.74e-9}]
     regexp -line {^let marginv = .*$} [dict get $deck text] line

@@ -1,0 +1,2 @@
+* a netlist that includes another, for the deck tests
+.include fets.spice
