@@ -3,6 +3,7 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root char queue.tcl]
+source [file join $root char decks.tcl]
 set deck [file join $root benches swing_study.sp]
 set build [file join $root build swing_study]
 
@@ -10,7 +11,6 @@ if {![info exists ::env(PDK_ROOT)]} {
     puts stderr "swing_study: PDK_ROOT is not set"
     exit 2
 }
-set models [file join $::env(PDK_ROOT) sky130A libs.tech combined]
 
 set processes {tt ff ss sf fs}
 set temperatures {-40 27 125}
@@ -33,10 +33,8 @@ proc run_name {process temperature frequency load} {
     return ${process}_[temperature_name $temperature]_${mhz}MHz_${femto}fF
 }
 
-# Same fet files as the .lib sections of sky130.lib.spice, without the
-# bjt, diode, resistor, capacitor and legacy models, which the cell never uses.
+# The model files of the deck header in char/decks.tcl
 proc write_run_folder {dir process temperature frequency load} {
-    global models
     runqueue::prepare $dir
 
     set out [open [file join $dir conditions.spice] w]
@@ -46,9 +44,8 @@ proc write_run_folder {dir process temperature frequency load} {
     puts $out ".param corner_factor=1"
     puts $out ".param process_mc_factor=1"
     puts $out ".param mismatch_factor=1"
-    foreach file [list parameters_fet_$process parameters_res_nom parameters_cap_nom \
-                      models_global models_fet] {
-        puts $out ".include [file join $models continuous $file.spice]"
+    foreach path [deck::model_paths $process] {
+        puts $out ".include $path"
     }
     puts $out ".temp $temperature"
     puts $out ".param freq=$frequency"

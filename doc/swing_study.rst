@@ -40,11 +40,11 @@ The figures below come from ``tclsh benches/swing_study.tcl`` with
 extracted layout. The driver writes one folder per run under
 ``build/swing_study``, runs ``ngspice -b`` with one thread per run and four
 runs at a time, and exits non-zero when any measurement is missing. The 90
-runs take about 8 s. Each run includes only the fet parameter and model files
-of the kit's continuous models for its process, which is the part of the
-kit's ``.lib`` corner section that the cell uses. A one-off run at ff 125 C,
-4 MHz and 5 fF with the full ``.lib ff`` section gave the same levels to six
-digits. The transient uses a maximum step of period/400, and one-off reruns at
+runs take about 8 s. Each run includes the model files of the characteriser's
+deck header (``deck::model_paths`` in ``char/decks.tcl``), which are the part
+of the kit's ``.lib`` corner section that the cell uses. A one-off run at ff
+125 C, 4 MHz and 5 fF with the full ``.lib ff`` section gave the same levels to
+six digits. The transient uses a maximum step of period/400, and one-off reruns at
 period/1600 at three points moved no level by more than 0.1 mV.
 
 Results
