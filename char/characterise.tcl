@@ -120,11 +120,21 @@ proc characterise::decks {cell} {
     variable constraint_slews
     set loads [loads [dict get $cell max_capacitance]]
     set decks [list \
-        vphi [mqserl::vphi_deck $cell $slews $loads] \
-        input [mqserl::input_deck $cell $slews $loads] \
         capacitance [mqserl::capacitance_deck $cell [lindex $slews 0] [lindex $loads 0]] \
-        leakage [mqserl::leakage_deck $cell] \
-        energy [mqserl::energy_deck $cell $slews $loads]]
+        leakage [mqserl::leakage_deck $cell]]
+
+    # One instance to a deck. An input arc instance would take the time
+    # steps of every other in its transient, and small decks share the
+    # cores evenly.
+    foreach {tag meaning} [dict get [mqserl::vphi_deck $cell $slews $loads] tags] {
+        lappend decks vphi_$tag [mqserl::vphi_deck $cell $slews $loads $tag]
+    }
+    dict for {tag meaning} [mqserl::input_instances $cell] {
+        lappend decks input_$tag [mqserl::input_deck $cell $slews $loads [dict create $tag $meaning]]
+    }
+    foreach {tag meaning} [dict get [mqserl::energy_deck $cell $slews $loads] tags] {
+        lappend decks energy_$tag [mqserl::energy_deck $cell $slews $loads $tag]
+    }
     foreach sensitised [mqserl::sensitising $cell] {
         lassign $sensitised pin side
         foreach kind {setup hold} {
@@ -141,6 +151,27 @@ proc characterise::decks {cell} {
     return $decks
 }
 
+# Tags and measured values of the decks whose jobs match pattern, as one deck
+proc characterise::merged {decks results pattern} {
+    set tags {}
+    set values [dict create]
+    dict for {job deck} $decks {
+        if {![string match $pattern $job]} {
+            continue
+        }
+        lappend tags {*}[dict get $deck tags]
+        dict for {point measures} [dict get $results $job] {
+            dict for {name value} $measures {
+                dict set values $point $name $value
+            }
+        }
+    }
+    if {[llength $tags] == 0} {
+        error "characterise: no deck matches $pattern"
+    }
+    return [dict create tags $tags values $values]
+}
+
 # Figures of one cell at one corner from the measures of its decks
 proc characterise::assemble {cell decks results} {
     variable slews
@@ -153,8 +184,8 @@ proc characterise::assemble {cell decks results} {
         slews $slews loads $loads]
 
     # VPHI rising to the output
-    set deck [dict get $decks vphi]
-    set values [dict get $results vphi]
+    set deck [merged $decks $results vphi_*]
+    set values [dict get $deck values]
     foreach edge {rise fall} flag {1 0} {
         foreach figure {delay slew} kind {delay transition} {
             set pick [list apply {{values tags flag figure point} {
@@ -173,8 +204,8 @@ proc characterise::assemble {cell decks results} {
     }
 
     # inputs to the output while open, slowest history and side state
-    set deck [dict get $decks input]
-    set values [dict get $results input]
+    set deck [merged $decks $results input_*]
+    set values [dict get $deck values]
     foreach pin $inputs {
         dict set data senses $pin [sense $cell $pin]
         foreach edge {rise fall} flag {1 0} {
@@ -246,8 +277,8 @@ proc characterise::assemble {cell decks results} {
     # Energy: drawn minus returned over each period, less what the load
     # stores. An edge period's energy less the energy of evaluating the same
     # output again goes on the arc, and the latter on VPHI in that state.
-    set deck [dict get $decks energy]
-    set values [dict get $results energy]
+    set deck [merged $decks $results energy_*]
+    set values [dict get $deck values]
     set arc [dict create rise {} fall {}]
     set steady [dict create]
     set number 0
@@ -305,6 +336,178 @@ proc characterise::assemble {cell decks results} {
     return $data
 }
 
+# Batches in falling order of their cost: instances times transients times
+# the transistors of the cell, with a constraint search taken as a dozen
+# transients at each point
+proc characterise::by_cost {batches} {
+    set costed {}
+    foreach batch $batches {
+        set deck [lindex $batch 2]
+        set transients [llength [dict get $deck points]]
+        if {[dict get $deck runs] == 0} {
+            set transients [expr {12 * $transients}]
+        }
+        set instances [expr {max(1, [llength [dict get $deck tags]] / 2)}]
+        lappend costed [list [expr {$transients * $instances * [devices $deck]}] $batch]
+    }
+    return [lmap entry [lsort -real -decreasing -index 0 $costed] {lindex $entry 1}]
+}
+
+# Transistors of a deck's cell, from the netlist the deck includes
+proc characterise::devices {deck} {
+    variable device_count
+    if {![regexp -line {^\.include "([^"]+)"$} [dict get $deck head] -> netlist]} {
+        error "characterise: a deck includes no cell netlist"
+    }
+    if {![info exists device_count($netlist)]} {
+        set chan [open $netlist r]
+        set device_count($netlist) [regexp -all -line -nocase {^[xm]\S*\s.*fet} [read $chan]]
+        close $chan
+    }
+    return $device_count($netlist)
+}
+
+# Runs each batch {name dir deck} and reads its measures. A batch that fails
+# runs again one point to a deck, so that a point that fails to converge never
+# hides the others. Returns name -> reading, where a reading holds values
+# (point -> measure -> value) of every point read, runs, seconds of ngspice,
+# the profile (transients, simulated seconds and time points) and failures,
+# which is empty when every point was read.
+proc characterise::run_batches {batches workers} {
+    set jobs {}
+    foreach batch $batches {
+        lassign $batch name dir deck
+        lappend jobs [write_deck $name $dir [dict get $deck text]]
+    }
+    set outcome [runqueue::run $jobs $workers]
+
+    set readings [dict create]
+    set again {}
+    foreach batch $batches {
+        lassign $batch name dir deck
+        lassign [dict get $outcome $name] status log seconds
+        set reading [read_run $deck [dict get $deck points] $status $log $seconds]
+        dict set readings $name $reading
+        if {[llength [dict get $reading failures]] > 0 && [llength [dict get $deck points]] > 1} {
+            set index 0
+            foreach point [dict get $deck points] {
+                lappend again [write_deck $name/$point [file join $dir $point] \
+                    [deck::compose $deck $index]]
+                incr index
+            }
+        }
+    }
+    if {[llength $again] == 0} {
+        return $readings
+    }
+
+    set outcome [runqueue::run $again $workers]
+    foreach batch $batches {
+        lassign $batch name dir deck
+        if {![dict exists $outcome $name/[lindex [dict get $deck points] 0]]} {
+            continue
+        }
+        set merged [dict create values {} runs 0 seconds [dict get $readings $name seconds] \
+            profile {0 0 0} failures {}]
+        foreach point [dict get $deck points] {
+            lassign [dict get $outcome $name/$point] status log seconds
+            set reading [read_run $deck [list $point] $status $log $seconds]
+            foreach key {runs seconds} {
+                dict set merged $key [expr {[dict get $merged $key] + [dict get $reading $key]}]
+            }
+            dict set merged profile [lmap total [dict get $merged profile] part [dict get $reading profile] {
+                expr {$total + $part}
+            }]
+            dict set merged values [dict merge [dict get $merged values] [dict get $reading values]]
+            foreach failure [dict get $reading failures] {
+                dict lappend merged failures "$point alone: $failure"
+            }
+        }
+        dict set readings $name $merged
+    }
+    return $readings
+}
+
+proc characterise::write_deck {name dir text} {
+    file delete -force $dir
+    runqueue::prepare $dir
+    set chan [open [file join $dir deck.sp] w]
+    puts -nonewline $chan $text
+    close $chan
+    return [list $name $dir deck.sp]
+}
+
+# Reading of one ngspice run of a deck over the given points
+proc characterise::read_run {deck points status log seconds} {
+    set reading [dict create values {} runs 0 seconds $seconds profile {0 0 0} failures {}]
+    if {$status ne "ok"} {
+        dict set reading failures [list $status]
+        return $reading
+    }
+    if {[catch {measure::read $log $points [dict get $deck names]} values]} {
+        dict set reading failures [list $values]
+        return $reading
+    }
+    dict set reading values $values
+    if {[dict get $deck runs] > 0} {
+        dict set reading runs [llength $points]
+    } elseif {[catch {measure::read $log all runs} counted]} {
+        dict set reading failures [list $counted]
+    } else {
+        dict set reading runs [expr {int([dict get $counted all runs])}]
+    }
+    dict set reading profile [profile $log]
+    return $reading
+}
+
+# Transients, simulated seconds and time points of one ngspice log, from the
+# lines that mqserl::transient adds
+proc characterise::profile {log} {
+    set chan [open $log r]
+    set text [read $chan]
+    close $chan
+    set transients 0
+    set simulated 0.0
+    foreach {- stop} [regexp -all -inline -line {^profile (\S+)$} $text] {
+        incr transients
+        set simulated [expr {$simulated + $stop}]
+    }
+    set points 0
+    foreach {- count} [regexp -all -inline -line {^Transient timepoints = (\d+)$} $text] {
+        incr points $count
+    }
+    return [list $transients $simulated $points]
+}
+
+# Seconds, runs and profile of every deck, and their sums by cell and kind
+proc characterise::write_profile {dir readings} {
+    file mkdir $dir
+    set chan [open [file join $dir times.txt] w]
+    set sums [dict create]
+    dict for {name reading} $readings {
+        lassign [split $name /] cell corner job
+        lassign [dict get $reading profile] transients simulated points
+        puts $chan [format "%-50s %8.2f s %6d transients %10.1f ns %9d points" $name \
+            [dict get $reading seconds] $transients [expr {$simulated * 1e9}] $points]
+        set key [list $cell [lindex [split $job _] 0]]
+        set sum [expr {[dict exists $sums $key] ? [dict get $sums $key] : {0 0 0 0 0}}]
+        dict set sums $key [lmap total $sum part [list 1 [dict get $reading seconds] $transients $simulated $points] {
+            expr {$total + $part}
+        }]
+    }
+    close $chan
+
+    set chan [open [file join $dir profile.txt] w]
+    puts $chan [format "%-16s %-12s %6s %10s %11s %12s %12s" cell kind decks seconds transients \
+        "simulated us" points]
+    foreach key [lsort [dict keys $sums]] {
+        lassign [dict get $sums $key] decks seconds transients simulated points
+        puts $chan [format "%-16s %-12s %6d %10.1f %11d %12.2f %12d" {*}$key $decks $seconds \
+            $transients [expr {$simulated * 1e6}] $points]
+    }
+    close $chan
+}
+
 proc characterise::main {arguments} {
     global root
     variable generator
@@ -342,7 +545,7 @@ proc characterise::main {arguments} {
     check_corners $corners
 
     # decks of every cell at every corner, in one queue
-    set jobs {}
+    set batches {}
     set plan [dict create]
     foreach name $cells {
         set spec [read_spec [file join $root cells $name $name.char]]
@@ -358,27 +561,15 @@ proc characterise::main {arguments} {
             set decks [decks $cell]
             dict set plan $name $corner [list $cell $decks]
             dict for {job deck} $decks {
-                set dir [file join $build char $name $corner $job]
-                file delete -force $dir
-                runqueue::prepare $dir
-                set chan [open [file join $dir deck.sp] w]
-                puts -nonewline $chan [dict get $deck text]
-                close $chan
-                lappend jobs [list $name/$corner/$job $dir deck.sp]
+                lappend batches [list $name/$corner/$job [file join $build char $name $corner $job] $deck]
             }
         }
     }
 
     set started [clock milliseconds]
-    set outcome [runqueue::run $jobs $workers]
+    set outcome [run_batches [by_cost $batches] $workers]
     set wall [expr {([clock milliseconds] - $started) / 1000.0}]
-
-    # wall time of every run, for the CI budget
-    set chan [open [file join $build char times.txt] w]
-    dict for {job run} $outcome {
-        puts $chan [format "%-50s %8.2f s" $job [lindex $run 2]]
-    }
-    close $chan
+    write_profile [file join $build char] $outcome
 
     # measures, then Liberty for each corner
     set failures {}
@@ -390,27 +581,18 @@ proc characterise::main {arguments} {
         foreach name $cells {
             lassign [dict get $plan $name $corner] cell decks
             set results [dict create]
+            set complete 1
             dict for {job deck} $decks {
-                lassign [dict get $outcome $name/$corner/$job] status log time
-                set seconds [expr {$seconds + $time}]
-                if {$status ne "ok"} {
-                    lappend failures "$name $corner $job: $status"
-                    continue
+                set reading [dict get $outcome $name/$corner/$job]
+                set seconds [expr {$seconds + [dict get $reading seconds]}]
+                incr runs [dict get $reading runs]
+                foreach failure [dict get $reading failures] {
+                    lappend failures "$name $corner $job: $failure"
+                    set complete 0
                 }
-                if {[catch {measure::read $log [dict get $deck points] [dict get $deck names]} values]} {
-                    lappend failures "$name $corner $job: $values"
-                    continue
-                }
-                dict set results $job $values
-                if {[dict get $deck runs] > 0} {
-                    incr runs [dict get $deck runs]
-                } elseif {[catch {measure::read $log all runs} counted]} {
-                    lappend failures "$name $corner $job: $counted"
-                } else {
-                    incr runs [expr {int([dict get $counted all runs])}]
-                }
+                dict set results $job [dict get $reading values]
             }
-            if {[llength $failures] == 0} {
+            if {$complete} {
                 if {[catch {assemble $cell $decks $results} data]} {
                     lappend failures "$name $corner: $data"
                 } else {

@@ -329,3 +329,15 @@ proc deck::tran {stop resolution {steps 2000}} {
 proc deck::number {value} {
     return [format %.6g $value]
 }
+
+# Deck text from its parts, with every point or only the point at index
+proc deck::compose {deck {index ""}} {
+    set blocks [dict get $deck blocks]
+    if {$index ne ""} {
+        if {$index < 0 || $index >= [llength $blocks]} {
+            error "deck: no point $index in a deck of [llength $blocks]"
+        }
+        set blocks [list [lindex $blocks $index]]
+    }
+    return "[dict get $deck head].control\n[dict get $deck prelude][join $blocks ""][dict get $deck tail].endc\n.end\n"
+}

@@ -6,6 +6,8 @@ namespace eval mqserl {
     variable move_at 9e-9
     variable start_at 13.5e-9
     variable settle 20e-9
+    # least time before a constraint probe's first edge can start
+    variable lead 5e-9
     # a held level within this share of vdd of its reference is taken as captured
     variable capture_share 0.1
     # least width of a constraint search, and most steps it may take
@@ -24,6 +26,15 @@ proc mqserl::nets {cell suffix overrides} {
 
 proc mqserl::supplies {} {
     return "vvpwr vpwr 0 $::deck::vdd\nvvgnd vgnd 0 0\n"
+}
+
+# One transient with its profile lines: the simulated time and the time
+# points that ngspice took
+proc mqserl::transient {stop resolution steps} {
+    set text "[deck::tran $stop $resolution $steps]\n"
+    append text "echo \"profile [deck::number $stop]\"\n"
+    append text "rusage tranpoints\n"
+    return $text
 }
 
 proc mqserl::preset_duration {cell} {
@@ -126,7 +137,7 @@ proc mqserl::grid_points {first second} {
 # is closed by a sharp VPHI edge, its inputs move to the new vector, and VPHI
 # rises with the table slew. The held output creeps by leakage, so the cell
 # is held for half the edge's duration more on slower edges, as under a sine.
-proc mqserl::vphi_deck {cell slews loads} {
+proc mqserl::vphi_deck {cell slews loads {only ""}} {
     variable close_at
     variable move_at
     variable start_at
@@ -150,6 +161,10 @@ proc mqserl::vphi_deck {cell slews loads} {
         set value [deck::evaluate [dict get $cell function] $new]
         foreach history {held} {
             set tag t$index
+            incr index
+            if {$only ne "" && $tag ni $only} {
+                continue
+            }
             set nets [nets $cell $tag {}]
             foreach pin [dict get $cell inputs] {
                 set from [deck::level [dict get $cell levels] $pin [dict get $old $pin]]
@@ -163,36 +178,48 @@ proc mqserl::vphi_deck {cell slews loads} {
             append text [deck::instance x$tag [dict get $cell name] [dict get $cell ports] $nets]\n
             append text "c$tag y_$tag 0 'cl'\n"
             lappend tags $tag [list old $old new $new value $value history $history]
-            incr index
         }
     }
     append text $::deck::options\n
 
-    append text ".control\n"
     set points {}
-    set number 0
+    set blocks {}
     foreach point [grid_points $slews $loads] {
         lassign $point slew load
         set duration [edge::duration $waveform $slew]
-        set name p$number
+        set name p[llength $points]
         lappend points $name
-        append text "alterparam dv=[deck::number $duration]\n"
-        append text "alterparam cl=[deck::number $load]\n"
-        append text "reset\n"
+        set block "alterparam dv=[deck::number $duration]\n"
+        append block "alterparam cl=[deck::number $load]\n"
+        append block "reset\n"
         set start [expr {$start_at + $duration / 2.0}]
-        append text [deck::tran [expr {$start + $duration + $settle}] \
-            [expr {max($duration / 50.0, 5e-12)}] 500]\n
+        append block [edge_transient [expr {$start + $duration + $settle}] $duration]
         foreach {tag meaning} $tags {
-            append text [edge_measures $name $tag vphi [expr {$vdd / 2.0}] rise \
+            append block [edge_measures $name $tag vphi [expr {$vdd / 2.0}] rise \
                 y_$tag [dict get $meaning value] $start]
         }
-        append text "destroy all\n"
-        incr number
+        append block "destroy all\n"
+        lappend blocks $block
     }
-    append text ".endc\n.end\n"
 
-    return [dict create text $text points $points names [edge_names $tags] \
-        runs $number tags $tags]
+    return [batch $text "" $blocks "" $points [edge_names $tags] $tags]
+}
+
+# Transient of a deck that times one edge. The steps are left to the
+# truncation error control, within a tenth of the edge and a hundredth of the
+# run.
+proc mqserl::edge_transient {stop duration} {
+    return [transient $stop [expr {max($duration / 10.0, 5e-12)}] 100]
+}
+
+# A deck as its parts: the circuit, the control lines before the points, one
+# block for each point and the lines after them. Each block runs on its own,
+# so a failed batch can be run again one point to a deck.
+proc mqserl::batch {head prelude blocks tail points names tags} {
+    set deck [dict create head $head prelude $prelude blocks $blocks tail $tail \
+        points $points names $names tags $tags runs [llength $blocks]]
+    dict set deck text [deck::compose $deck]
+    return $deck
 }
 
 proc mqserl::edge_names {tags} {
@@ -203,9 +230,34 @@ proc mqserl::edge_names {tags} {
     return $names
 }
 
-# Input to output while VPHI is high, from two histories of the cell: open
-# throughout, and closed and opened again. The table takes the slower.
-proc mqserl::input_deck {cell slews loads} {
+# Instances of the input arcs, as tag -> meaning: each sensitised pin and
+# side state, in two histories of the cell (open throughout, and closed and
+# opened again), with the pin falling and rising. The table takes the slower
+# history. Each measured edge starts 5 ns after the last preset event of its
+# history.
+proc mqserl::input_instances {cell} {
+    variable close_at
+    variable move_at
+    set starts [dict create open [expr {$close_at + 5e-9}] reopened [expr {$move_at + 5e-9}]]
+    set instances [dict create]
+    foreach sensitised [sensitising $cell] {
+        lassign $sensitised pin side
+        foreach history {open reopened} {
+            foreach value {0 1} {
+                set new [dict merge $side [dict create $pin $value]]
+                dict set instances a[dict size $instances] [dict create pin $pin side $side \
+                    history $history input $value value [deck::evaluate [dict get $cell function] $new] \
+                    start [dict get $starts $history]]
+            }
+        }
+    }
+    return $instances
+}
+
+# Input to output while VPHI is high, for the given instances of
+# input_instances. Instances that share a transient share its time steps,
+# so each history costs the steps of the other too.
+proc mqserl::input_deck {cell slews loads instances} {
     variable close_at
     variable move_at
     variable settle
@@ -219,91 +271,76 @@ proc mqserl::input_deck {cell slews loads} {
     append text ".param da=1n cl=1f\n"
     append text [supplies]
 
-    # measured edge starts 5 ns after the last preset event of each history
-    set starts [dict create open [expr {$close_at + 5e-9}] reopened [expr {$move_at + 5e-9}]]
-
     set tags {}
-    set index 0
-    foreach sensitised [sensitising $cell] {
-        lassign $sensitised pin side
-        foreach history {open reopened} {
-            foreach value {0 1} {
-                set tag a$index
-                set old [dict merge $side [dict create $pin [expr {1 - $value}]]]
-                set new [dict merge $side [dict create $pin $value]]
-                set start [dict get $starts $history]
-                set nets [nets $cell $tag [dict create VPHI vphi_$tag VPHIB vphib_$tag]]
+    set last_start 0
+    dict for {tag meaning} $instances {
+        dict with meaning {}
+        set old [dict merge $side [dict create $pin [expr {1 - $input}]]]
+        set new [dict merge $side [dict create $pin $input]]
+        set last_start [expr {max($last_start, $start)}]
+        set nets [nets $cell $tag [dict create VPHI vphi_$tag VPHIB vphib_$tag]]
 
-                switch $history {
-                    open {
-                        set clock {}
-                        set first $new
-                        set moves [list $close_at]
-                    }
-                    reopened {
-                        set clock [list [list $close_at $preset $vdd 0] [list $move_at $preset 0 $vdd]]
-                        set first $old
-                        set moves {}
-                    }
-                }
-                append text [clock_pair $cell _$tag $vdd $clock]
-
-                foreach input [dict get $cell inputs] {
-                    set edges {}
-                    set level [deck::level $levels $input [dict get $first $input]]
-                    set previous $level
-                    foreach at $moves {
-                        set target [deck::level $levels $input [dict get $old $input]]
-                        if {$target != $previous} {
-                            lappend edges [list $at $preset $previous $target]
-                            set previous $target
-                        }
-                    }
-                    if {$input eq $pin} {
-                        set target [deck::level $levels $input $value]
-                        lappend edges [list "[deck::number $start]+da/2" da $previous $target]
-                    }
-                    append text [edge::source $waveform v[dict get $nets $input] \
-                        [dict get $nets $input] 0 $level $edges]\n
-                }
-                append text [deck::instance x$tag [dict get $cell name] [dict get $cell ports] $nets]\n
-                append text "c$tag y_$tag 0 'cl'\n"
-                lappend tags $tag [list pin $pin side $side history $history \
-                    input $value value [deck::evaluate [dict get $cell function] $new] start $start]
-                incr index
+        switch $history {
+            open {
+                set clock {}
+                set first $new
+                set moves [list $close_at]
+            }
+            reopened {
+                set clock [list [list $close_at $preset $vdd 0] [list $move_at $preset 0 $vdd]]
+                set first $old
+                set moves {}
             }
         }
+        append text [clock_pair $cell _$tag $vdd $clock]
+
+        foreach other [dict get $cell inputs] {
+            set edges {}
+            set level [deck::level $levels $other [dict get $first $other]]
+            set previous $level
+            foreach at $moves {
+                set target [deck::level $levels $other [dict get $old $other]]
+                if {$target != $previous} {
+                    lappend edges [list $at $preset $previous $target]
+                    set previous $target
+                }
+            }
+            if {$other eq $pin} {
+                set target [deck::level $levels $other $input]
+                lappend edges [list "[deck::number $start]+da/2" da $previous $target]
+            }
+            append text [edge::source $waveform v[dict get $nets $other] \
+                [dict get $nets $other] 0 $level $edges]\n
+        }
+        append text [deck::instance x$tag [dict get $cell name] [dict get $cell ports] $nets]\n
+        append text "c$tag y_$tag 0 'cl'\n"
+        lappend tags $tag $meaning
     }
     append text $::deck::options\n
 
-    append text ".control\n"
     set points {}
-    set number 0
-    set last_start [dict get $starts reopened]
+    set blocks {}
     foreach point [grid_points $slews $loads] {
         lassign $point slew load
         set duration [edge::duration $waveform $slew]
-        set name p$number
+        set name p[llength $points]
         lappend points $name
-        append text "alterparam da=[deck::number $duration]\n"
-        append text "alterparam cl=[deck::number $load]\n"
-        append text "reset\n"
-        append text [deck::tran [expr {$last_start + $duration + $settle}] \
-            [expr {max($duration / 50.0, 5e-12)}] 500]\n
+        set block "alterparam da=[deck::number $duration]\n"
+        append block "alterparam cl=[deck::number $load]\n"
+        append block "reset\n"
+        append block [edge_transient [expr {$last_start + $duration + $settle}] $duration]
         foreach {tag meaning} $tags {
             set pin [dict get $meaning pin]
             lassign [dict get $levels $pin] low high
-            append text [edge_measures $name $tag [string tolower $pin]_$tag \
+            append block [edge_measures $name $tag [string tolower $pin]_$tag \
                 [deck::number [expr {($low + $high) / 2.0}]] [direction [dict get $meaning input]] \
                 y_$tag [dict get $meaning value] [dict get $meaning start]]
         }
-        append text "destroy all\n"
-        incr number
+        append block "destroy all\n"
+        lappend blocks $block
     }
-    append text ".endc\n.end\n"
 
-    return [dict create text $text points $points names [edge_names $tags] \
-        runs $number tags $tags]
+    return [batch $text "" $blocks "" $points [edge_names $tags] $tags]
 }
 
 # One probe of a constraint search: simulate at offset $trial and set margin
@@ -317,7 +354,7 @@ proc mqserl::probe {stop resolution at held} {
     set away [expr {$held ? "\$yref - yend" : "yend - \$yref"}]
     set text "alterparam off=\$trial\n"
     append text "reset\n"
-    append text "[deck::tran $stop $resolution 300]\n"
+    append text [transient $stop $resolution 100]
     append text "meas tran yend find v(y_c) at=[deck::number $at]\n"
     append text "let marginv = $away - [deck::number $tolerance]\n"
     append text "set margin = \"\$&marginv\"\n"
@@ -349,6 +386,7 @@ proc mqserl::narrow {} {
 proc mqserl::constraint_deck {cell kind pin side value vphi_slews input_slews} {
     variable search_resolution
     variable search_steps
+    variable lead
     set waveform [dict get $cell waveform]
     set vdd $::deck::vdd
     set levels [dict get $cell levels]
@@ -359,7 +397,7 @@ proc mqserl::constraint_deck {cell kind pin side value vphi_slews input_slews} {
 
     set text [deck::header "[dict get $cell name] $kind of $pin [direction $value] at [dict get $cell corner name]" \
         [dict get $cell corner] [dict get $cell netlist]]
-    append text ".param dv=1n da=1n tv=10n off=0\n"
+    append text ".param dv=1n da=1n tv=5n off=0\n"
     append text [supplies]
     append text [clock_pair $cell "" $vdd [list [list tv dv $vdd 0]]]
     set nets [nets $cell c {}]
@@ -376,21 +414,22 @@ proc mqserl::constraint_deck {cell kind pin side value vphi_slews input_slews} {
     append text "cc y_c 0 1f\n"
     append text $::deck::options\n
 
-    append text ".control\n"
-    append text "let runs = 0\n"
+    set prelude "let runs = 0\n"
     set points {}
+    set blocks {}
     set number 0
-    set seeded 0
     foreach point [grid_points $vphi_slews $input_slews] {
         lassign $point vphi_slew input_slew
         set dv [edge::duration $waveform $vphi_slew]
         set da [edge::duration $waveform $input_slew]
-        set tv [expr {10e-9 + $da + $dv / 2.0}]
+        # The probes move the pin up to lead before VPHI starts to fall
+        # (setup works, hold fails), so no edge starts before time zero.
+        set tv [expr {$lead + $da + $dv / 2.0}]
         set stop [expr {$tv + $dv / 2.0 + $da + 3e-9}]
         set at [expr {$stop - 0.1e-9}]
-        # The held level is judged, not a crossing time, so the steps may be
-        # long against a sharp edge: its pwl corners are breakpoints anyway.
-        set resolution [expr {max(min($dv, $da) / 100.0, $stop / 400.0, 5e-12)}]
+        # The held level is judged, not a crossing time, so the steps are
+        # left to the truncation error control within a hundredth of the run.
+        set resolution [expr {max($stop / 100.0, 5e-12)}]
         # The reference moves the pin long before VPHI starts to fall (setup)
         # or long after it has fallen (hold). A late move still shares charge
         # between the held output and the stack, so hold is judged against
@@ -405,60 +444,92 @@ proc mqserl::constraint_deck {cell kind pin side value vphi_slews input_slews} {
         set reference $works
         set name p$number
         lappend points $name
-        append text "alterparam dv=[deck::number $dv]\n"
-        append text "alterparam da=[deck::number $da]\n"
-        append text "alterparam tv=[deck::number $tv]\n"
+        append prelude "let seeded_$number = 0\n"
+        set block "alterparam dv=[deck::number $dv]\n"
+        append block "alterparam da=[deck::number $da]\n"
+        append block "alterparam tv=[deck::number $tv]\n"
 
         # reference held level
-        append text "set trial = [deck::number $reference]\n"
-        append text "set yref = 0\n"
-        append text [string map {"let marginv" "set yref = \"\$&yend\"\nlet marginv"} [probe $stop $resolution $at $held]]
-        append text "set hi = \$trial\nset high_margin = \$margin\nset valid = 1\nset last = 0\n"
+        append block "set trial = [deck::number $reference]\n"
+        append block "set yref = 0\n"
+        append block [string map {"let marginv" "set yref = \"\$&yend\"\nlet marginv"} [probe $stop $resolution $at $held]]
+        append block "set hi = \$trial\nset high_margin = \$margin\nset valid = 1\nset last = 0\n"
 
         # the bracket must hold: the failing end fails
-        append text "set trial = [deck::number $fails]\n"
-        append text [probe $stop $resolution $at $held]
-        append text "set lo = \$trial\nset low_margin = \$margin\n"
-        append text "let marginv = \$margin\nif marginv <= 0\n  set valid = 0\nend\n"
+        append block "set trial = [deck::number $fails]\n"
+        append block [probe $stop $resolution $at $held]
+        append block "set lo = \$trial\nset low_margin = \$margin\n"
+        append block "let marginv = \$margin\nif marginv <= 0\n  set valid = 0\nend\n"
 
-        # narrow the bracket around the last point's result
-        if {$seeded} {
+        # narrow the bracket around a guess from the entries found before
+        set guess [seed $number [llength $input_slews]]
+        if {$guess ne ""} {
+            append block "if [lindex $guess 0]\n"
+            append block " let guessv = [lindex $guess 1]\n"
             foreach sign {+ -} {
-                append text "let trialv = \$found $sign (0.1e-9 + 0.25 * abs(\$found))\n"
-                append text "if trialv > \$lo\n if trialv < \$hi\n"
-                append text "  set trial = \"\$&trialv\"\n"
-                append text [probe $stop $resolution $at $held]
-                append text [narrow]
-                append text " end\nend\n"
+                append block " let trialv = guessv $sign (0.1e-9 + 0.25 * abs(guessv))\n"
+                append block " if trialv > \$lo\n  if trialv < \$hi\n"
+                append block "   set trial = \"\$&trialv\"\n"
+                append block [probe $stop $resolution $at $held]
+                append block [narrow]
+                append block "  end\n end\n"
             }
+            append block "end\n"
         }
 
         # false position between the ends, kept a twentieth of the width
         # clear of them, limited by count
-        append text "let steps = 0\n"
-        append text "while steps < $search_steps\n"
-        append text " let width = \$hi - \$lo\n"
-        append text " if width <= $search_resolution\n  break\n end\n"
-        append text " let trialv = (\$lo * \$high_margin - \$hi * \$low_margin) / (\$high_margin - \$low_margin)\n"
-        append text " let guard = max(width / 20, [expr {$search_resolution / 2.0}])\n"
-        append text " if trialv < \$lo + guard\n  let trialv = \$lo + guard\n end\n"
-        append text " if trialv > \$hi - guard\n  let trialv = \$hi - guard\n end\n"
-        append text " set trial = \"\$&trialv\"\n"
-        append text [probe $stop $resolution $at $held]
-        append text [narrow]
-        append text " let steps = steps + 1\n"
-        append text "end\n"
-        append text "let width = \$hi - \$lo\n"
-        append text "if width > $search_resolution\n  set valid = 0\nend\n"
-        append text "set found = \$hi\n"
-        append text "if \$valid = 1\n  echo \"result $name $kind \$found\"\nelse\n  echo \"result $name $kind\"\nend\n"
-        set seeded 1
+        append block "let steps = 0\n"
+        append block "while steps < $search_steps\n"
+        append block " let width = \$hi - \$lo\n"
+        append block " if width <= $search_resolution\n  break\n end\n"
+        append block " let trialv = (\$lo * \$high_margin - \$hi * \$low_margin) / (\$high_margin - \$low_margin)\n"
+        append block " let guard = max(width / 20, [expr {$search_resolution / 2.0}])\n"
+        append block " if trialv < \$lo + guard\n  let trialv = \$lo + guard\n end\n"
+        append block " if trialv > \$hi - guard\n  let trialv = \$hi - guard\n end\n"
+        append block " set trial = \"\$&trialv\"\n"
+        append block [probe $stop $resolution $at $held]
+        append block [narrow]
+        append block " let steps = steps + 1\n"
+        append block "end\n"
+        append block "let width = \$hi - \$lo\n"
+        append block "if width > $search_resolution\n  set valid = 0\nend\n"
+        append block "if \$valid = 1\n"
+        append block "  echo \"result $name $kind \$hi\"\n"
+        append block "  let found_$number = \$hi\n  let seeded_$number = 1\n"
+        append block "else\n  echo \"result $name $kind\"\nend\n"
+        lappend blocks $block
         incr number
     }
-    append text "echo \"result all runs \$&runs\"\n"
-    append text ".endc\n.end\n"
 
-    return [dict create text $text points $points names [list $kind] runs 0]
+    set deck [batch $text $prelude $blocks "echo \"result all runs \$&runs\"\n" $points [list $kind] {}]
+    dict set deck runs 0
+    return $deck
+}
+
+# Guess of entry number of a constraint grid with width columns, from the
+# entries found before it, as {condition expression} in ngspice, or empty.
+# Beside and above an entry the guess adds the change along the row to the
+# entry above, else it takes the entry beside or above. The condition holds
+# when the entries it reads were found, which in a deck of one point they
+# never are.
+proc mqserl::seed {number width} {
+    set row [expr {$number / $width}]
+    set column [expr {$number % $width}]
+    set left [expr {$number - 1}]
+    set up [expr {$number - $width}]
+    set corner [expr {$number - $width - 1}]
+    if {$row > 0 && $column > 0} {
+        return [list "seeded_$left + seeded_$up + seeded_$corner = 3" \
+            "found_$left + found_$up - found_$corner"]
+    }
+    if {$column > 0} {
+        return [list "seeded_$left = 1" found_$left]
+    }
+    if {$row > 0} {
+        return [list "seeded_$up = 1" found_$up]
+    }
+    return ""
 }
 
 # Charge over swing on every input and on both power clocks, open and closed,
@@ -526,8 +597,7 @@ proc mqserl::capacitance_deck {cell slew load} {
     }
     append text $::deck::options\n
 
-    append text ".control\n"
-    append text "[deck::tran $stop [expr {max(min($duration / 100.0, 100e-12), 5e-12)}]]\n"
+    set block [transient $stop [expr {max(min($duration / 100.0, 100e-12), 5e-12)}] 2000]
     set names {}
     foreach {tag meaning} $tags {
         set source [dict get $meaning source]
@@ -535,17 +605,16 @@ proc mqserl::capacitance_deck {cell slew load} {
             set from [expr {$at - $duration / 2.0}]
             set to [expr {$at + $duration / 2.0 + 5e-9}]
             # static current through an open cell is no charge of the pin
-            append text "meas tran i_${edge}_$tag find i($source) at=[deck::number $to]\n"
-            append text "meas tran q_${edge}_$tag integ i($source)\
+            append block "meas tran i_${edge}_$tag find i($source) at=[deck::number $to]\n"
+            append block "meas tran q_${edge}_$tag integ i($source)\
                 from=[deck::number $from] to=[deck::number $to]\n"
-            append text "let c_${edge}_$tag = abs(q_${edge}_$tag - i_${edge}_$tag *\
+            append block "let c_${edge}_$tag = abs(q_${edge}_$tag - i_${edge}_$tag *\
                 [deck::number [expr {$to - $from}]]) / [dict get $meaning swing]\n"
-            append text "echo \"result p0 ${edge}_$tag \$&c_${edge}_$tag\"\n"
+            append block "echo \"result p0 ${edge}_$tag \$&c_${edge}_$tag\"\n"
             lappend names ${edge}_$tag
         }
     }
-    append text ".endc\n.end\n"
-    return [dict create text $text points p0 names $names runs 1 tags $tags]
+    return [batch $text "" [list $block] "" p0 $names $tags]
 }
 
 # Static power of all sources at every input vector, open and closed, as
@@ -578,19 +647,18 @@ proc mqserl::leakage_deck {cell} {
         }
     }
     append text ".option klu itl1=1000\n"
-    append text ".control\nop\n"
+    set block "op\n"
     set names {}
     foreach {tag meaning} $tags {
         set terms {}
         foreach {source net} [dict get $meaning sources] {
             lappend terms "v($net)*i($source)"
         }
-        append text "let p_$tag = -([join $terms { + }])\n"
-        append text "echo \"result p0 power_$tag \$&p_$tag\"\n"
+        append block "let p_$tag = -([join $terms { + }])\n"
+        append block "echo \"result p0 power_$tag \$&p_$tag\"\n"
         lappend names power_$tag
     }
-    append text ".endc\n.end\n"
-    return [dict create text $text points p0 names $names runs 1 tags $tags]
+    return [batch $text "" [list $block] "" p0 $names $tags]
 }
 
 # Energy lines: drawn minus returned by the named sources from start to stop.
@@ -609,7 +677,7 @@ proc mqserl::energy_lines {name sources start stop} {
 # is the table slew. Each instance runs old, new, new, old, old vectors, one
 # period each, so periods 2 and 4 hold the two output edges and periods 3 and
 # 5 the same output evaluated again.
-proc mqserl::energy_deck {cell slews loads} {
+proc mqserl::energy_deck {cell slews loads {only ""}} {
     set waveform [dict get $cell waveform]
     set vdd $::deck::vdd
     set levels [dict get $cell levels]
@@ -629,6 +697,10 @@ proc mqserl::energy_deck {cell slews loads} {
         }
         lappend seen $pair
         set tag e$index
+        incr index
+        if {$only ne "" && $tag ni $only} {
+            continue
+        }
         set nets [nets $cell $tag [dict create VPHI vphi_$tag VPHIB vphib_$tag VPWR vpwr_$tag]]
         append text "vvphi_$tag vphi_$tag 0 sin([expr {$vdd / 2.0}] [expr {$vdd / 2.0}] '1/period' 0 0 -90)\n"
         append text "vvphib_$tag vphib_$tag 0 sin([expr {$vdd / 2.0}] [expr {$vdd / 2.0}] '1/period' 0 0 90)\n"
@@ -653,35 +725,32 @@ proc mqserl::energy_deck {cell slews loads} {
         append text "c$tag y_$tag 0 'cl'\n"
         lappend tags $tag [list old $old new $new \
             sources [list vvphi_$tag vphi_$tag vvphib_$tag vphib_$tag vvpwr_$tag vpwr_$tag]]
-        incr index
     }
     append text $::deck::options\n
 
-    append text ".control\n"
     set points {}
-    set number 0
+    set blocks {}
     foreach point [grid_points $slews $loads] {
         lassign $point slew load
         set period [expr {$slew / [sine_span]}]
-        set name p$number
+        set name p[llength $points]
         lappend points $name
-        append text "alterparam period=[deck::number $period]\n"
-        append text "alterparam cl=[deck::number $load]\n"
-        append text "reset\n"
-        append text "[deck::tran [expr {5.02 * $period}] [expr {$period / 500.0}] 2500]\n"
+        set block "alterparam period=[deck::number $period]\n"
+        append block "alterparam cl=[deck::number $load]\n"
+        append block "reset\n"
+        append block [transient [expr {5.02 * $period}] [expr {$period / 250.0}] 1250]
         foreach {tag meaning} $tags {
             for {set cycle 1} {$cycle <= 5} {incr cycle} {
-                append text [energy_lines e${cycle}_$tag [dict get $meaning sources] \
+                append block [energy_lines e${cycle}_$tag [dict get $meaning sources] \
                     [expr {($cycle - 1) * $period}] [expr {$cycle * $period}]]
-                append text "echo \"result $name e${cycle}_$tag \$&e${cycle}_$tag\"\n"
-                append text "meas tran y${cycle}_$tag find v(y_$tag) at=[deck::number [expr {$cycle * $period}]]\n"
-                append text "echo \"result $name y${cycle}_$tag \$&y${cycle}_$tag\"\n"
+                append block "echo \"result $name e${cycle}_$tag \$&e${cycle}_$tag\"\n"
+                append block "meas tran y${cycle}_$tag find v(y_$tag) at=[deck::number [expr {$cycle * $period}]]\n"
+                append block "echo \"result $name y${cycle}_$tag \$&y${cycle}_$tag\"\n"
             }
         }
-        append text "destroy all\n"
-        incr number
+        append block "destroy all\n"
+        lappend blocks $block
     }
-    append text ".endc\n.end\n"
 
     set names {}
     foreach {tag meaning} $tags {
@@ -689,7 +758,7 @@ proc mqserl::energy_deck {cell slews loads} {
             lappend names e${cycle}_$tag y${cycle}_$tag
         }
     }
-    return [dict create text $text points $points names $names runs $number tags $tags]
+    return [batch $text "" $blocks "" $points $names $tags]
 }
 
 # 10 to 90 percent of a sine's rising half, as a share of its period
