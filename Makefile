@@ -19,7 +19,7 @@ VERILOG := $(CHAR_CELLS:%=$(BUILD)/verilog/%.v)
 CHAR := char/characterise.tcl char/queue.tcl char/measure.tcl char/config.tcl \
 	char/edges.tcl char/decks.tcl char/mqserl.tcl char/liberty.tcl char/specify.tcl
 
-.PHONY: all build check test signoff corners views extract lib char-compare clean max-capacitance plots sizing mismatch
+.PHONY: all build check test signoff corners views extract lib char-compare char-walk clean max-capacitance plots sizing mismatch
 .DELETE_ON_ERROR:
 
 all: build signoff
@@ -60,7 +60,8 @@ $(KIT_NETLISTS) &: $(CONFIG) signoff/library.toml
 lib: $(LIB) $(VERILOG)
 
 $(LIB) $(VERILOG) &: $(NETLISTS) $(CHAR) $(foreach cell,$(CHAR_CELLS),cells/$(cell)/$(cell).char) \
-		$(foreach cell,$(CHAR_CELLS),cells/$(cell)/$(cell).v) $(CHAR_CELLS:%=lef/%.lef) signoff/library.toml
+		$(foreach cell,$(CHAR_CELLS),cells/$(cell)/$(cell).v cells/$(cell)/$(cell).slowest) \
+		$(CHAR_CELLS:%=lef/%.lef) signoff/library.toml
 	tclsh char/characterise.tcl $(CHAR_CELLS)
 
 # Liberty of the characteriser at COMPARE_REF against the current one. The
@@ -68,6 +69,12 @@ $(LIB) $(VERILOG) &: $(NETLISTS) $(CHAR) $(foreach cell,$(CHAR_CELLS),cells/$(ce
 # settings and LEF, and on the current netlists, so that only the decks differ.
 COMPARE_REF ?= e01bf2c
 COMPARE := $(BUILD)/compare
+
+# Every timing point at the CI corners, which writes the slowest-state
+# tables that make lib then follows. Run it after a cell, its levels or the
+# decks change; make lib runs every point of a cell whose table is stale.
+char-walk: $(NETLISTS)
+	tclsh char/characterise.tcl -walk $(CHAR_CELLS)
 
 char-compare: $(LIB) $(NETLISTS)
 	rm -rf $(COMPARE)

@@ -120,20 +120,19 @@ proc characterise::decks {cell} {
     variable constraint_slews
     set loads [loads [dict get $cell max_capacitance]]
     set decks [list \
+        vphi_all [mqserl::vphi_deck $cell $slews $loads] \
         capacitance [mqserl::capacitance_deck $cell [lindex $slews 0] [lindex $loads 0]] \
-        leakage [mqserl::leakage_deck $cell]]
+        leakage [mqserl::leakage_deck $cell] \
+        energy_all [mqserl::energy_deck $cell $slews $loads]]
 
-    # One instance to a deck. An input arc instance would take the time
-    # steps of every other in its transient, and small decks share the
-    # cores evenly.
-    foreach {tag meaning} [dict get [mqserl::vphi_deck $cell $slews $loads] tags] {
-        lappend decks vphi_$tag [mqserl::vphi_deck $cell $slews $loads $tag]
-    }
+    # One input arc instance to a deck, because an instance would take the
+    # time steps of every other in its transient. Its own transient is then
+    # cheaper, even with the longer step count that a slow edge needs alone.
+    # The VPHI arc and energy instances all move at the same times, and their
+    # slow points shift past the bounds of make char-compare when they run
+    # alone, so they share one transient.
     dict for {tag meaning} [mqserl::input_instances $cell] {
         lappend decks input_$tag [mqserl::input_deck $cell $slews $loads [dict create $tag $meaning]]
-    }
-    foreach {tag meaning} [dict get [mqserl::energy_deck $cell $slews $loads] tags] {
-        lappend decks energy_$tag [mqserl::energy_deck $cell $slews $loads $tag]
     }
     foreach sensitised [mqserl::sensitising $cell] {
         lassign $sensitised pin side
@@ -170,6 +169,166 @@ proc characterise::merged {decks results pattern} {
         error "characterise: no deck matches $pattern"
     }
     return [dict create tags $tags values $values]
+}
+
+# Points of each timing deck that set a Liberty entry, as job -> points.
+# Every candidate within margin of the slowest counts, where margin is the
+# search resolution for setup and hold, whose searches land anywhere within
+# it, and none for the arcs, which run the same transient either way.
+proc characterise::setters {cell decks results} {
+    set entries [dict create]
+    # arcs: {pin edge figure point} -> {job value ...}
+    foreach {pattern pins} [list vphi_* VPHI input_* [dict get $cell inputs]] {
+        dict for {job deck} $decks {
+            if {![string match $pattern $job]} {
+                continue
+            }
+            foreach {tag meaning} [dict get $deck tags] {
+                set pin [expr {$pattern eq "vphi_*" ? "VPHI" : [dict get $meaning pin]}]
+                dict for {point measures} [dict get $results $job] {
+                    foreach figure {delay slew} {
+                        dict lappend entries [list $pin [dict get $meaning value] $figure $point] \
+                            $job [dict get $measures ${figure}_$tag]
+                    }
+                }
+            }
+        }
+    }
+    set margins [dict create]
+    dict for {job deck} $decks {
+        if {[regexp {^(setup|hold)_([^_]+)_(rise|fall)} $job -> kind pin edge]} {
+            dict for {point measures} [dict get $results $job] {
+                set key [list $pin $kind $edge $point]
+                dict lappend entries $key $job [dict get $measures $kind]
+                dict set margins $key $mqserl::search_resolution
+            }
+        }
+    }
+
+    set needed [dict create]
+    dict for {key candidates} $entries {
+        set margin [expr {[dict exists $margins $key] ? [dict get $margins $key] : 0.0}]
+        set worst [tcl::mathfunc::max {*}[dict values $candidates]]
+        foreach {job value} $candidates {
+            if {$value >= $worst - $margin} {
+                dict set needed $job [lindex $key end] 1
+            }
+        }
+    }
+    dict for {job points} $needed {
+        dict set needed $job [lsort -dictionary [dict keys $points]]
+    }
+    return $needed
+}
+
+# Stamp of the decks and netlist of one cell at one corner. The decks name
+# the netlist and the model files by path, which differs between clones, so
+# those lines are left out.
+proc characterise::stamp {cell decks} {
+    set chan [open [dict get $cell netlist] r]
+    set text [read $chan]
+    close $chan
+    foreach job [lsort [dict keys $decks]] {
+        append text $job\n
+        regsub -all -line {^\.include .*$} [dict get $decks $job text] "" deck
+        append text $deck
+    }
+    return [lindex [exec sha256sum << $text] 0]
+}
+
+# The slowest-state table of one cell, as corner -> {stamp STAMP points
+# {job points ...}}, or empty when the cell has none
+proc characterise::read_slowest {file} {
+    if {![file exists $file]} {
+        return {}
+    }
+    set chan [open $file r]
+    set text [read $chan]
+    close $chan
+    set table [dict create]
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string match #* $line]} {
+            continue
+        }
+        if {[catch {llength $line}] || [llength $line] < 3} {
+            error "characterise: garbled line $number of $file"
+        }
+        set rest [lassign $line key corner]
+        switch -- $key {
+            stamp {
+                if {[llength $rest] != 1 || ![regexp {^[0-9a-f]{64}$} [lindex $rest 0]]} {
+                    error "characterise: garbled stamp on line $number of $file"
+                }
+                dict set table $corner stamp [lindex $rest 0]
+            }
+            points {
+                set points [lassign $rest job]
+                foreach point $points {
+                    if {![regexp {^p\d+$} $point]} {
+                        error "characterise: garbled point '$point' on line $number of $file"
+                    }
+                }
+                dict set table $corner points $job $points
+            }
+            default {
+                error "characterise: unknown line $number of $file: $key"
+            }
+        }
+    }
+    dict for {corner entry} $table {
+        if {![dict exists $entry stamp] || ![dict exists $entry points]} {
+            error "characterise: $file gives $corner no stamp or no points"
+        }
+    }
+    return $table
+}
+
+proc characterise::write_slowest {file cell_name table} {
+    set chan [open $file w]
+    puts $chan "# Generated by char/characterise.tcl -walk (make char-walk); do not edit."
+    puts $chan "# Points of each timing deck of $cell_name that set a Liberty entry, at each"
+    puts $chan "# corner, for the decks and netlist whose stamp is given."
+    dict for {corner entry} $table {
+        puts $chan "stamp $corner [dict get $entry stamp]"
+        dict for {job points} [dict get $entry points] {
+            puts $chan "points $corner $job [join $points]"
+        }
+    }
+    close $chan
+}
+
+# Only the points of each timing deck that the table names. Timing decks that
+# the table leaves out are dropped. The other decks run whole.
+proc characterise::prune {decks points} {
+    set pruned [dict create]
+    dict for {job deck} $decks {
+        if {![regexp {^(vphi|input|setup|hold)_} $job]} {
+            dict set pruned $job $deck
+            continue
+        }
+        if {![dict exists $points $job]} {
+            continue
+        }
+        set blocks {}
+        foreach point [dict get $points $job] {
+            set index [lsearch -exact [dict get $deck points] $point]
+            if {$index < 0} {
+                error "characterise: the slowest-state table names $point, which $job lacks"
+            }
+            lappend blocks [lindex [dict get $deck blocks] $index]
+        }
+        dict set deck points [dict get $points $job]
+        dict set deck blocks $blocks
+        if {[dict get $deck runs] > 0} {
+            dict set deck runs [llength $blocks]
+        }
+        dict set deck text [deck::compose $deck]
+        dict set pruned $job $deck
+    }
+    return $pruned
 }
 
 # Figures of one cell at one corner from the measures of its decks
@@ -238,7 +397,9 @@ proc characterise::assemble {cell decks results} {
                 set pick [list apply {{results jobs kind point} {
                     set candidates {}
                     foreach job $jobs {
-                        lappend candidates [dict get $results $job $point $kind]
+                        if {[dict exists $results $job $point $kind]} {
+                            lappend candidates [dict get $results $job $point $kind]
+                        }
                     }
                     return $candidates
                 }} $results $jobs $kind]
@@ -517,6 +678,7 @@ proc characterise::main {arguments} {
     variable nominal_load_index
 
     set workers 0
+    set walk 0
     set cells {}
     while {[llength $arguments] > 0} {
         set arguments [lassign $arguments argument]
@@ -524,13 +686,16 @@ proc characterise::main {arguments} {
             -workers {
                 set arguments [lassign $arguments workers]
             }
+            -walk {
+                set walk 1
+            }
             default {
                 lappend cells $argument
             }
         }
     }
     if {[llength $cells] == 0} {
-        error "usage: tclsh char/characterise.tcl ?-workers N? CELL ..."
+        error "usage: tclsh char/characterise.tcl ?-workers N? ?-walk? CELL ..."
     }
     if {![info exists ::env(PDK_ROOT)]} {
         error "characterise: PDK_ROOT is not set"
@@ -547,6 +712,7 @@ proc characterise::main {arguments} {
     # decks of every cell at every corner, in one queue
     set batches {}
     set plan [dict create]
+    set stamps [dict create]
     foreach name $cells {
         set spec [read_spec [file join $root cells $name $name.char]]
         set netlist [file join $build extracted $name.spice]
@@ -559,6 +725,17 @@ proc characterise::main {arguments} {
                 corner [deck::corner $corner] waveform [dict get $settings waveform] \
                 area [area [file join $root lef $name.lef]]]]
             set decks [decks $cell]
+            set stamp [stamp $cell $decks]
+            dict set stamps $name $corner $stamp
+            if {!$walk} {
+                set table [read_slowest [file join $root cells $name $name.slowest]]
+                if {[dict exists $table $corner stamp] && [dict get $table $corner stamp] eq $stamp} {
+                    set decks [prune $decks [dict get $table $corner points]]
+                } else {
+                    puts "characterise: $name at $corner runs every timing point, because\
+                        cells/$name/$name.slowest was made on other decks or another netlist (make char-walk)"
+                }
+            }
             dict set plan $name $corner [list $cell $decks]
             dict for {job deck} $decks {
                 lappend batches [list $name/$corner/$job [file join $build char $name $corner $job] $deck]
@@ -610,6 +787,27 @@ proc characterise::main {arguments} {
             puts stderr "characterise: $failure"
         }
         exit 1
+    }
+
+    # points that set each entry, for the runs that follow
+    if {$walk} {
+        foreach name $cells {
+            set table [dict create]
+            foreach corner $corners {
+                lassign [dict get $plan $name $corner] cell decks
+                set results [dict create]
+                dict for {job reading} $outcome {
+                    lassign [split $job /] job_cell job_corner job_name
+                    if {$job_cell eq $name && $job_corner eq $corner} {
+                        dict set results $job_name [dict get $reading values]
+                    }
+                }
+                dict set table $corner stamp [dict get $stamps $name $corner]
+                dict set table $corner points [setters $cell $decks $results]
+            }
+            write_slowest [file join $root cells $name $name.slowest] $name $table
+            puts "characterise: wrote cells/$name/$name.slowest"
+        }
     }
 
     # one Liberty file for each corner

@@ -8,6 +8,9 @@ namespace eval mqserl {
     variable settle 20e-9
     # least time before a constraint probe's first edge can start
     variable lead 5e-9
+    # Least steps of an input arc run. One instance alone takes no steps of
+    # others, so a slow edge needs more of its own.
+    variable run_steps 2000
     # a held level within this share of vdd of its reference is taken as captured
     variable capture_share 0.1
     # least width of a constraint search, and most steps it may take
@@ -137,7 +140,7 @@ proc mqserl::grid_points {first second} {
 # is closed by a sharp VPHI edge, its inputs move to the new vector, and VPHI
 # rises with the table slew. The held output creeps by leakage, so the cell
 # is held for half the edge's duration more on slower edges, as under a sine.
-proc mqserl::vphi_deck {cell slews loads {only ""}} {
+proc mqserl::vphi_deck {cell slews loads} {
     variable close_at
     variable move_at
     variable start_at
@@ -162,9 +165,6 @@ proc mqserl::vphi_deck {cell slews loads {only ""}} {
         foreach history {held} {
             set tag t$index
             incr index
-            if {$only ne "" && $tag ni $only} {
-                continue
-            }
             set nets [nets $cell $tag {}]
             foreach pin [dict get $cell inputs] {
                 set from [deck::level [dict get $cell levels] $pin [dict get $old $pin]]
@@ -193,7 +193,7 @@ proc mqserl::vphi_deck {cell slews loads {only ""}} {
         append block "alterparam cl=[deck::number $load]\n"
         append block "reset\n"
         set start [expr {$start_at + $duration / 2.0}]
-        append block [edge_transient [expr {$start + $duration + $settle}] $duration]
+        append block [edge_transient [expr {$start + $duration + $settle}] $duration 500]
         foreach {tag meaning} $tags {
             append block [edge_measures $name $tag vphi [expr {$vdd / 2.0}] rise \
                 y_$tag [dict get $meaning value] $start]
@@ -205,11 +205,10 @@ proc mqserl::vphi_deck {cell slews loads {only ""}} {
     return [batch $text "" $blocks "" $points [edge_names $tags] $tags]
 }
 
-# Transient of a deck that times one edge. The steps are left to the
-# truncation error control, within a tenth of the edge and a hundredth of the
-# run.
-proc mqserl::edge_transient {stop duration} {
-    return [transient $stop [expr {max($duration / 10.0, 5e-12)}] 100]
+# Transient of a deck that times one edge, in steps of at most a fiftieth of
+# the edge and a given share of the run
+proc mqserl::edge_transient {stop duration steps} {
+    return [transient $stop [expr {max($duration / 50.0, 5e-12)}] $steps]
 }
 
 # A deck as its parts: the circuit, the control lines before the points, one
@@ -261,6 +260,7 @@ proc mqserl::input_deck {cell slews loads instances} {
     variable close_at
     variable move_at
     variable settle
+    variable run_steps
     set waveform [dict get $cell waveform]
     set preset [preset_duration $cell]
     set vdd $::deck::vdd
@@ -328,7 +328,7 @@ proc mqserl::input_deck {cell slews loads instances} {
         set block "alterparam da=[deck::number $duration]\n"
         append block "alterparam cl=[deck::number $load]\n"
         append block "reset\n"
-        append block [edge_transient [expr {$last_start + $duration + $settle}] $duration]
+        append block [edge_transient [expr {$last_start + $duration + $settle}] $duration $run_steps]
         foreach {tag meaning} $tags {
             set pin [dict get $meaning pin]
             lassign [dict get $levels $pin] low high
@@ -354,7 +354,7 @@ proc mqserl::probe {stop resolution at held} {
     set away [expr {$held ? "\$yref - yend" : "yend - \$yref"}]
     set text "alterparam off=\$trial\n"
     append text "reset\n"
-    append text [transient $stop $resolution 100]
+    append text [transient $stop $resolution 300]
     append text "meas tran yend find v(y_c) at=[deck::number $at]\n"
     append text "let marginv = $away - [deck::number $tolerance]\n"
     append text "set margin = \"\$&marginv\"\n"
@@ -427,9 +427,11 @@ proc mqserl::constraint_deck {cell kind pin side value vphi_slews input_slews} {
         set tv [expr {$lead + $da + $dv / 2.0}]
         set stop [expr {$tv + $dv / 2.0 + $da + 3e-9}]
         set at [expr {$stop - 0.1e-9}]
-        # The held level is judged, not a crossing time, so the steps are
-        # left to the truncation error control within a hundredth of the run.
-        set resolution [expr {max($stop / 100.0, 5e-12)}]
+        # The held level is judged, not a crossing time, so the steps may be
+        # long against a sharp edge: its pwl corners are breakpoints anyway.
+        # They are set by the edges and not by the length of the run, which
+        # the lead sets.
+        set resolution [expr {max(min($dv, $da) / 100.0, ($dv + 2 * $da + 13e-9) / 400.0, 5e-12)}]
         # The reference moves the pin long before VPHI starts to fall (setup)
         # or long after it has fallen (hold). A late move still shares charge
         # between the held output and the stack, so hold is judged against
@@ -677,7 +679,7 @@ proc mqserl::energy_lines {name sources start stop} {
 # is the table slew. Each instance runs old, new, new, old, old vectors, one
 # period each, so periods 2 and 4 hold the two output edges and periods 3 and
 # 5 the same output evaluated again.
-proc mqserl::energy_deck {cell slews loads {only ""}} {
+proc mqserl::energy_deck {cell slews loads} {
     set waveform [dict get $cell waveform]
     set vdd $::deck::vdd
     set levels [dict get $cell levels]
@@ -698,9 +700,6 @@ proc mqserl::energy_deck {cell slews loads {only ""}} {
         lappend seen $pair
         set tag e$index
         incr index
-        if {$only ne "" && $tag ni $only} {
-            continue
-        }
         set nets [nets $cell $tag [dict create VPHI vphi_$tag VPHIB vphib_$tag VPWR vpwr_$tag]]
         append text "vvphi_$tag vphi_$tag 0 sin([expr {$vdd / 2.0}] [expr {$vdd / 2.0}] '1/period' 0 0 -90)\n"
         append text "vvphib_$tag vphib_$tag 0 sin([expr {$vdd / 2.0}] [expr {$vdd / 2.0}] '1/period' 0 0 90)\n"
@@ -738,7 +737,7 @@ proc mqserl::energy_deck {cell slews loads {only ""}} {
         set block "alterparam period=[deck::number $period]\n"
         append block "alterparam cl=[deck::number $load]\n"
         append block "reset\n"
-        append block [transient [expr {5.02 * $period}] [expr {$period / 250.0}] 1250]
+        append block [transient [expr {5.02 * $period}] [expr {$period / 500.0}] 2500]
         foreach {tag meaning} $tags {
             for {set cycle 1} {$cycle <= 5} {incr cycle} {
                 append block [energy_lines e${cycle}_$tag [dict get $meaning sources] \
