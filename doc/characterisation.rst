@@ -55,7 +55,7 @@ Setup and hold
 
 An MQSERL cell captures A as VPHI falls, and a late A leaves the output held part of the way. For setup, A moves to its new level a time s before VPHI falls through 0.9 V. For hold, A moves from the level it held a time h after VPHI falls. The reference run moves A long before VPHI starts to fall (setup) or long after it has fallen (hold), and the cell works when the held output at the end of the run has moved no more than 10 percent of vdd from the reference towards the other value. A level nearer its own rail than the reference counts as working. In zi_mq_xor2_1 a late move shares charge with the stage and leaves the reference itself 0.2 V off the rail, while an earlier move lets the open cell pull Y back to 0.02 V (hold of A falling with B high, ss -40 C). A two-sided test took that better level for a failure, which made the hold 0.27 ns too pessimistic for sign-off. The hold reference is a late move and not an A that never moves, because a move after closing still shares charge between the held output and the stack. Against an A that never moved, the held level differed by more than 1 percent of vdd at every h we tried.
 
-Each search starts from a bracket whose failing end is checked first, narrows it around the result of the previous grid point, and then takes false-position steps with the Illinois rule until the bracket is 2 ps wide. It stops after 40 steps, and a bracket that fails to hold or to close is a failed measure. A search takes about 13 runs.
+Each search starts from a bracket whose failing end is checked first. It narrows the bracket around a guess from the entries already found, and then takes false-position steps with the Illinois rule until the bracket is 2 ps wide. The guess for an entry with found entries beside and above it is the entry beside plus the change between the two above, which in a traced setup search of zi_mq_inv_1 at tt_027C_1v80 landed within 25 ps of the result. Otherwise it is the entry beside or above. The search stops after 40 steps, and a bracket that fails to hold or to close is a failed measure. A search takes about 12 runs. Each run starts the first edge 5 ns after time zero at the earliest, because the circuit starts from its operating point and an idle lead adds only time steps.
 
 Energy
 ------
@@ -94,6 +94,17 @@ Leakage is the DC power of every source (VPWR, VPHI, VPHIB and the inputs) at ea
 
 These figures come from the committed Liberty, made by ``make lib``.
 
+Decks and runs
+--------------
+
+Every deck is written as its circuit and one block of control lines for each grid point, and each block can run on its own. A deck that fails, whether ngspice stops or a measure is missing, runs again one point to a deck, so a point that fails to converge is named alone and the other points keep their figures.
+
+The instances of the input arcs run one to a deck. An instance that shares its transient takes the time steps of every other, and the two histories move at different times, so each pays for both. Alone, an instance needs a finer floor on the slow edges to hold its figures, at least 2000 steps for each run against 500 when 16 instances share it, and it is still about half the cost. The VPHI arc and energy instances all move at the same times and keep one transient for each cell, because their 73.8 ns points moved by up to 1.2 percent (VPHI slew) and 10 percent (the energy of VPHI in a steady state) when they ran alone at the same step rules.
+
+Most timing instances set no table entry at most grid points, because the table takes the slowest history and side state. ``make char-walk`` runs every point of every timing deck at the CI corners and writes ``cells/CELL/CELL.slowest``, which lists, for each corner and deck, the points at which the deck sets an entry. A constraint deck within 2 ps of the slowest counts too, because a search lands anywhere within its resolution. ``make lib`` then runs only those points. The arcs come out the same as in the full run, because each point is the same transient, and the constraints within the search resolution, because a search seeds from other entries. Each table carries a stamp of the netlist and the deck text of its cell and corner (without the include paths), and ``make lib`` runs every point of a cell whose stamp differs, with a note in its output. After a change to a cell, its levels or the decks, ``make char-walk`` must be run again and its tables committed.
+
+The characteriser writes the seconds, transients, simulated time and time points of every deck to ``build/char/times.txt``, and their sums by cell and kind of deck to ``build/char/profile.txt``. Each transient echoes its stop time and ngspice's count of time points for this.
+
 Comparing two versions of the decks
 -----------------------------------
 
@@ -131,4 +142,4 @@ The report gives one line for each kind with the number of entries, the largest 
 Tests
 -----
 
-tests/char_measure.test, tests/char_liberty.test, tests/char_config.test, tests/char_specify.test, tests/char_energy.test and tests/char_compare.test cover the measure reader, the table writer and its bounds, the values read from the sign-off configuration, the specify writer, the energy integrator and the Liberty comparison. The 125 C table fault (tests/faults/scale_125c_table.tcl) scales one delay table of the committed tt_125C_1v80 Liberty by 1.2, and the faults check of ``signoff run`` expects arcs to fail on it.
+tests/char_measure.test, tests/char_liberty.test, tests/char_config.test, tests/char_specify.test, tests/char_energy.test, tests/char_compare.test, tests/char_decks.test and tests/char_batch.test cover the measure reader, the table writer and its bounds, the values read from the sign-off configuration, the specify writer, the energy integrator, the Liberty comparison, the deck header's model check, and the batches, slowest-state tables and profile. The 125 C table fault (tests/faults/scale_125c_table.tcl) scales one delay table of the committed tt_125C_1v80 Liberty by 1.2, and the faults check of ``signoff run`` expects arcs to fail on it.

@@ -12,6 +12,7 @@ Every cell is 5.44 um high on its own double-height site, zi_dbl, with ground on
 | `make lib` | Extracts the cells with `signoff extract` and characterises them at the three CI corners into build/lib and build/verilog (part of the build) |
 | `make check` | Runs the tests (`tclsh tests/all.tcl`) and the sign-off on a fresh build. CI runs this through `.ci/run`, one timed stage at a time |
 | `make corners` | Runs the sign-off at all fifteen corners (signoff/zirad_corners.toml), outside CI |
+| `make char-walk` | Characterises every timing point at the CI corners and writes the slowest-state tables cells/CELL/CELL.slowest that `make lib` follows (doc/characterisation.rst), outside CI. Run it after a change to a cell, its levels or the decks |
 | `make char-compare` | Characterises with `char/` of `COMPARE_REF` (default e01bf2c) on the current netlists and holds its Liberty to that of `make lib` (doc/characterisation.rst), outside CI |
 | `make views` | Copies the rebuilt LEF, Liberty and Verilog over the committed ones after a change, which the rebuilt check then holds |
 | `make max-capacitance` | Sweeps the load of the full-sine bench at the CI corners for every characterised cell, or for one with `CELL=NAME`, the study that sets max_capacitance |
