@@ -468,8 +468,9 @@ proc mqserl::constraint_deck {cell kind pin side value vphi_slews input_slews} {
         if {$guess ne ""} {
             append block "if [lindex $guess 0]\n"
             append block " let guessv = [lindex $guess 1]\n"
+            lassign [lrange $guess 2 3] spread share
             foreach sign {+ -} {
-                append block " let trialv = guessv $sign (0.1e-9 + 0.25 * abs(guessv))\n"
+                append block " let trialv = guessv $sign ($spread + $share * abs(guessv))\n"
                 append block " if trialv > \$lo\n  if trialv < \$hi\n"
                 append block "   set trial = \"\$&trialv\"\n"
                 append block [probe $stop $resolution $at $held]
@@ -523,13 +524,13 @@ proc mqserl::seed {number width} {
     set corner [expr {$number - $width - 1}]
     if {$row > 0 && $column > 0} {
         return [list "seeded_$left + seeded_$up + seeded_$corner = 3" \
-            "found_$left + found_$up - found_$corner"]
+            "found_$left + found_$up - found_$corner" 30e-12 0.03]
     }
     if {$column > 0} {
-        return [list "seeded_$left = 1" found_$left]
+        return [list "seeded_$left = 1" found_$left 0.1e-9 0.25]
     }
     if {$row > 0} {
-        return [list "seeded_$up = 1" found_$up]
+        return [list "seeded_$up = 1" found_$up 0.1e-9 0.25]
     }
     return ""
 }

@@ -55,7 +55,7 @@ Setup and hold
 
 An MQSERL cell captures A as VPHI falls, and a late A leaves the output held part of the way. For setup, A moves to its new level a time s before VPHI falls through 0.9 V. For hold, A moves from the level it held a time h after VPHI falls. The reference run moves A long before VPHI starts to fall (setup) or long after it has fallen (hold), and the cell works when the held output at the end of the run has moved no more than 10 percent of vdd from the reference towards the other value. A level nearer its own rail than the reference counts as working. In zi_mq_xor2_1 a late move shares charge with the stage and leaves the reference itself 0.2 V off the rail, while an earlier move lets the open cell pull Y back to 0.02 V (hold of A falling with B high, ss -40 C). A two-sided test took that better level for a failure, which made the hold 0.27 ns too pessimistic for sign-off. The hold reference is a late move and not an A that never moves, because a move after closing still shares charge between the held output and the stack. Against an A that never moved, the held level differed by more than 1 percent of vdd at every h we tried.
 
-Each search starts from a bracket whose failing end is checked first. It narrows the bracket around a guess from the entries already found, and then takes false-position steps with the Illinois rule until the bracket is 2 ps wide. The guess for an entry with found entries beside and above it is the entry beside plus the change between the two above, which in a traced setup search of zi_mq_inv_1 at tt_027C_1v80 landed within 25 ps of the result. Otherwise it is the entry beside or above. The search stops after 40 steps, and a bracket that fails to hold or to close is a failed measure. A search takes about 12 runs. Each run starts the first edge 5 ns after time zero at the earliest, because the circuit starts from its operating point and an idle lead adds only time steps.
+Each search starts from a bracket whose failing end is checked first. It narrows the bracket around a guess from the entries already found, and then takes false-position steps with the Illinois rule until the bracket is 2 ps wide. The guess for an entry with found entries beside and above it is the entry beside plus the change between the two above, which in a traced setup search of zi_mq_inv_1 at tt_027C_1v80 landed within 25 ps of the result, so its first two probes lie 30 ps and 3 percent either side of it. Otherwise the guess is the entry beside or above, with probes 0.1 ns and 25 percent either side. The search stops after 40 steps, and a bracket that fails to hold or to close is a failed measure. A search takes about 12 runs. Each run starts the first edge 5 ns after time zero at the earliest, because the circuit starts from its operating point and an idle lead adds only time steps.
 
 Energy
 ------
