@@ -208,7 +208,7 @@ proc characterise::setters {cell decks results} {
     set needed [dict create]
     dict for {key candidates} $entries {
         set margin [expr {[dict exists $margins $key] ? [dict get $margins $key] : 0.0}]
-        set worst [tcl::mathfunc::max {*}[dict values $candidates]]
+        set worst [tcl::mathfunc::max {*}[lmap {job value} $candidates {set value}]]
         foreach {job value} $candidates {
             if {$value >= $worst - $margin} {
                 dict set needed $job [lindex $key end] 1

@@ -511,11 +511,12 @@ proc mqserl::constraint_deck {cell kind pin side value vphi_slews input_slews} {
 }
 
 # Guess of entry number of a constraint grid with width columns, from the
-# entries found before it, as {condition expression} in ngspice, or empty.
-# Beside and above an entry the guess adds the change along the row to the
-# entry above, else it takes the entry beside or above. The condition holds
-# when the entries it reads were found, which in a deck of one point they
-# never are.
+# entries found before it, as {condition expression spread share} in ngspice,
+# or empty. The first probes lie spread plus share of the guess either side of
+# it. Beside and above an entry the guess adds the change along the row to
+# the entry above, which lands close, else it takes the entry beside or above.
+# The condition holds when the entries it reads were found, which in a deck
+# of one point they never are.
 proc mqserl::seed {number width} {
     set row [expr {$number / $width}]
     set column [expr {$number % $width}]

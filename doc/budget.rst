@@ -112,74 +112,84 @@ The XOR costs most, because it holds 18 transistors against the inverter's 4 and
 Characterisation
 ----------------
 
-``char/characterise.tcl`` prints the seconds of ngspice and the number of ngspice runs for each corner, and writes the wall time of every deck to ``build/char/times.txt``. For zi_mq_inv_1 in the CI run above:
+``char/characterise.tcl`` prints the seconds of ngspice and the number of runs for each corner, and writes the seconds, transients, simulated time and time points of every deck to ``build/char/times.txt`` and their sums by cell and kind of deck to ``build/char/profile.txt`` (doc/characterisation.rst). The three MQSERL cells at the three CI corners, each characteriser alone on a fresh build pinned to 2 cores (``taskset -c 0,1``, two workers):
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 30 30
+   :widths: 40 20 20 20
 
-   * - Corner
-     - ngspice runs
+   * - Characteriser
+     - Wall time (s)
      - Seconds of ngspice
-   * - tt_027C_1v80
-     - 545
-     - 41
-   * - ss_n40C_1v80
-     - 546
-     - 45
-   * - tt_125C_1v80
-     - 509
-     - 40
+     - ngspice runs
+   * - decks of e01bf2c
+     - OLD_WALL
+     - OLD_CPU
+     - OLD_RUNS
+   * - decks of this change, ``make lib``
+     - 652
+     - 1,300
+     - 7,925
 
-That is 126 s of ngspice in 1,600 runs, or 64 s of wall time on 2 cores. Run alone on one core, each corner of zi_mq_inv_1 takes about 4 s for the VPHI arcs, 8 s for the input arcs, 5 s for energy, 24 s for the four constraint searches and 1 s for capacitance and leakage.
+PROFILE_TABLE
 
-We project the five first-release cells from these figures, scaling each part by the number of instances or decks that the cell needs: output transitions for the VPHI arcs, sensitised pins and side states for the input arcs and constraint searches, and transition pairs for energy. zi_dc_maj3_1 is counted with setup and hold of each input pair in both side states, and zi_rs_buf_1 with one input arc and no power clock.
+The cost of a transient is its time points times the transistors and parasitic nodes that it holds. What sets the time points:
+
+- The 73.8 ns slew. Its edge lasts 125 ns, so a VPHI or input arc run lasts about 160 ns and a constraint probe about 380 ns, against 35 ns and 12 ns at 0.74 ns. At least 500 steps for each run (2000 for an input arc alone) set the steps there.
+- The preset histories. Each arc run holds the cell 9.5 to 14 ns in a state before the measured edge, as a sine would, and the 50 ps preset edges and the 11 corners of every pwl edge are breakpoints, each of which takes several short steps.
+- The step limits. The sharp points step at a fiftieth of the edge or less (25 ps at 0.74 ns), across the whole run.
+- The searches. A setup or hold entry takes a reference run, a check of the failing end, two probes around a guess and false-position steps to a 2 ps bracket, 11 to 12 runs for each entry.
+- The energy runs. Five periods at a 500th of a period each, about 3,000 time points for each run.
+
+What we cut, each held to the old Liberty by ``make char-compare``:
+
+- Input arcs run one instance to a deck, with at least 2000 steps a run. In its shared deck each instance paid for the steps of all 16 (XOR), and one alone costs about three quarters as much even at four times the step count (421 to 500 s for the XOR's 48 decks with every point, against 634 s for its three shared decks, both on seven workers).
+- The slowest-state tables of ``make char-walk`` leave out the input arc points and constraint searches that set no entry: 57 percent of the XOR's input arc points, 15 percent of the NAND's and 14 percent of the inverter's, and half of the XOR's constraint searches.
+- Constraint runs start 5 ns before their first edge instead of 10 ns, with the same step limit, and each search starts from a guess from three found entries.
+- The decks load five model files instead of thirteen, about 0.2 s less for each of the 181 decks.
+
+What is left is the XOR's VPHI arc and energy decks, about a third of the total, because their eight and four instances share one transient, and alone they moved their slow points past the comparison's bounds (doc/characterisation.rst). The constraint searches are another third, at 11 to 12 runs an entry.
+
+The three cells now fit the 15 minutes, but not the target of 5 minutes that leaves room for the rest of the first release. We project the other cells from the measured cost for each instance, point and transistor of each kind of deck: the input arcs (7.2 s for each sensitised pin and side state and transistor, divided by the number of side states that compete for an entry), the VPHI arcs in a shared deck (1.0 s for each output transition and transistor), energy (3.2 s for each pair of vectors and transistor) and the constraint decks (2.2 s for each deck and transistor, divided likewise). The counts of zi_dc_maj3_1 and the next release's cells are those of their functions, and their transistors are estimates.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 40 30
+   :widths: 22 10 40 28
 
    * - Cell
-     - Scale against zi_mq_inv_1
+     - Transistors
+     - Instances (input pin and side, output transitions, energy pairs, constraint decks)
      - Seconds of ngspice, three corners
    * - zi_mq_inv_1
-     - measured
-     - 126
+     - 4
+     - 1, 2, 1, 4
+     - 104 (measured)
    * - zi_mq_nand2_1
-     - 3 times the transitions, 2 times the searches
-     - 280
+     - 6
+     - 2, 6, 3, 8
+     - 298 (measured)
    * - zi_mq_xor2_1
-     - 4 times the transitions and the searches
-     - 500
+     - 18
+     - 4, 8, 4, 16
+     - 899 (measured)
    * - zi_dc_maj3_1
-     - about 4 times the arcs, 6 times the searches
-     - 740
+     - about 14
+     - 6, 32, 16, 24
+     - about 1,900
    * - zi_rs_buf_1
-     - one input arc
-     - 15
+     - about 6
+     - 1, 0, 1, 0
+     - about 50
+   * - zi_mq_fa_1
+     - about 30
+     - 18, 64, 32, 48
+     - about 7,000
+   * - zi_mq_dff_1
+     - about 12
+     - 1, 2, 1, 4
+     - about 300
 
-The five cells come to about 1,660 s of ngspice, which is 14 minutes on 2 cores, inside the 15 minutes of the characterisation budget with little to spare.
-
-The two-input cells came in over this projection. In the CI run above, the three cells took 2,436 s of ngspice in 10,358 runs, 1,224 s of wall time on 2 cores:
-
-.. list-table::
-   :header-rows: 1
-   :widths: 30 35 35
-
-   * - Cell
-     - Projected (s)
-     - Measured (s)
-   * - zi_mq_inv_1
-     - 126
-     - 118
-   * - zi_mq_nand2_1
-     - 280
-     - 359
-   * - zi_mq_xor2_1
-     - 500
-     - 1,959
-
-The projection scaled the number of instances and decks but not the size of each instance, and a run costs about as much as the transistors it holds. Every XOR instance has 18 against the inverter's 4. Of the XOR's 1,959 s, the input arcs take 656 s (16 instances in each run), the setup and hold searches 822 s (16 decks), energy 255 s and the VPHI arcs 196 s. Scaled the same way, zi_dc_maj3_1 would take well over its projected 740 s, so CI cannot take it as things stand. Before it is added, the input-arc and constraint decks must get cheaper, for example by running only the histories and side states that set each table entry once the slowest ones are known. The constraint searches are the largest part, so they are the first place to cut grid points when a cell is measured over its share. To fit, the A to Y tables already run two histories instead of three (doc/characterisation.rst).
+The five first-release cells come to about 3,250 s of ngspice, 27 minutes on 2 cores against 15, and the full adder alone would take an hour. Characterising every cell at every grid point in each CI run does not scale to the next release, whatever the decks cost. That is a row of signoff/pending.
 
 Earlier stages
 --------------

@@ -99,7 +99,7 @@ Decks and runs
 
 Every deck is written as its circuit and one block of control lines for each grid point, and each block can run on its own. A deck that fails, whether ngspice stops or a measure is missing, runs again one point to a deck, so a point that fails to converge is named alone and the other points keep their figures.
 
-The instances of the input arcs run one to a deck. An instance that shares its transient takes the time steps of every other, and the two histories move at different times, so each pays for both. Alone, an instance needs a finer floor on the slow edges to hold its figures, at least 2000 steps for each run against 500 when 16 instances share it, and it is still about half the cost. The VPHI arc and energy instances all move at the same times and keep one transient for each cell, because their 73.8 ns points moved by up to 1.2 percent (VPHI slew) and 10 percent (the energy of VPHI in a steady state) when they ran alone at the same step rules.
+The instances of the input arcs run one to a deck. An instance that shares its transient takes the time steps of every other, and the two histories move at different times, so each pays for both. Alone, an instance needs a finer floor on the slow edges to hold its figures, at least 2000 steps for each run against 500 when 16 instances share it, and it is still about half the cost. The VPHI arc and energy instances all move at the same times and keep one transient for each cell. Alone, at the same step rules, their 73.8 ns points moved by up to 1.2 percent (VPHI slew) and 10 percent (the energy of VPHI in a steady state), and the VPHI arcs still moved past the bounds of ``make char-compare`` at 2000 steps a run.
 
 Most timing instances set no table entry at most grid points, because the table takes the slowest history and side state. ``make char-walk`` runs every point of every timing deck at the CI corners and writes ``cells/CELL/CELL.slowest``, which lists, for each corner and deck, the points at which the deck sets an entry. A constraint deck within 2 ps of the slowest counts too, because a search lands anywhere within its resolution. ``make lib`` then runs only those points. The arcs come out the same as in the full run, because each point is the same transient, and the constraints within the search resolution, because a search seeds from other entries. Each table carries a stamp of the netlist and the deck text of its cell and corner (without the include paths), and ``make lib`` runs every point of a cell whose stamp differs, with a note in its output. After a change to a cell, its levels or the decks, ``make char-walk`` must be run again and its tables committed.
 

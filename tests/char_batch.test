@@ -70,7 +70,7 @@ test char_batch-1.5 {a point past the batch fails} -body {
 
 test char_batch-2.1 {a constraint entry is guessed from the entries before it} -body {
     list [mqserl::seed 0 3] [mqserl::seed 1 3] [mqserl::seed 3 3] [mqserl::seed 4 3]
-} -result {{} {{seeded_0 = 1} found_0} {{seeded_0 = 1} found_0} {{seeded_3 + seeded_1 + seeded_0 = 3} {found_3 + found_1 - found_0}}}
+} -result {{} {{seeded_0 = 1} found_0 0.1e-9 0.25} {{seeded_0 = 1} found_0 0.1e-9 0.25} {{seeded_3 + seeded_1 + seeded_0 = 3} {found_3 + found_1 - found_0} 30e-12 0.03}}
 
 # slowest-state table
 
@@ -103,7 +103,17 @@ test char_batch-3.2 {a constraint within the search resolution of the worst coun
     {input_a0 p0 input_a1 p0 setup_A_rise_B1 p0} \
     {input_a0 p0 input_a1 p0 setup_A_rise_B0 p0}]
 
-test char_batch-3.3 {a table is read back as written} -body {
+test char_batch-3.3 {instances sharing a deck count by their slowest} -body {
+    set decks [dict create vphi_all [dict create tags {t0 {value 1} t1 {value 1}}] \
+        setup_A_rise [dict create tags {}]]
+    set results [dict create \
+        vphi_all [dict create p0 [dict create delay_t0 3e-10 slew_t0 1e-10 delay_t1 1e-10 slew_t1 1e-10] \
+            p1 [dict create delay_t0 1e-10 slew_t0 1e-10 delay_t1 3e-10 slew_t1 1e-10]] \
+        setup_A_rise [dict create p0 [dict create setup 1e-9] p1 [dict create setup 1e-9]]]
+    characterise::setters [dict create inputs A] $decks $results
+} -result {vphi_all {p0 p1} setup_A_rise {p0 p1}}
+
+test char_batch-3.4 {a table is read back as written} -body {
     file mkdir $scratch
     set file [file join $scratch cell.slowest]
     set stamp [string repeat ab 32]
@@ -112,19 +122,19 @@ test char_batch-3.3 {a table is read back as written} -body {
     characterise::read_slowest $file
 } -result [list tt_027C_1v80 [list stamp [string repeat ab 32] points {input_a0 {p0 p3} setup_A_rise p1}]]
 
-test char_batch-3.4 {a cell without a table has none} -body {
+test char_batch-3.5 {a cell without a table has none} -body {
     characterise::read_slowest [file join $cases nothing.slowest]
 } -result {}
 
-test char_batch-3.5 {a garbled point fails} -body {
+test char_batch-3.6 {a garbled point fails} -body {
     characterise::read_slowest [file join $cases bad_point.slowest]
 } -returnCodes error -match glob -result {characterise: garbled point 'q3' on line 2 of *}
 
-test char_batch-3.6 {a short stamp fails} -body {
+test char_batch-3.7 {a short stamp fails} -body {
     characterise::read_slowest [file join $cases short_stamp.slowest]
 } -returnCodes error -match glob -result {characterise: garbled stamp on line 1 of *}
 
-test char_batch-3.7 {a corner with points and no stamp fails} -body {
+test char_batch-3.8 {a corner with points and no stamp fails} -body {
     characterise::read_slowest [file join $cases no_stamp.slowest]
 } -returnCodes error -match glob -result {characterise: * gives tt_027C_1v80 no stamp or no points}
 
