@@ -112,7 +112,7 @@ The XOR costs most, because it holds 18 transistors against the inverter's 4 and
 Characterisation
 ----------------
 
-``char/characterise.tcl`` prints the seconds of ngspice and the number of runs for each corner, and writes the seconds, transients, simulated time and time points of every deck to ``build/char/times.txt`` and their sums by cell and kind of deck to ``build/char/profile.txt`` (doc/characterisation.rst). The three MQSERL cells at the three CI corners, each characteriser alone on a fresh build pinned to 2 cores (``taskset -c 0,1``, two workers):
+``char/characterise.tcl`` prints the seconds of ngspice and the number of runs for each corner, and writes the seconds, transients, simulated time and time points of every deck to ``build/char/times.txt`` and their sums by cell and kind of deck to ``build/char/profile.txt`` (doc/characterisation.rst). The three MQSERL cells at the three CI corners, each run alone pinned to 2 cores (``taskset -c 0,1``, two workers). The decks of e01bf2c are those its characteriser wrote for the same netlists, run with the same profile lines, and ``make lib`` ran on a fresh build:
 
 .. list-table::
    :header-rows: 1
@@ -123,15 +123,196 @@ Characterisation
      - Seconds of ngspice
      - ngspice runs
    * - decks of e01bf2c
-     - OLD_WALL
-     - OLD_CPU
-     - OLD_RUNS
+     - 1,110
+     - 2,207
+     - 10,387
    * - decks of this change, ``make lib``
      - 652
      - 1,300
      - 7,925
 
-PROFILE_TABLE
+By cell and kind of deck, in the same two runs (time points in thousands, simulated time in microseconds, over the three corners):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 13 10 10 13 12 12 12
+
+   * - Cell
+     - Kind of deck
+     - Seconds, before
+     - Seconds, after
+     - Transients, before / after
+     - Simulated us, before / after
+     - Time points (k), before
+     - Time points (k), after
+   * - zi_mq_inv_1
+     - vphi
+     - 10
+     - 8
+     - 75 / 75
+     - 6.1 / 6.1
+     - 83
+     - 83
+   * - zi_mq_inv_1
+     - input
+     - 18
+     - 36
+     - 75 / 259
+     - 4.9 / 17.0
+     - 91
+     - 579
+   * - zi_mq_inv_1
+     - setup
+     - 32
+     - 21
+     - 660 / 605
+     - 97.5 / 84.3
+     - 356
+     - 296
+   * - zi_mq_inv_1
+     - hold
+     - 30
+     - 23
+     - 658 / 586
+     - 96.7 / 86.0
+     - 351
+     - 284
+   * - zi_mq_inv_1
+     - energy
+     - 14
+     - 13
+     - 75 / 75
+     - 23.9 / 23.9
+     - 203
+     - 203
+   * - zi_mq_inv_1
+     - capacitance
+     - 2
+     - 2
+     - 3 / 3
+     - 0.1 / 0.1
+     - 7
+     - 7
+   * - zi_mq_inv_1
+     - leakage
+     - 1
+     - 1
+     - 0 / 0
+     - 0.0 / 0.0
+     - 0
+     - 0
+   * - zi_mq_nand2_1
+     - vphi
+     - 36
+     - 31
+     - 75 / 75
+     - 6.1 / 6.1
+     - 84
+     - 84
+   * - zi_mq_nand2_1
+     - input
+     - 58
+     - 89
+     - 75 / 511
+     - 4.9 / 32.9
+     - 92
+     - 1139
+   * - zi_mq_nand2_1
+     - setup
+     - 86
+     - 64
+     - 1357 / 1206
+     - 199.6 / 169.7
+     - 731
+     - 588
+   * - zi_mq_nand2_1
+     - hold
+     - 87
+     - 61
+     - 1320 / 1177
+     - 195.2 / 172.5
+     - 704
+     - 571
+   * - zi_mq_nand2_1
+     - energy
+     - 53
+     - 45
+     - 75 / 75
+     - 23.9 / 23.9
+     - 209
+     - 209
+   * - zi_mq_nand2_1
+     - capacitance
+     - 7
+     - 8
+     - 3 / 3
+     - 0.1 / 0.1
+     - 7
+     - 7
+   * - zi_mq_nand2_1
+     - leakage
+     - 2
+     - 1
+     - 0 / 0
+     - 0.0 / 0.0
+     - 0
+     - 0
+   * - zi_mq_xor2_1
+     - vphi
+     - 181
+     - 146
+     - 75 / 75
+     - 6.1 / 6.1
+     - 97
+     - 97
+   * - zi_mq_xor2_1
+     - input
+     - 555
+     - 219
+     - 75 / 512
+     - 4.9 / 32.4
+     - 128
+     - 1171
+   * - zi_mq_xor2_1
+     - setup
+     - 384
+     - 143
+     - 2870 / 1313
+     - 445.6 / 199.2
+     - 1636
+     - 687
+   * - zi_mq_xor2_1
+     - hold
+     - 408
+     - 137
+     - 2838 / 1288
+     - 431.0 / 191.4
+     - 1568
+     - 643
+   * - zi_mq_xor2_1
+     - energy
+     - 222
+     - 232
+     - 75 / 75
+     - 23.9 / 23.9
+     - 228
+     - 228
+   * - zi_mq_xor2_1
+     - capacitance
+     - 21
+     - 20
+     - 3 / 3
+     - 0.1 / 0.1
+     - 7
+     - 7
+   * - zi_mq_xor2_1
+     - leakage
+     - 2
+     - 2
+     - 0 / 0
+     - 0.0 / 0.0
+     - 0
+     - 0
 
 The cost of a transient is its time points times the transistors and parasitic nodes that it holds. What sets the time points:
 
@@ -143,7 +324,7 @@ The cost of a transient is its time points times the transistors and parasitic n
 
 What we cut, each held to the old Liberty by ``make char-compare``:
 
-- Input arcs run one instance to a deck, with at least 2000 steps a run. In its shared deck each instance paid for the steps of all 16 (XOR), and one alone costs about three quarters as much even at four times the step count (421 to 500 s for the XOR's 48 decks with every point, against 634 s for its three shared decks, both on seven workers).
+- Input arcs run one instance to a deck, with at least 2000 steps a run. In its shared deck each instance paid for the steps of all 16 (XOR), and one alone costs about three quarters as much even at four times the step count (421 to 500 s for the XOR's 48 decks with every point, against 634 s for its three shared decks, both on seven workers). The inverter's four instances gain nothing from it, and its input arcs cost twice as much.
 - The slowest-state tables of ``make char-walk`` leave out the input arc points and constraint searches that set no entry: 57 percent of the XOR's input arc points, 15 percent of the NAND's and 14 percent of the inverter's, and half of the XOR's constraint searches.
 - Constraint runs start 5 ns before their first edge instead of 10 ns, with the same step limit, and each search starts from a guess from three found entries.
 - The decks load five model files instead of thirteen, about 0.2 s less for each of the 181 decks.

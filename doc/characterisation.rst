@@ -139,6 +139,33 @@ The two files of a pair must have the same structure: the same cells, pins, timi
 
 The report gives one line for each kind with the number of entries, the largest difference (in ps for times, in percent for the others) and where it is, then every entry past its bound and a last line of ``compare: PASS`` or ``compare: FAIL``. A kind with no entries fails too.
 
+We ran ``make char-compare`` once on the change that split the input arcs and brought in the slowest-state tables, against e01bf2c, the characteriser before it, on the same netlists. Every entry was within its bound:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 70
+
+   * - Kind
+     - Largest difference
+     - Where
+   * - delay
+     - 5.3 ps
+     - zi_mq_nand2_1, A to Y fall, ss_n40C_1v80, 73.8 ns and 1 fF (-13.954 against -13.960 ns)
+   * - slew
+     - 40.1 ps
+     - zi_mq_nand2_1, B to Y rise, tt_027C_1v80, 73.8 ns and 1 fF (8.426 against 8.386 ns, 0.48 percent)
+   * - constraint
+     - 2.1 ps
+     - zi_mq_xor2_1, setup of B falling, tt_027C_1v80, 73.8 ns on both pins
+   * - energy
+     - 0
+     - the energy decks did not change
+   * - scalar
+     - 0
+     - capacitance, leakage and area did not change
+
+The largest differences sit at the 73.8 ns points, where the step count sets the time points. For zi_mq_nand2_1, B to Y fall at tt_125C_1v80, 73.8 ns and 6.75 fF, one instance alone at 500, 1000, 2000 and 5000 steps gave 47.0, 42.9, 41.8 and 41.4 ps, against 41.8 ps from the old deck, in which 8 instances shared the time points. That is why an input arc instance alone runs at least 2000 steps.
+
 Tests
 -----
 

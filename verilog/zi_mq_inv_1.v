@@ -16,9 +16,9 @@ module zi_mq_inv_1 (A, Y, VPHI, VPHIB, VPWR, VGND);
 
   specify
     (VPHI => Y) = (1.15:1.474:3.412, 1.03:1.077:1.291);
-    (A => Y) = (0.7152:1.086:3.151, 0.3813:0.3813:0.744);
-    $setuphold(negedge VPHI, posedge A, 1.057:1.057:1.421, -0.99:-0.7717:-0.7717);
-    $setuphold(negedge VPHI, negedge A, 1.136:1.582:2.907, -1.843:-1.188:-0.784);
+    (A => Y) = (0.7154:1.086:3.152, 0.3814:0.3814:0.7444);
+    $setuphold(negedge VPHI, posedge A, 1.057:1.057:1.422, -0.9901:-0.7714:-0.7714);
+    $setuphold(negedge VPHI, negedge A, 1.136:1.583:2.907, -1.843:-1.188:-0.7838);
   endspecify
 endmodule
 `default_nettype wire

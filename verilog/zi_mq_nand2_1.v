@@ -17,12 +17,12 @@ module zi_mq_nand2_1 (A, B, Y, VPHI, VPHIB, VPWR, VGND);
 
   specify
     (VPHI => Y) = (1.119:1.438:3.363, 1.148:1.21:1.522);
-    (A => Y) = (0.6415:1.028:2.978, 0.4344:0.4344:0.8386);
-    (B => Y) = (0.6835:1.061:3.114, 0.5087:0.5087:0.9794);
+    (A => Y) = (0.6418:1.029:2.979, 0.4346:0.4346:0.8389);
+    (B => Y) = (0.6839:1.061:3.115, 0.5088:0.5088:0.9797);
     $setuphold(negedge VPHI, posedge A, 1.173:1.173:1.586, -1.075:-0.8529:-0.8529);
-    $setuphold(negedge VPHI, negedge A, 1.168:1.649:3.272, -1.891:-1.185:-0.7494);
-    $setuphold(negedge VPHI, posedge B, 1.24:1.24:1.712, -1.292:-0.9831:-0.9831);
-    $setuphold(negedge VPHI, negedge B, 1.226:1.694:3.428, -2.069:-1.291:-0.8595);
+    $setuphold(negedge VPHI, negedge A, 1.17:1.649:3.273, -1.891:-1.185:-0.7503);
+    $setuphold(negedge VPHI, posedge B, 1.238:1.241:1.712, -1.292:-0.983:-0.983);
+    $setuphold(negedge VPHI, negedge B, 1.226:1.694:3.428, -2.069:-1.291:-0.8589);
   endspecify
 endmodule
 `default_nettype wire

@@ -17,12 +17,12 @@ module zi_mq_xor2_1 (A, B, Y, VPHI, VPHIB, VPWR, VGND);
 
   specify
     (VPHI => Y) = (1.15:1.411:3.302, 1.196:1.327:2.586);
-    (A => Y) = (0.5447:0.9701:2.969, 0.737:0.9692:2.288);
-    (B => Y) = (0.5889:0.9995:3.089, 0.7352:0.974:2.317);
-    $setuphold(negedge VPHI, posedge A, 1.347:1.347:3.186, -1.233:-0.9826:-0.9826);
-    $setuphold(negedge VPHI, negedge A, 1.411:1.76:3.797, -2.241:-1.267:-0.7428);
-    $setuphold(negedge VPHI, posedge B, 1.416:1.416:3.491, -1.432:-1.103:-1.052);
-    $setuphold(negedge VPHI, negedge B, 1.421:1.771:3.885, -2.426:-1.359:-0.8466);
+    (A => Y) = (0.5447:0.9701:2.97, 0.7369:0.9691:2.288);
+    (B => Y) = (0.589:0.9995:3.089, 0.7352:0.9739:2.317);
+    $setuphold(negedge VPHI, posedge A, 1.347:1.347:3.186, -1.234:-0.9834:-0.9834);
+    $setuphold(negedge VPHI, negedge A, 1.41:1.761:3.797, -2.24:-1.267:-0.7427);
+    $setuphold(negedge VPHI, posedge B, 1.416:1.416:3.491, -1.432:-1.104:-1.051);
+    $setuphold(negedge VPHI, negedge B, 1.421:1.771:3.885, -2.426:-1.358:-0.8461);
   endspecify
 endmodule
 `default_nettype wire

@@ -264,7 +264,9 @@ Timing
 
 Figures from the committed Liberty of this change at a VPHI and input slew of
 1.48 ns (the 200 MHz point), with A and B at 0.65 / 1.11 V, from ``make
-lib``. Every arcs item of the NAND passes in ``signoff run signoff/zirad.toml``
+lib``. When the input arcs went to one instance a deck (CI time budget), the
+B to Y rise at ss -40 C moved from 3.11 to 3.12 ns and the hold of A rise
+from -1.08 to -1.07 ns, and no other figure here moved. Every arcs item of the NAND passes in ``signoff run signoff/zirad.toml``
 on this change.
 
 .. list-table::
@@ -289,7 +291,7 @@ on this change.
      - 0.64 / 0.57
    * - B to Y rise / fall, 4.5 fF (ns)
      - 1.06 / 0.51
-     - 3.11 / 0.98
+     - 3.12 / 0.98
      - 0.68 / 0.57
    * - setup of A rise / fall to VPHI falling (ns)
      - 1.17 / 1.65
@@ -301,7 +303,7 @@ on this change.
      - 1.24 / 1.23
    * - hold of A rise / fall to VPHI falling (ns)
      - -0.85 / -1.19
-     - -1.08 / -1.89
+     - -1.07 / -1.89
      - -0.93 / -0.75
    * - capacitance of A / B / VPHI / VPHIB (fF)
      - 2.90 / 2.66 / 3.98 / 3.69
