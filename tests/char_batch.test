@@ -179,7 +179,7 @@ test char_batch-4.3 {the stamp follows the netlist and not its path} -body {
 # profile
 
 test char_batch-5.1 {the profile counts transients, simulated time and time points} -body {
-    characterise::profile [file join $cases profile.log]
+    characterise::profile [file join $cases profile.txt]
 } -result {2 2e-8 1500}
 
 file delete -force $scratch
