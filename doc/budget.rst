@@ -16,17 +16,17 @@ CI must end within 60 minutes on a machine with 2 cores. We budget time as the n
    * - Build
      - cells, extraction and routed block (8 min), characterisation (15 min)
      - 23 min
-     - 1238 s, of which 1224 s characterisation
+     - 697 s, of which 684 s characterisation
    * - Tests
      - tclsh tests/all.tcl
      - 2 min
-     - 2 s
+     - 4 s
    * - Sign-off
      - signoff run (25 min), our own benches (5 min)
      - 30 min
-     - 744 s, of which 717 s for the spec check and its bench rows
+     - 650 s, of which 620 s for the spec check and its bench rows
 
-The stages add up to 55 minutes, which leaves 5 minutes for setting up the machine. The measured column is CI on zi_mq_inv_1, zi_mq_nand2_1, zi_mq_xor2_1 and zi_tap_1, taken with ``.ci/run`` on a fresh clone pinned to 2 cores (``taskset -c 0,1``), 33 min 4 s in all. Two parts are over their share. Characterisation takes 20.4 minutes against 15, and the bench rows take about 12 minutes against 5. CI as a whole still ends in half its hour, but the last two first-release cells and the routed block must fit in the other half, which they will not at the rate the XOR set (see below).
+The stages add up to 55 minutes, which leaves 5 minutes for setting up the machine. The measured column is CI on zi_mq_inv_1, zi_mq_nand2_1, zi_mq_xor2_1 and zi_tap_1, taken with ``.ci/run`` on a fresh clone of f03ff8d pinned to 2 cores (``taskset -c 0,1``), 22 min 31 s in all, against 33 min 4 s before the characterisation was cut. Characterisation now fits its 15 minutes, but the bench rows take about 10 minutes against 5, and the carry gate will not fit the characterisation budget (see below).
 
 Benches
 -------
@@ -107,7 +107,7 @@ The benches of the two-input cells were timed the same way on their schematic st
      - 4.0 / 4.1
      - 8
 
-The XOR costs most, because it holds 18 transistors against the inverter's 4 and its swing walk has nine vectors. Its Liberty energy bench runs 20 copies of the cell in one ngspice run, about 84 s a corner on one core. On the extracted cells in CI, the spec check with every bench row took 717 s for the three corners, so the own benches overrun their 5 minutes by about 7. The largest parts to cut are the XOR's swing, energy and Liberty energy runs.
+The XOR costs most, because it holds 18 transistors against the inverter's 4 and its swing walk has nine vectors. Its Liberty energy bench runs 20 copies of the cell in one ngspice run, about 84 s a corner on one core. On the extracted cells in CI on 2 cores, the spec check with every bench row took 717 s for the three corners, and 620 s once the decks loaded five model files instead of thirteen (.ci/run at f03ff8d), so the own benches overrun their 5 minutes by about 5. The largest parts to cut are the XOR's swing, energy and Liberty energy runs, which this change did not touch.
 
 Characterisation
 ----------------
@@ -326,7 +326,7 @@ What we cut, each held to the old Liberty by ``make char-compare``:
 
 - Input arcs run one instance to a deck, with at least 2000 steps a run. In its shared deck each instance paid for the steps of all 16 (XOR), and one alone costs about three quarters as much even at four times the step count (421 to 500 s for the XOR's 48 decks with every point, against 634 s for its three shared decks, both on seven workers). The inverter's four instances gain nothing from it, and its input arcs cost twice as much.
 - The slowest-state tables of ``make char-walk`` leave out the input arc points and constraint searches that set no entry: 57 percent of the XOR's input arc points, 15 percent of the NAND's and 14 percent of the inverter's, and half of the XOR's constraint searches.
-- Constraint runs start 5 ns before their first edge instead of 10 ns, with the same step limit, and each search starts from a guess from three found entries.
+- Constraint runs start 5 ns before their first edge instead of 10 ns, with about the same step limit, and each search starts from a guess from three found entries.
 - The decks load five model files instead of thirteen, about 0.2 s less for each of the 181 decks.
 
 What is left is the XOR's VPHI arc and energy decks, about a third of the total, because their eight and four instances share one transient, and alone they moved their slow points past the comparison's bounds (doc/characterisation.rst). The constraint searches are another third, at 11 to 12 runs an entry.
