@@ -107,7 +107,7 @@ The benches of the two-input cells were timed the same way on their schematic st
      - 4.0 / 4.1
      - 8
 
-The XOR costs most, because it holds 18 transistors against the inverter's 4 and its swing walk has nine vectors. Its Liberty energy bench runs 20 copies of the cell in one ngspice run, about 84 s a corner on one core. On the extracted cells in CI on 2 cores, the spec check with every bench row took 717 s for the three corners, and 620 s once the decks loaded five model files instead of thirteen (.ci/run at f03ff8d), so the own benches overrun their 5 minutes by about 5. The largest parts to cut are the XOR's swing, energy and Liberty energy runs, which this change did not touch.
+The XOR costs most, because it holds 18 transistors against the inverter's 4 and its swing walk has nine vectors. Its Liberty energy bench runs 20 copies of the cell in one ngspice run, about 84 s a corner on one core. On the extracted cells in CI on 2 cores, the spec check with every bench row took 717 s for the three corners, and 620 s on the change whose decks load five model files instead of thirteen (.ci/run at f03ff8d), so the own benches overrun their 5 minutes by about 5. The largest parts to cut are the XOR's swing, energy and Liberty energy runs, which this change did not touch.
 
 Characterisation
 ----------------
