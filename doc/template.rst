@@ -105,6 +105,44 @@ runs of signoff on zi_mq_inv_1 and zi_tap_1.
      - 0.235
      - licon.9 with psdm.5a, stricter than the 0.19 of licon.14
 
+Arranging a cell over the four bands
+------------------------------------
+
+Every device sits in one of the four bands of the table above, and the
+generators stop with an error when a device leaves its band (``zi::in_band``
+in layout/template.tcl). The width of a cell then follows from what has to
+cross its middle side by side. Between the 0.085 um li1 keep-outs, three
+sites leave 1.21 um, which holds at most four li1 stripes at the 0.34 um
+pitch, and each gate column adds poly that a poly contact must keep 0.21 um
+from. We arrange a new cell in this order:
+
+1. Put each clock device next to the track that its source needs (P1 near
+   VPHI, N1 near VPHIB), so that the source reaches its track with a short
+   li1 drop.
+2. Count the long links. Each clock device's gate must reach the other
+   track, the output must join the pull-up and pull-down, and every input
+   must reach its gates. A link in poly costs a gate column, and a link in
+   li1 costs a stripe.
+3. Share gate columns between devices of one input, because one poly column
+   is then the whole link.
+4. Find the level at which most links run side by side. Its stripes, gate
+   columns and poly contacts set the width.
+
+The inverter is the worked example. Both stacks share the A column, and N1
+and P1 share the second column, so A runs in poly and neither clock link can.
+Between the two clock pads three li1 links run side by side: Y, VPHI going up
+from N1's gate and VPHIB going down to P1's gate. Left of the second column
+there is room for one stripe beside Y (0.485 to 0.655 um, with Y narrowed to
+0.17 um), so one clock link runs there and the other must pass a pad on the
+right. A pad contact on the second column sits right of it, because its pad
+must keep 0.21 um from the A column, so its li1 reaches x = 1.01 um, and a
+stripe of the other net beside it needs x = 1.18 to 1.35 um, past the
+keep-out of a three-site cell at 1.295 um. That is why P1's pad drops to
+VPHIB in a fourth column. We counted
+this and did not draw it. We drew the other arrangement, with each stack
+split across its two bands, which needs 1.28 um where three sites leave
+1.21 um (below).
+
 zi_mq_inv_1
 -----------
 
@@ -200,8 +238,9 @@ up to 0.56 um and upper pfets from 0.48 um.
 
 The four pfets of the input inverters (PA1, MPA, PB1 and MPB) share one width
 and one threshold, hvt or standard, both set at the top of the generator. The
-band hangs down from under VPWR, so its width runs from 0.42 um to 0.855 um,
-where the n-well edge at 1.305 um stops it (diff/tap.8). The lower nfets and
+band hangs down from under VPWR, so its width runs from 0.42 um to 0.84 um,
+where the lower pfet band ends at 1.5 um, 0.015 um inside the n-well edge
+that diff/tap.8 allows. The lower nfets and
 pfets share the gap between them, and their widths may add up to 1.43 um
 before the clock pads come too close to the pfet diffusion (licon.9 +
 psdm.5a). For example, 0.65 um nfets fit beside pfets up to 0.78 um.

@@ -16,6 +16,25 @@ namespace eval zi {
     variable nwell_overhang 0.19
     variable width 0
     variable port_index 0
+    # diffusion bands of the devices, y0 and y1 in the unflipped cell
+    variable bands {
+        lower_nfet {0.3 0.965}
+        lower_pfet {1.5 2.35}
+        upper_pfet {3.09 3.94}
+        upper_nfet {4.475 5.14}
+    }
+}
+
+# Stops with an error when a device's diffusion from y0 to y1 leaves its band
+proc zi::in_band {device band y0 y1} {
+    variable bands
+    if {![dict exists $bands $band]} {
+        error "zi: no band $band"
+    }
+    lassign [dict get $bands $band] low high
+    if {$y0 < $low - 1e-6 || $y1 > $high + 1e-6} {
+        error "zi: $device from y [format %.3f $y0] to [format %.3f $y1] um leaves the $band band ($low to $high um)"
+    }
 }
 
 proc zi::set_box {x0 y0 x1 y1} {

@@ -88,4 +88,39 @@ test template-5.2 {an implant band 5 nm off the grid fails} -body {
     zi::implants {{nsdm 0.19 0.975}}
 } -returnCodes error -match glob -result {*implant band edge 0.975 um is off the 0.01 um grid*}
 
+# device bands, each edge just past, on the edge, and the committed cells
+
+set band_edges {lower_nfet {0.3 0.965} lower_pfet {1.5 2.35} upper_pfet {3.09 3.94} upper_nfet {4.475 5.14}}
+set number 0
+dict for {band edges} $band_edges {
+    lassign $edges low high
+    incr number
+    test template-6.$number.1 "a device on both edges of the $band band is accepted" -body {
+        zi::in_band device $band $low $high
+    } -result {}
+    test template-6.$number.2 "a device 0.005 um below the $band band fails" -body {
+        zi::in_band device $band [expr {$low - 0.005}] $high
+    } -returnCodes error -match glob -result "zi: device from y * leaves the $band band*"
+    test template-6.$number.3 "a device 0.005 um above the $band band fails" -body {
+        zi::in_band device $band $low [expr {$high + 0.005}]
+    } -returnCodes error -match glob -result "zi: device from y * leaves the $band band*"
+}
+
+test template-6.5 {a band the template lacks fails} -body {
+    zi::in_band device middle_pfet 2.0 2.2
+} -returnCodes error -result {zi: no band middle_pfet}
+
+test template-6.6 {the bands are those of the template document} -body {
+    set chan [open [file join $root doc template.rst] r]
+    set text [read $chan]
+    close $chan
+    set found {}
+    foreach {label band} {{Lower nfet band} lower_nfet {Lower pfet band} lower_pfet
+            {Upper pfet band} upper_pfet {Upper nfet band} upper_nfet} {
+        regexp "\\* - $label\n     - (\\S+) to (\\S+)\n" $text -> low high
+        lappend found [expr {[list $low $high] eq [dict get $zi::bands $band]}]
+    }
+    set found
+} -result {1 1 1 1}
+
 cleanupTests

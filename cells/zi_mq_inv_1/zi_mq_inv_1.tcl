@@ -10,6 +10,9 @@ source [file join [file dirname [info script]] .. .. layout template.tcl]
 set params [zi::open_cell [info script]]
 set name [dict get $params cell]
 
+zi::in_band "$name nfets" lower_nfet 0.36 0.78
+zi::in_band "$name pfets" upper_pfet 3.09 3.93
+
 # nfet band: Y | MN (A) | n | N1 (VPHI) | VPHIB
 zi::draw ndiff 0.165 0.36 1.205 0.78
 zi::draw poly 0.43 0.23 0.58 4.415

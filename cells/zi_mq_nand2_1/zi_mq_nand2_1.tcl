@@ -21,9 +21,8 @@ set nfet_y0 0.315
 set nfet_y1 [expr {$nfet_y0 + $nfet_width}]
 set pfet_y0 3.09
 set pfet_y1 [expr {$pfet_y0 + $pfet_width}]
-if {$nfet_y1 > 0.965 + 1e-6 || $pfet_y1 > 3.955 + 1e-6} {
-    error "$name: a device is wider than its band"
-}
+zi::in_band "$name nfets" lower_nfet $nfet_y0 $nfet_y1
+zi::in_band "$name pfets" upper_pfet $pfet_y0 $pfet_y1
 
 # The row and the stack keep 0.15 um from the sides, more than the 0.135 um
 # that diff/tap.3 needs against a mirrored copy, so that the four-contact

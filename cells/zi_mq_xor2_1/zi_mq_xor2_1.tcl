@@ -15,8 +15,8 @@
 # the present 0.42 um nfets.
 #
 # Supported widths: upper nfet up to 0.56 um, upper pfet from 0.48 um. The
-# four inverter pfets take 0.42 to 0.855 um, hvt or standard, until diff/tap.8
-# stops them at the n-well edge. Lower nfets and pfets share the lower gap and
+# four inverter pfets take 0.42 to 0.84 um, hvt or standard, up to the edge of
+# the lower pfet band, 0.015 um inside what diff/tap.8 allows. Lower nfets and pfets share the lower gap and
 # may add up to 1.43 um (licon.9 + psdm.5a from the clock pads), for example
 # 0.65 um nfets beside 0.78 um pfets. Outside these the generator stops with
 # an error.
@@ -63,12 +63,13 @@ if {$upper_pad + 0.085 > $upper_n0 - 0.19 || $m8_pad + 0.015 > $upper_n0 - 0.075
 }
 set jog [expr {$lower_pad + 0.34}]
 
-# lower pfet band inside the n-well
+zi::in_band "zi_mq_xor2_1 lower nfets" lower_nfet $lower_n0 $lower_n1
+zi::in_band "zi_mq_xor2_1 lower pfets" lower_pfet $lower_p0 $lower_p1
+zi::in_band "zi_mq_xor2_1 upper pfets" upper_pfet $upper_p0 $upper_p1
+zi::in_band "zi_mq_xor2_1 upper nfets" upper_nfet $upper_n0 $upper_n1
+
 if {$lower_pfet < 0.42} {
     error "zi_mq_xor2_1: lower pfets of $lower_pfet um are under the 0.42 um minimum"
-}
-if {$lower_p0 < $zi::nwell_y0 + 0.18 - 1e-6} {
-    error "zi_mq_xor2_1: lower pfets of $lower_pfet um reach out of the n-well"
 }
 
 # contact rows inside the bands, 0.34 um apart
