@@ -240,10 +240,9 @@ The four pfets of the input inverters (PA1, MPA, PB1 and MPB) share one width
 and one threshold, hvt or standard, both set at the top of the generator. The
 band hangs down from under VPWR, so its width runs from 0.42 um to 0.84 um,
 where the lower pfet band ends at 1.5 um, 0.015 um inside the n-well edge
-that diff/tap.8 allows. The lower nfets and
-pfets share the gap between them, and their widths may add up to 1.43 um
-before the clock pads come too close to the pfet diffusion (licon.9 +
-psdm.5a). For example, 0.65 um nfets fit beside pfets up to 0.78 um.
+that diff/tap.8 allows. The lower nfets and pfets share the gap between
+them, and their widths may add up to 1.43 um before the clock pads come too
+close to the pfet diffusion (licon.9 + psdm.5a). For example, 0.65 um nfets fit beside pfets up to 0.78 um.
 
 With standard inverter pfets the stage keeps its hvt pfets, and hvtp.4 wants
 0.18 um between the hvtp they carry and any standard gate. Neither Magic nor
