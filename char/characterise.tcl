@@ -499,8 +499,8 @@ proc characterise::assemble {cell decks results} {
 
 # Batches in falling order of their cost: instances times transients times
 # the transistors of the cell, with a constraint search taken as a dozen
-# transients at each point
-proc characterise::by_cost {batches} {
+# transients at each point. transistors maps each cell to its count.
+proc characterise::by_cost {batches transistors} {
     set costed {}
     foreach batch $batches {
         set deck [lindex $batch 2]
@@ -509,23 +509,10 @@ proc characterise::by_cost {batches} {
             set transients [expr {12 * $transients}]
         }
         set instances [expr {max(1, [llength [dict get $deck tags]] / 2)}]
-        lappend costed [list [expr {$transients * $instances * [devices $deck]}] $batch]
+        set cell [lindex [split [lindex $batch 0] /] 0]
+        lappend costed [list [expr {$transients * $instances * [dict get $transistors $cell]}] $batch]
     }
     return [lmap entry [lsort -real -decreasing -index 0 $costed] {lindex $entry 1}]
-}
-
-# Transistors of a deck's cell, from the netlist the deck includes
-proc characterise::devices {deck} {
-    variable device_count
-    if {![regexp -line {^\.include "([^"]+)"$} [dict get $deck head] -> netlist]} {
-        error "characterise: a deck includes no cell netlist"
-    }
-    if {![info exists device_count($netlist)]} {
-        set chan [open $netlist r]
-        set device_count($netlist) [regexp -all -line -nocase {^[xm]\S*\s.*fet} [read $chan]]
-        close $chan
-    }
-    return $device_count($netlist)
 }
 
 # Runs each batch {name dir deck} and reads its measures. A batch that fails
@@ -713,9 +700,11 @@ proc characterise::main {arguments} {
     set batches {}
     set plan [dict create]
     set stamps [dict create]
+    set transistors [dict create]
     foreach name $cells {
         set spec [read_spec [file join $root cells $name $name.char]]
         set netlist [file join $build extracted $name.spice]
+        dict set transistors $name [llength [lsearch -all -glob [deck::used_devices $netlist] {subckt *fet*}]]
         if {![dict exists $settings levels $name]} {
             error "characterise: signoff/library.toml gives no levels for $name"
         }
@@ -744,7 +733,7 @@ proc characterise::main {arguments} {
     }
 
     set started [clock milliseconds]
-    set outcome [run_batches [by_cost $batches] $workers]
+    set outcome [run_batches [by_cost $batches $transistors] $workers]
     set wall [expr {([clock milliseconds] - $started) / 1000.0}]
     write_profile [file join $build char] $outcome
 
