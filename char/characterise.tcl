@@ -143,7 +143,7 @@ proc characterise::decks {cell} {
                     append job _[deck::vector_name $side]
                 }
                 lappend decks $job [mqserl::constraint_deck $cell $kind $pin $side $value \
-                    $constraint_slews $constraint_slews]
+                    $constraint_slews $constraint_slews 1e-15]
             }
         }
     }

@@ -27,6 +27,15 @@ proc mqserl::nets {cell suffix overrides} {
     return [dict merge $nets $overrides]
 }
 
+# Title and includes of a deck. A bench under signoff gives the corner's own
+# header in the cell as header, which then stands for our model list.
+proc mqserl::head {cell title} {
+    if {[dict exists $cell header]} {
+        return "* $title\n[dict get $cell header]"
+    }
+    return [deck::header $title [dict get $cell corner] [dict get $cell netlist]]
+}
+
 proc mqserl::supplies {} {
     return "vvpwr vpwr 0 $::deck::vdd\nvvgnd vgnd 0 0\n"
 }
@@ -149,8 +158,7 @@ proc mqserl::vphi_deck {cell slews loads} {
     set preset [preset_duration $cell]
     set vdd $::deck::vdd
 
-    set text [deck::header "[dict get $cell name] VPHI arcs at [dict get $cell corner name]" \
-        [dict get $cell corner] [dict get $cell netlist]]
+    set text [head $cell "[dict get $cell name] VPHI arcs at [dict get $cell corner name]"]
     append text ".param dv=1n cl=1f\n"
     append text [supplies]
     append text [clock_pair $cell "" $vdd [list \
@@ -266,8 +274,7 @@ proc mqserl::input_deck {cell slews loads instances} {
     set vdd $::deck::vdd
     set levels [dict get $cell levels]
 
-    set text [deck::header "[dict get $cell name] input arcs at [dict get $cell corner name]" \
-        [dict get $cell corner] [dict get $cell netlist]]
+    set text [head $cell "[dict get $cell name] input arcs at [dict get $cell corner name]"]
     append text ".param da=1n cl=1f\n"
     append text [supplies]
 
@@ -381,9 +388,11 @@ proc mqserl::narrow {} {
 }
 
 # Setup or hold of one pin against VPHI falling, by a bracketed search at
-# each point of the grid, each search seeded from the last one. kind is setup or hold, and
-# value is the level the pin moves to.
-proc mqserl::constraint_deck {cell kind pin side value vphi_slews input_slews} {
+# each point of the grid, each search seeded from the last one. kind is setup
+# or hold, value is the level the pin moves to and load is the load on the
+# output. The held output is the cell's storage node, so a heavier load needs
+# an earlier setup and allows an earlier hold.
+proc mqserl::constraint_deck {cell kind pin side value vphi_slews input_slews load} {
     variable search_resolution
     variable search_steps
     variable lead
@@ -395,8 +404,7 @@ proc mqserl::constraint_deck {cell kind pin side value vphi_slews input_slews} {
     # a setup reference captures the new vector, a hold reference the old
     set held [deck::evaluate [dict get $cell function] [expr {$kind eq "setup" ? $new : $old}]]
 
-    set text [deck::header "[dict get $cell name] $kind of $pin [direction $value] at [dict get $cell corner name]" \
-        [dict get $cell corner] [dict get $cell netlist]]
+    set text [head $cell "[dict get $cell name] $kind of $pin [direction $value] at [dict get $cell corner name]"]
     append text ".param dv=1n da=1n tv=5n off=0\n"
     append text [supplies]
     append text [clock_pair $cell "" $vdd [list [list tv dv $vdd 0]]]
@@ -411,7 +419,7 @@ proc mqserl::constraint_deck {cell kind pin side value vphi_slews input_slews} {
         append text [edge::source $waveform v[dict get $nets $input] [dict get $nets $input] 0 $level $edges]\n
     }
     append text [deck::instance xc [dict get $cell name] [dict get $cell ports] $nets]\n
-    append text "cc y_c 0 1f\n"
+    append text "cc y_c 0 [deck::number $load]\n"
     append text $::deck::options\n
 
     set prelude "let runs = 0\n"
@@ -548,8 +556,7 @@ proc mqserl::capacitance_deck {cell slew load} {
     set down [expr {$up + $duration + 10e-9}]
     set stop [expr {$down + $duration + 10e-9}]
 
-    set text [deck::header "[dict get $cell name] pin capacitance at [dict get $cell corner name]" \
-        [dict get $cell corner] [dict get $cell netlist]]
+    set text [head $cell "[dict get $cell name] pin capacitance at [dict get $cell corner name]"]
     append text [supplies]
     set tags {}
     set index 0
@@ -626,8 +633,7 @@ proc mqserl::capacitance_deck {cell slew load} {
 proc mqserl::leakage_deck {cell} {
     set vdd $::deck::vdd
     set levels [dict get $cell levels]
-    set text [deck::header "[dict get $cell name] leakage at [dict get $cell corner name]" \
-        [dict get $cell corner] [dict get $cell netlist]]
+    set text [head $cell "[dict get $cell name] leakage at [dict get $cell corner name]"]
     set tags {}
     set index 0
     foreach open {1 0} {
@@ -685,8 +691,7 @@ proc mqserl::energy_deck {cell slews loads} {
     set waveform [dict get $cell waveform]
     set vdd $::deck::vdd
     set levels [dict get $cell levels]
-    set text [deck::header "[dict get $cell name] energy at [dict get $cell corner name]" \
-        [dict get $cell corner] [dict get $cell netlist]]
+    set text [head $cell "[dict get $cell name] energy at [dict get $cell corner name]"]
     append text ".param period=5n cl=1f\n"
     append text "vvgnd vgnd 0 0\n"
 

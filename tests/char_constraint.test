@@ -33,13 +33,13 @@ test char_constraint-2.1 {a NAND hold reference keeps the old output} -body {
         levels {A {0.65 1.13} B {0.65 1.13} Y {0.65 1.13}} corner [deck::corner tt_027C_1v80] \
         netlist [file join $root cells zi_mq_nand2_1 zi_mq_nand2_1.cdl] ports {A B Y VPHI VPHIB VPWR VGND} \
         waveform {{0 0} {0.5 0.5} {1 1}}]
-    set deck [mqserl::constraint_deck $cell hold A {B 1} 0 {0.74e-9} {0.74e-9}]
+    set deck [mqserl::constraint_deck $cell hold A {B 1} 0 {0.74e-9} {0.74e-9} 1e-15]
     regexp -line {^let marginv = .*$} [dict get $deck text] line
     set line
 } -result {let marginv = yend - $yref - 0.18}
 
 test char_constraint-2.2 {a NAND setup reference takes the new output} -body {
-    set deck [mqserl::constraint_deck $cell setup A {B 1} 0 {0.74e-9} {0.74e-9}]
+    set deck [mqserl::constraint_deck $cell setup A {B 1} 0 {0.74e-9} {0.74e-9} 1e-15]
     regexp -line {^let marginv = .*$} [dict get $deck text] line
     set line
 } -result {let marginv = $yref - yend - 0.18}

@@ -1,0 +1,40 @@
+library (case) {
+    time_unit : "1ns";
+    capacitive_load_unit (1, pf);
+    lu_table_template ("delay_2x2") {
+        variable_1 : "input_net_transition";
+        variable_2 : "total_output_net_capacitance";
+        index_1 ("1.48, 14.8");
+        index_2 ("0.001, 0.014");
+    }
+    lu_table_template ("constraint_1x1") {
+        variable_1 : "related_pin_transition";
+        variable_2 : "constrained_pin_transition";
+        index_1 ("1.48");
+        index_2 ("1.48");
+    }
+    cell (zi_mq_inv_1) {
+        pin (A) {
+            direction : "input";
+            timing () {
+                related_pin : "VPHI";
+                timing_type : "setup_falling";
+                rise_constraint ("constraint_1x1") {
+                    values("1.05708");
+                }
+                fall_constraint ("constraint_1x1") {
+                    values("1.58263");
+                }
+            }
+            timing () {
+                related_pin : "VPHI";
+                timing_type : "hold_falling";
+                rise_constraint ("constraint_1x1") {
+                    values("-0.771442");
+                }
+                fall_constraint ("constraint_1x1") {
+                    values("-1.18786");
+                }
+            }
+        }
+        

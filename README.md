@@ -26,7 +26,7 @@ Sign-off is `signoff`, the machine's sign-off command, which the project configu
 
 Our own benches cover what the sign-off does not judge. Each one is a Tcl script in benches/ that builds its ngspice decks on the netlists of `signoff extract`, runs them on the run queue of char/ and prints its figures. The sign-off runs them at every corner as `[[bench]]` entries, and holds their figures to `[[spec]]` rows.
 
-Swing, full_sine, energy, vectors and liberty_energy take the cell under test with `-cell NAME`. They read its inputs, function and max_capacitance from cells/NAME/NAME.char and its levels from signoff/library.toml, so a cell needs its `[[cell]]` entry before its benches can run. Under the sign-off the cell's netlist holds that cell alone, and the zi_mq_inv_1 drivers are read from build/extracted, which `make extract` writes. The rows of zi_mq_nand2_1 and zi_mq_xor2_1 carry the suffixes `_nand2` and `_xor2`, and the unsuffixed rows are those of zi_mq_inv_1.
+Swing, full_sine, energy, vectors, liberty_energy and liberty_timing take the cell under test with `-cell NAME`. They read its inputs, function and max_capacitance from cells/NAME/NAME.char and its levels from signoff/library.toml, so a cell needs its `[[cell]]` entry before its benches can run. Under the sign-off the cell's netlist holds that cell alone, and the zi_mq_inv_1 drivers are read from build/extracted, which `make extract` writes. The rows of zi_mq_nand2_1 and zi_mq_xor2_1 carry the suffixes `_nand2` and `_xor2`, and the unsuffixed rows are those of zi_mq_inv_1.
 
 | Bench | What its rows hold |
 |---|---|
@@ -36,6 +36,7 @@ Swing, full_sine, energy, vectors and liberty_energy take the cell under test wi
 | energy | energy per data cycle against data rate and load beside the kit's cell of the same function, and the swing at each point. The two-input cells run the paper's strings, and their ratio at 200/50 MHz and 20 fF is held to the one of Table 1 |
 | vectors | the paper's strings behind zi_mq_inv_1 drivers at 200/50 and 400/100 MHz and max_capacitance, each bit against the function of the .char file |
 | liberty_energy | the Liberty energy of the 1.48 ns row within 10 percent of a full-sine run of every transition pair that the characteriser takes, each entry against the worst of its pairs (CI corners only) |
+| liberty_timing | the Liberty setup of every input at 1.48 ns on both axes against fresh searches with 1 fF and with max_capacitance on Y, and the VPHI-to-Y transitions at 1.48 and 14.8 ns, 1 fF and max_capacitance, against a run whose cell closes 2.5 ns earlier, each within 5 percent or 2 ps (CI corners only) |
 
 The strings come from Performance Analysis of Modified QSERL Circuit, Sections 3.3 and 3.4: A = 100100... and B = 110110... for the NAND, A = 110110... and B = 100100... for the XOR. The inverter takes A = 100100... in the vectors bench. Each bit lasts two power-clock periods, as each value of the inverter's energy bench does, so a data cycle is two bits. Energy per data cycle is the energy of the DUT's own VPHI, VPHIB and VPWR sources, drawn less returned, over whole data cycles (three for the strings, after one repeat of warm-up) and divided by their number. A bit of the vectors bench is wrong when its held level is nearer the other value's stated level than its own, and its margin is how far it lies beyond its own.
 
