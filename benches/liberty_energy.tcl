@@ -36,26 +36,7 @@ proc liberty_energy::states {inputs} {
 # Internal power of a cell at one slew and load, in pJ: rise and fall of the
 # output on VPHI, and VPHI in each input state as "when STATE"
 proc liberty_energy::table_energies {file cell inputs output slew load} {
-    if {![file isfile $file]} {
-        error "liberty_energy: no Liberty $file"
-    }
-    set chan [open $file r]
-    set items [specify::parse [read $chan]]
-    close $chan
-    set library [lindex [specify::groups $items library] 0]
-    if {$library eq ""} {
-        error "liberty_energy: no library group in $file"
-    }
-    set body [lindex $library 3]
-    set found ""
-    foreach group [specify::groups $body cell] {
-        if {[lindex $group 2 0] eq $cell} {
-            set found [lindex $group 3]
-        }
-    }
-    if {$found eq ""} {
-        error "liberty_energy: no $cell in $file"
-    }
+    lassign [sine::liberty_cell liberty_energy $file $cell] body found
     set states [states $inputs]
 
     set energies [dict create]

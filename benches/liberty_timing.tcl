@@ -26,30 +26,10 @@ proc liberty_timing::cell {context} {
         waveform [dict get $context waveform] header [dict get $context header]]
 }
 
-# Body of one cell group of a Liberty file
-proc liberty_timing::cell_group {file name} {
-    if {![file isfile $file]} {
-        error "liberty_timing: no Liberty $file"
-    }
-    set chan [open $file r]
-    set items [specify::parse [read $chan]]
-    close $chan
-    set library [lindex [specify::groups $items library] 0]
-    if {$library eq ""} {
-        error "liberty_timing: no library group in $file"
-    }
-    foreach group [specify::groups [lindex $library 3] cell] {
-        if {[lindex $group 2 0] eq $name} {
-            return [list [lindex $library 3] [lindex $group 3]]
-        }
-    }
-    error "liberty_timing: no $name in $file"
-}
-
 # Setup of each input against VPHI falling at one slew on both axes, in
 # seconds, as {pin edge} -> value
 proc liberty_timing::table_setups {file name inputs slew} {
-    lassign [cell_group $file $name] library body
+    lassign [sine::liberty_cell liberty_timing $file $name] library body
     set setups [dict create]
     foreach pin [specify::groups $body pin] {
         set pin_name [lindex $pin 2 0]
@@ -83,7 +63,7 @@ proc liberty_timing::table_setups {file name inputs slew} {
 # Output transitions of the VPHI arc at each slew and load, in seconds, as
 # {edge slew load} -> value
 proc liberty_timing::table_slews {file name output slews loads} {
-    lassign [cell_group $file $name] library body
+    lassign [sine::liberty_cell liberty_timing $file $name] library body
     set found {}
     foreach pin [specify::groups $body pin] {
         if {[lindex $pin 2 0] ne $output} {

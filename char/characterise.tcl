@@ -134,16 +134,22 @@ proc characterise::decks {cell} {
     dict for {tag meaning} [mqserl::input_instances $cell] {
         lappend decks input_$tag [mqserl::input_deck $cell $slews $loads [dict create $tag $meaning]]
     }
+
+    # Constraints at the least and the greatest load, because the held output
+    # is the storage node. Setup grows with the load and hold falls, and the
+    # table takes the worse, which make char-walk finds.
     foreach sensitised [mqserl::sensitising $cell] {
         lassign $sensitised pin side
         foreach kind {setup hold} {
             foreach value {1 0} {
-                set job ${kind}_${pin}_[mqserl::direction $value]
-                if {[dict size $side] > 0} {
-                    append job _[deck::vector_name $side]
+                foreach load [list [lindex $loads 0] [lindex $loads end]] weight {light heavy} {
+                    set job ${kind}_${pin}_[mqserl::direction $value]
+                    if {[dict size $side] > 0} {
+                        append job _[deck::vector_name $side]
+                    }
+                    lappend decks ${job}_$weight [mqserl::constraint_deck $cell $kind $pin $side $value \
+                        $constraint_slews $constraint_slews $load]
                 }
-                lappend decks $job [mqserl::constraint_deck $cell $kind $pin $side $value \
-                    $constraint_slews $constraint_slews 1e-15]
             }
         }
     }

@@ -11,6 +11,9 @@ namespace eval mqserl {
     # Least steps of an input arc run. One instance alone takes no steps of
     # others, so a slow edge needs more of its own.
     variable run_steps 2000
+    # least distance of a slew's first threshold from the output's start
+    # level, as a share of vdd
+    variable creep_margin 0.05
     # a held level within this share of vdd of its reference is taken as captured
     variable capture_share 0.1
     # least width of a constraint search, and most steps it may take
@@ -104,28 +107,28 @@ proc mqserl::direction {value} {
 }
 
 # Delay to the 50 percent point, and slew between 10 and 90 percent of vdd.
-# A held output can creep past the first threshold by leakage before the
-# edge. The slew is then taken between 10 and 90 percent of the way from its
-# start level to the rail.
+# A held output creeps by leakage and coupling before its edge, so the first
+# threshold stays at least creep_margin of vdd beyond the start level. It
+# moves with the start level without a step, and no slew times the creep.
 proc mqserl::edge_measures {point tag trigger trigger_level trigger_direction output value start} {
+    variable creep_margin
     set vdd $::deck::vdd
-    set rail [expr {$value ? $vdd : 0}]
     set sense [direction $value]
     set start [deck::number $start]
+    set margin [deck::number [expr {$creep_margin * $vdd}]]
     set first [deck::number [expr {$value ? 0.1 * $vdd : 0.9 * $vdd}]]
     set second [deck::number [expr {$value ? 0.9 * $vdd : 0.1 * $vdd}]]
-    set past [expr {$value ? ">=" : "<="}]
     set text ""
     append text "meas tran d_$tag trig v($trigger) val=$trigger_level $trigger_direction=1 td=$start\
         targ v($output) val=[expr {$vdd / 2.0}] $sense=1 td=$start\n"
     append text "meas tran y0_$tag find v($output) at=$start\n"
-    append text "let l1_$tag = $first\nlet l2_$tag = $second\n"
-    append text "if y0_$tag $past $first\n"
-    append text " let l1_$tag = y0_$tag + 0.1 * ($rail - y0_$tag)\n"
-    append text " let l2_$tag = y0_$tag + 0.9 * ($rail - y0_$tag)\n"
-    append text "end\n"
+    if {$value} {
+        append text "let l1_$tag = max($first, y0_$tag + $margin)\n"
+    } else {
+        append text "let l1_$tag = min($first, y0_$tag - $margin)\n"
+    }
     append text "meas tran t1_$tag when v($output)=\$&l1_$tag $sense=1 td=$start\n"
-    append text "meas tran t2_$tag when v($output)=\$&l2_$tag $sense=1 td=$start\n"
+    append text "meas tran t2_$tag when v($output)=$second $sense=1 td=$start\n"
     append text "let s_$tag = t2_$tag - t1_$tag\n"
     append text "echo \"result $point delay_$tag \$&d_$tag\"\n"
     append text "echo \"result $point slew_$tag \$&s_$tag\"\n"

@@ -25,7 +25,7 @@ An MQSERL cell is modelled as a latch that is open while VPHI is high. Its outpu
      - VPHI held high, the slower of two histories (open throughout, or closed and opened again 5 ns before the edge)
    * - setup and hold of A, ``setup_falling`` and ``hold_falling``
      - VPHI slew by A slew
-     - the least offset at which the held output lands within 10 percent of vdd of a reference run (see below)
+     - the least offset at which the held output lands within 10 percent of vdd of a reference run, with 1 fF and with max_capacitance on Y, the worse of the two (see below)
    * - pin capacitance of A, VPHI and VPHIB
      - none
      - charge over swing, open and closed, the greatest of the states
@@ -46,7 +46,7 @@ Edges, levels and thresholds
 
 Every input edge is half a cosine, drawn from the ``[models] waveform`` points in ``signoff/library.toml``, so that the characteriser and sign-off drive the same edge. Its 10 to 90 percent time is 0.592 of its duration. Inputs swing between the levels that the same file gives for the cell (0.65 and 1.11 V for every MQSERL pin, from the swing bench), which are the stated swing of a driving MQSERL cell. Sharp edges that only set a start state have a 50 ps slew.
 
-Delays run from the input's 50 percent point (the middle of its swing for A, 0.9 V for VPHI) to 0.9 V on the output. Slews run between 10 and 90 percent of vdd. A held output creeps by leakage, and at 125 C or 73.8 ns a held low can pass 0.18 V before VPHI rises. In that case the slew runs between 10 and 90 percent of the way from the output's start level to the rail. The cell is held for 4.5 ns plus half the VPHI edge's duration before the edge starts, so a slower clock holds it longer, as a sine would.
+Delays run from the input's 50 percent point (the middle of its swing for A, 0.9 V for VPHI) to 0.9 V on the output. Slews run between 10 and 90 percent of vdd, except that the first threshold is kept at least 90 mV (5 percent of vdd) beyond the level the output starts from. A held output creeps by leakage and coupling as VPHI starts to rise, and a held low at 0.17 V passes 0.18 V well before its edge. With the margin the slew times the edge and not the creep, and it moves smoothly with the start level, so two runs whose lows start a few millivolts apart give the same entry. For example, a low that starts at 0.15 V is timed from 0.24 V to 1.62 V, and one at 0.05 V from 0.18 V. Held highs often start above vdd (up to 1.92 V), where a threshold taken as a share of the way from the start level would land on the droop of the held high, so the upper threshold stays at 90 percent of vdd. The cell is held for 4.5 ns plus half the VPHI edge's duration before the edge starts, so a slower clock holds it longer, as a sine would.
 
 For the A to Y arc we also simulated a third history, with the cell opened on the old input after it was closed on the new one. At no CI corner and grid point did it exceed the slower of the other two by more than 0.1 percent or 2 ps, so we dropped it to keep within the CI time budget (see CI time budget).
 
@@ -54,6 +54,10 @@ Setup and hold
 --------------
 
 An MQSERL cell captures A as VPHI falls, and a late A leaves the output held part of the way. For setup, A moves to its new level a time s before VPHI falls through 0.9 V. For hold, A moves from the level it held a time h after VPHI falls. The reference run moves A long before VPHI starts to fall (setup) or long after it has fallen (hold), and the cell works when the held output at the end of the run has moved no more than 10 percent of vdd from the reference towards the other value. A level nearer its own rail than the reference counts as working. In zi_mq_xor2_1 a late move shares charge with the stage and leaves the reference itself 0.2 V off the rail, while an earlier move lets the open cell pull Y back to 0.02 V (hold of A falling with B high, ss -40 C). A two-sided test took that better level for a failure, which made the hold 0.27 ns too pessimistic for sign-off. The hold reference is a late move and not an A that never moves, because a move after closing still shares charge between the held output and the stack. Against an A that never moved, the held level differed by more than 1 percent of vdd at every h we tried.
+
+The held output is the cell's storage node, so the constraints depend on the load on Y. A late A must still pull the load to its new level before P1 and N1 close, so setup grows with the load, and a heavier load lets A move earlier after the close, so hold falls with it. Liberty's constraint tables have no load axis, and a timer applies them at every load up to max_capacitance. Each constraint is therefore searched with 1 fF and with max_capacitance on Y, and the table takes the worse of the two. With max_capacitance the setup of zi_mq_inv_1 at 1.48 ns on both axes is about twice that with 1 fF (A falling at tt_027C_1v80: 3.35 against 1.58 ns), so every setup entry is taken with max_capacitance. The hold is taken with 1 fF, except that with a rising input at 73.8 ns and a fast VPHI, max_capacitance is worse at tt_027C_1v80 and tt_125C_1v80 (zi_mq_inv_1 at tt_125C_1v80, VPHI at 0.74 ns: 9.61 against 7.48 ns). The setups are therefore pessimistic for a lightly loaded cell. The liberty_timing bench searches the setup of every input again at 1.48 ns on both axes with both loads, and holds the tables to the worse within 5 percent or 2 ps (rows ``liberty_timing*_setup_*``).
+
+Sign-off's arcs check simulates each setup at one grid point with 1 fF on Y, and calls a setup too much when the cell still works 30 percent short of it. A setup at max_capacitance is that much longer than the one at 1 fF at most of the points it picks, so 18 setup items of the three cells fail there. They stay in signoff/pending, and the bench rows stand in for them. A Liberty constraint table can take the load as a third index with ``related_output_pin``. OpenSTA reads such a table without a warning, but whether OpenSTA and sign-off apply its load has not been tried.
 
 Each search starts from a bracket whose failing end is checked first. It narrows the bracket around a guess from the entries already found, and then takes false-position steps with the Illinois rule until the bracket is 2 ps wide. The guess for an entry with found entries beside and above it is the entry beside plus the change between the two above, which in a traced setup search of zi_mq_inv_1 at tt_027C_1v80 landed within 25 ps of the result, so its first two probes lie 30 ps and 3 percent either side of it. Otherwise the guess is the entry beside or above, with probes 0.1 ns and 25 percent either side. The search stops after 40 steps, and a bracket that fails to hold or to close is a failed measure. A search takes about 12 runs. Each run starts the first edge 5 ns after time zero at the earliest, because the circuit starts from its operating point and an idle lead adds only time steps.
 
@@ -101,7 +105,7 @@ Every deck is written as its circuit and one block of control lines for each gri
 
 The instances of the input arcs run one to a deck. An instance that shares its transient takes the time steps of every other, and the two histories move at different times, so each pays for both. Alone, an instance needs a finer floor on the slow edges to hold its figures, at least 2000 steps for each run against 500 when 16 instances share it, and it is still about half the cost. The VPHI arc and energy instances all move at the same times and keep one transient for each cell. Alone, at the same step rules, their 73.8 ns points moved by up to 1.2 percent (VPHI slew) and 10 percent (the energy of VPHI in a steady state), and the VPHI arcs still moved past the bounds of ``make char-compare`` at 2000 steps a run.
 
-Most timing instances set no table entry at most grid points, because the table takes the slowest history and side state. ``make char-walk`` runs every point of every timing deck at the CI corners and writes ``cells/CELL/CELL.slowest``, which lists, for each corner and deck, the points at which the deck sets an entry. A constraint deck within 2 ps of the slowest counts too, because a search lands anywhere within its resolution. ``make lib`` then runs only those points. The arcs come out the same as in the full run, because each point is the same transient, and the constraints within the search resolution, because a search seeds from other entries. Each table carries a stamp of the netlist and the deck text of its cell and corner (without the include paths), and ``make lib`` runs every point of a cell whose stamp differs, with a note in its output. After a change to a cell, its levels or the decks, ``make char-walk`` must be run again and its tables committed.
+Most timing instances set no table entry at most grid points, because the table takes the slowest history and side state. ``make char-walk`` runs every point of every timing deck at the CI corners and writes ``cells/CELL/CELL.slowest``, which lists, for each corner and deck, the points at which the deck sets an entry. A constraint deck within 2 ps of the slowest counts too, because a search lands anywhere within its resolution. The walk is also what picks the load of each constraint, because the deck at the other load sets no entry and is then left out. ``make lib`` then runs only those points. The arcs come out the same as in the full run, because each point is the same transient, and the constraints within the search resolution, because a search seeds from other entries. Each table carries a stamp of the netlist and the deck text of its cell and corner (without the include paths), and ``make lib`` runs every point of a cell whose stamp differs, with a note in its output. After a change to a cell, its levels or the decks, ``make char-walk`` must be run again and its tables committed.
 
 The characteriser writes the seconds, transients, simulated time and time points of every deck to ``build/char/times.txt``, and their sums by cell and kind of deck to ``build/char/profile.txt``. Each transient echoes its stop time and ngspice's count of time points for this.
 
@@ -169,4 +173,4 @@ The largest differences sit at the 73.8 ns points, where the step count sets the
 Tests
 -----
 
-tests/char_measure.test, tests/char_liberty.test, tests/char_config.test, tests/char_specify.test, tests/char_energy.test, tests/char_compare.test, tests/char_decks.test and tests/char_batch.test cover the measure reader, the table writer and its bounds, the values read from the sign-off configuration, the specify writer, the energy integrator, the Liberty comparison, the deck header's model check, and the batches, slowest-state tables and profile. The 125 C table fault (tests/faults/scale_125c_table.tcl) scales one delay table of the committed tt_125C_1v80 Liberty by 1.2, and the faults check of ``signoff run`` expects arcs to fail on it.
+tests/char_measure.test, tests/char_liberty.test, tests/char_config.test, tests/char_specify.test, tests/char_energy.test, tests/char_slew.test, tests/char_compare.test, tests/char_decks.test and tests/char_batch.test cover the measure reader, the table writer and its bounds, the values read from the sign-off configuration, the specify writer, the energy integrator, the slew thresholds against hand figures on drawn edges, the Liberty comparison, the deck header's model check, and the batches, slowest-state tables and profile. The 125 C table fault (tests/faults/scale_125c_table.tcl) scales one delay table of the committed tt_125C_1v80 Liberty by 1.2, and the faults check of ``signoff run`` expects arcs to fail on it.

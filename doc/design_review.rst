@@ -124,3 +124,23 @@ A review after the fourth landing ran ``make corners``, probes held out from the
      - major
      - Open. We ran the sizing study at a swing widened to 0.71 / 1.11 V. With inputs at 0.71 V at sf -40 C only a standard-threshold data pfet wins the DC case, and then no NAND variant holds Y low with both inputs at 1.11 V at fs 125 C (the best leaves 0.776 V). The inverter does pass there (Sizing of the MQSERL cells). The stated swing therefore stays the corner envelope of 0.65 / 1.11 V, and the row release1:swing:mismatch in signoff/pending keeps the figures. At its present sizes zi_mq_xor2_1 holds 3 of 30 highs below 1.11 V at fs 125 C (down to 1.106 V) and 6 of 30 lows above 0.65 V at sf 125 C (up to 0.685 V).
      - ``make mismatch``, outside CI, with its figures in each datasheet
+
+Later findings
+--------------
+
+Faults found in the built cells after the fourth review, with their repairs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 32 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - L-1
+     - Setup taken at 1 fF: zi_mq_inv_1 at 14 fF needs 3.35 against 1.58 ns (tt 27 C). Slews timed creep past 0.18 V.
+     - major
+     - Constraints at both loads, worse kept. Slew threshold 90 mV past the start.
+     - liberty_timing rows, tests/char_slew.test

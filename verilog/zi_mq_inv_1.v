@@ -17,8 +17,8 @@ module zi_mq_inv_1 (A, Y, VPHI, VPHIB, VPWR, VGND);
   specify
     (VPHI => Y) = (1.15:1.474:3.412, 1.03:1.077:1.291);
     (A => Y) = (0.7154:1.086:3.152, 0.3814:0.3814:0.7444);
-    $setuphold(negedge VPHI, posedge A, 1.057:1.057:1.422, -0.9901:-0.7714:-0.7714);
-    $setuphold(negedge VPHI, negedge A, 1.136:1.583:2.907, -1.843:-1.188:-0.7838);
+    $setuphold(negedge VPHI, posedge A, 1.801:1.817:2.523, -0.9901:-0.7714:-0.7714);
+    $setuphold(negedge VPHI, negedge A, 2.273:3.353:5.46, -1.843:-1.188:-0.7838);
   endspecify
 endmodule
 `default_nettype wire

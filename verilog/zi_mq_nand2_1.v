@@ -19,10 +19,10 @@ module zi_mq_nand2_1 (A, B, Y, VPHI, VPHIB, VPWR, VGND);
     (VPHI => Y) = (1.119:1.438:3.363, 1.148:1.21:1.522);
     (A => Y) = (0.6418:1.029:2.979, 0.4346:0.4346:0.8389);
     (B => Y) = (0.6839:1.061:3.115, 0.5088:0.5088:0.9797);
-    $setuphold(negedge VPHI, posedge A, 1.173:1.173:1.586, -1.075:-0.8529:-0.8529);
-    $setuphold(negedge VPHI, negedge A, 1.17:1.649:3.273, -1.891:-1.185:-0.7503);
-    $setuphold(negedge VPHI, posedge B, 1.238:1.241:1.712, -1.292:-0.983:-0.983);
-    $setuphold(negedge VPHI, negedge B, 1.226:1.694:3.428, -2.069:-1.291:-0.8589);
+    $setuphold(negedge VPHI, posedge A, 1.936:1.936:2.855, -1.075:-0.8529:-0.8529);
+    $setuphold(negedge VPHI, negedge A, 2.065:3.02:5.549, -1.891:-1.185:-0.7503);
+    $setuphold(negedge VPHI, posedge B, 1.992:1.992:2.997, -1.292:-0.983:-0.983);
+    $setuphold(negedge VPHI, negedge B, 2.102:3.047:5.559, -2.069:-1.291:-0.8589);
   endspecify
 endmodule
 `default_nettype wire

@@ -19,10 +19,10 @@ module zi_mq_xor2_1 (A, B, Y, VPHI, VPHIB, VPWR, VGND);
     (VPHI => Y) = (1.15:1.411:3.302, 1.196:1.327:2.586);
     (A => Y) = (0.5447:0.9701:2.97, 0.7369:0.9691:2.288);
     (B => Y) = (0.589:0.9995:3.089, 0.7352:0.9739:2.317);
-    $setuphold(negedge VPHI, posedge A, 1.347:1.347:3.186, -1.234:-0.9834:-0.9834);
-    $setuphold(negedge VPHI, negedge A, 1.41:1.761:3.797, -2.24:-1.267:-0.7427);
-    $setuphold(negedge VPHI, posedge B, 1.416:1.416:3.491, -1.432:-1.104:-1.051);
-    $setuphold(negedge VPHI, negedge B, 1.421:1.771:3.885, -2.426:-1.358:-0.8461);
+    $setuphold(negedge VPHI, posedge A, 2.071:2.379:5.668, -1.234:-0.9834:-0.9834);
+    $setuphold(negedge VPHI, negedge A, 1.877:2.786:5.759, -2.24:-1.267:-0.7427);
+    $setuphold(negedge VPHI, posedge B, 2.075:2.464:5.715, -1.432:-1.104:-1.051);
+    $setuphold(negedge VPHI, negedge B, 1.896:2.793:5.774, -2.426:-1.358:-0.8461);
   endspecify
 endmodule
 `default_nettype wire

@@ -325,7 +325,8 @@ Liberty of this change at the 200 MHz point, a VPHI and A slew of 1.48 ns,
 with A at 0.65 / 1.11 V. It comes from ``make lib`` on the netlist of
 ``signoff extract``, and ``signoff run signoff/zirad.toml`` re-simulates the
 delays, slews, constraints, capacitances and leakage (arcs). On this change
-every arcs item of the inverter passes.
+every arcs item of the inverter passes but four setups, which sign-off tries
+with 1 fF on Y only (see below).
 
 .. list-table::
    :header-rows: 1
@@ -347,10 +348,10 @@ every arcs item of the inverter passes.
      - 1.09 / 0.38
      - 3.15 / 0.74
      - 0.72 / 0.44
-   * - setup of A rise / fall to VPHI falling (ns)
-     - 1.06 / 1.58
-     - 1.42 / 2.91
-     - 1.07 / 1.14
+   * - setup of A rise / fall to VPHI falling, 14 fF (ns)
+     - 1.82 / 3.35
+     - 2.52 / 5.46
+     - 1.80 / 2.27
    * - hold of A rise / fall to VPHI falling (ns)
      - -0.77 / -1.19
      - -0.99 / -1.84
@@ -359,6 +360,17 @@ every arcs item of the inverter passes.
      - 3.13 / 3.62 / 3.67
      - 2.89 / 3.76 / 3.57
      - 3.22 / 3.48 / 3.62
+
+Y is the cell's storage node, so A must pull the load to its new level
+before VPHI closes the cell, and the setup grows with the load. Liberty's
+setup tables have no load axis, so they hold the setup with 14 fF
+(max_capacitance) on Y, and a lightly loaded cell can take A later. With 1 fF
+the setup of A falling at tt 27 C is 1.58 ns, against the 3.35 ns above. The
+hold is the worse of 1 fF and 14 fF, which is 1 fF at this point. The
+liberty_timing bench holds these setups to fresh searches at both loads.
+Sign-off's arcs check tries each setup with 1 fF and expects the cell to fail
+30 percent short of it, so it calls a setup at max_capacitance too much,
+which stays listed in signoff/pending.
 
 The delays are those of A held at the stated swing through the whole edge,
 which is slower than behind a real driver, whose output follows the clock to

@@ -264,10 +264,11 @@ Timing
 
 Figures from the committed Liberty of this change at a VPHI and input slew of
 1.48 ns (the 200 MHz point), with A and B at 0.65 / 1.11 V, from ``make
-lib``. When the input arcs went to one instance a deck (CI time budget), the
-B to Y rise at ss -40 C moved from 3.11 to 3.12 ns and the hold of A rise
-from -1.08 to -1.07 ns, and no other figure here moved. Every arcs item of the NAND passes in ``signoff run signoff/zirad.toml``
-on this change.
+lib``. Every arcs item of the NAND passes in ``signoff run
+signoff/zirad.toml`` on this change but six setups at tt 27 C and ss -40 C,
+which sign-off tries with 1 fF on Y only. The setups are taken with 9 fF
+(max_capacitance) on Y, as for the inverter, and with 1 fF the setup of A
+falling at tt 27 C is 1.65 ns against the 3.02 ns below.
 
 .. list-table::
    :header-rows: 1
@@ -293,14 +294,14 @@ on this change.
      - 1.06 / 0.51
      - 3.12 / 0.98
      - 0.68 / 0.57
-   * - setup of A rise / fall to VPHI falling (ns)
-     - 1.17 / 1.65
-     - 1.59 / 3.27
-     - 1.23 / 1.17
-   * - setup of B rise / fall to VPHI falling (ns)
-     - 1.24 / 1.69
-     - 1.71 / 3.43
-     - 1.24 / 1.23
+   * - setup of A rise / fall to VPHI falling, 9 fF (ns)
+     - 1.94 / 3.02
+     - 2.86 / 5.55
+     - 2.02 / 2.06
+   * - setup of B rise / fall to VPHI falling, 9 fF (ns)
+     - 1.99 / 3.05
+     - 3.00 / 5.56
+     - 2.02 / 2.10
    * - hold of A rise / fall to VPHI falling (ns)
      - -0.85 / -1.19
      - -1.07 / -1.89

@@ -322,7 +322,11 @@ Timing
 
 Figures from the committed Liberty of this change at a VPHI and input slew of
 1.48 ns, with A and B at 0.65 / 1.11 V, from ``make lib``. Every arcs item of
-the XOR passes in ``signoff run signoff/zirad.toml`` on this change.
+the XOR passes in ``signoff run signoff/zirad.toml`` on this change but the
+eight setups at tt 27 C and ss -40 C, which sign-off tries with 1 fF on Y
+only. The setups are taken with 7.5 fF (max_capacitance) on Y, as for the
+inverter, and with 1 fF the setup of A falling at tt 27 C is 1.76 ns against
+the 2.79 ns below.
 
 .. list-table::
    :header-rows: 1
@@ -348,10 +352,10 @@ the XOR passes in ``signoff run signoff/zirad.toml`` on this change.
      - 1.00 / 0.97
      - 3.09 / 2.32
      - 0.59 / 0.74
-   * - setup of A rise / fall to VPHI falling (ns)
-     - 1.35 / 1.76
-     - 3.19 / 3.80
-     - 1.44 / 1.41
+   * - setup of A rise / fall to VPHI falling, 7.5 fF (ns)
+     - 2.38 / 2.79
+     - 5.67 / 5.76
+     - 2.07 / 1.88
    * - hold of A rise / fall to VPHI falling (ns)
      - -0.98 / -1.27
      - -1.23 / -2.24
