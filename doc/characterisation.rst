@@ -55,9 +55,9 @@ Setup and hold
 
 An MQSERL cell captures A as VPHI falls, and a late A leaves the output held part of the way. For setup, A moves to its new level a time s before VPHI falls through 0.9 V. For hold, A moves from the level it held a time h after VPHI falls. The reference run moves A long before VPHI starts to fall (setup) or long after it has fallen (hold), and the cell works when the held output at the end of the run has moved no more than 10 percent of vdd from the reference towards the other value. A level nearer its own rail than the reference counts as working. In zi_mq_xor2_1 a late move shares charge with the stage and leaves the reference itself 0.2 V off the rail, while an earlier move lets the open cell pull Y back to 0.02 V (hold of A falling with B high, ss -40 C). A two-sided test took that better level for a failure, which made the hold 0.27 ns too pessimistic for sign-off. The hold reference is a late move and not an A that never moves, because a move after closing still shares charge between the held output and the stack. Against an A that never moved, the held level differed by more than 1 percent of vdd at every h we tried.
 
-The held output is the cell's storage node, so the constraints depend on the load on Y. A late A must still pull the load to its new level before P1 and N1 close, so setup grows with the load, and a heavier load lets A move earlier after the close, so hold falls with it. Liberty's constraint tables have no load axis, and a timer applies them at every load up to max_capacitance. Each constraint is therefore searched with 1 fF and with max_capacitance on Y, and the table takes the worse of the two. With max_capacitance the setup of zi_mq_inv_1 at 1.48 ns on both axes is about twice that with 1 fF (A falling at tt_027C_1v80: 3.35 against 1.58 ns), so every setup entry is taken with max_capacitance. The hold is taken with 1 fF, except that with a rising input at 73.8 ns and a fast VPHI, max_capacitance is worse at tt_027C_1v80 and tt_125C_1v80 (zi_mq_inv_1 at tt_125C_1v80, VPHI at 0.74 ns: 9.61 against 7.48 ns). The setups are therefore pessimistic for a lightly loaded cell. The liberty_timing bench searches the setup of every input again at 1.48 ns on both axes with both loads, and holds the tables to the worse within 5 percent or 2 ps (rows ``liberty_timing*_setup_*``).
+The held output is the cell's storage node, so the constraints depend on the load on Y. A late A must still pull the load to its new level before P1 and N1 close, so setup grows with the load, and a heavier load lets A move earlier after the close, so hold falls with it. Liberty's constraint tables have no load axis, and a timer applies them at every load up to max_capacitance. Each constraint is therefore searched with 1 fF and with max_capacitance on Y, and the table takes the worse of the two. With max_capacitance the setup of zi_mq_inv_1 at 1.48 ns on both axes is about twice that with 1 fF (A falling at tt_027C_1v80: 3.35 against 1.58 ns in the liberty_timing bench on this change), and ``make char-walk`` on this change took every setup entry with max_capacitance. The hold is taken with 1 fF, except that with a rising input at 73.8 ns and a fast VPHI, max_capacitance is worse at tt_027C_1v80 and tt_125C_1v80 (zi_mq_inv_1 at tt_125C_1v80, VPHI at 0.74 ns: 9.61 against 7.48 ns in the same walk). The setups are therefore pessimistic for a lightly loaded cell. The liberty_timing bench searches the setup of every input again at 1.48 ns on both axes with both loads, and holds the tables to the worse within 5 percent or 2 ps (rows ``liberty_timing*_setup_*``).
 
-Sign-off's arcs check simulates each setup at one grid point with 1 fF on Y, and calls a setup too much when the cell still works 30 percent short of it. A setup at max_capacitance is that much longer than the one at 1 fF at most of the points it picks, so 18 setup items of the three cells fail there. They stay in signoff/pending, and the bench rows stand in for them. A Liberty constraint table can take the load as a third index with ``related_output_pin``. OpenSTA reads such a table without a warning, but whether OpenSTA and sign-off apply its load has not been tried.
+Sign-off's arcs check simulates each setup at one grid point with 1 fF on Y, and calls a setup too much when the cell still works 30 percent short of it. A setup at max_capacitance is that much longer than the one at 1 fF at most of the points it picks, so 18 setup items of the three cells fail there (``signoff run signoff/zirad.toml --only arcs`` on this change). They stay in signoff/pending, and the bench rows stand in for them. A Liberty constraint table can take the load as a third index with ``related_output_pin``. OpenSTA reads such a table without a warning, but whether OpenSTA and sign-off apply its load has not been tried.
 
 Each search starts from a bracket whose failing end is checked first. It narrows the bracket around a guess from the entries already found, and then takes false-position steps with the Illinois rule until the bracket is 2 ps wide. The guess for an entry with found entries beside and above it is the entry beside plus the change between the two above, which in a traced setup search of zi_mq_inv_1 at tt_027C_1v80 landed within 25 ps of the result, so its first two probes lie 30 ps and 3 percent either side of it. Otherwise the guess is the entry beside or above, with probes 0.1 ns and 25 percent either side. The search stops after 40 steps, and a bracket that fails to hold or to close is a failed measure. A search takes about 12 runs. Each run starts the first edge 5 ns after time zero at the earliest, because the circuit starts from its operating point and an idle lead adds only time steps.
 

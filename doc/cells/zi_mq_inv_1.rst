@@ -365,7 +365,8 @@ Y is the cell's storage node, so A must pull the load to its new level
 before VPHI closes the cell, and the setup grows with the load. Liberty's
 setup tables have no load axis, so they hold the setup with 14 fF
 (max_capacitance) on Y, and a lightly loaded cell can take A later. With 1 fF
-the setup of A falling at tt 27 C is 1.58 ns, against the 3.35 ns above. The
+the setup of A falling at tt 27 C is 1.58 ns, against the 3.35 ns above
+(liberty_timing bench on this change). The
 hold is the worse of 1 fF and 14 fF, which is 1 fF at this point. The
 liberty_timing bench holds these setups to fresh searches at both loads.
 Sign-off's arcs check tries each setup with 1 fF and expects the cell to fail

@@ -268,7 +268,8 @@ lib``. Every arcs item of the NAND passes in ``signoff run
 signoff/zirad.toml`` on this change but six setups at tt 27 C and ss -40 C,
 which sign-off tries with 1 fF on Y only. The setups are taken with 9 fF
 (max_capacitance) on Y, as for the inverter, and with 1 fF the setup of A
-falling at tt 27 C is 1.65 ns against the 3.02 ns below.
+falling at tt 27 C is 1.65 ns against the 3.02 ns below (liberty_timing
+bench on this change).
 
 .. list-table::
    :header-rows: 1

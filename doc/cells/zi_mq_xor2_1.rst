@@ -326,7 +326,7 @@ the XOR passes in ``signoff run signoff/zirad.toml`` on this change but the
 eight setups at tt 27 C and ss -40 C, which sign-off tries with 1 fF on Y
 only. The setups are taken with 7.5 fF (max_capacitance) on Y, as for the
 inverter, and with 1 fF the setup of A falling at tt 27 C is 1.76 ns against
-the 2.79 ns below.
+the 2.79 ns below (liberty_timing bench on this change).
 
 .. list-table::
    :header-rows: 1
