@@ -4,9 +4,10 @@ package require tcltest 2.5
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach part {edges decks mqserl} {
+foreach part {queue measure config edges decks mqserl liberty specify} {
     source [file join $root char $part.tcl]
 }
+source [file join $root char characterise.tcl]
 
 proc margin_line {held} {
     lindex [regexp -inline -line {^let marginv = .*$} [mqserl::probe 10e-9 1e-12 9e-9 $held]] 0
@@ -43,5 +44,38 @@ test char_constraint-2.2 {a NAND setup reference takes the new output} -body {
     regexp -line {^let marginv = .*$} [dict get $deck text] line
     set line
 } -result {let marginv = $yref - yend - 0.18}
+
+test char_constraint-3.1 {the deck loads Y with the load it is given} -body {
+    set deck [mqserl::constraint_deck $cell setup A {B 1} 0 {0.74e-9} {0.74e-9} 9e-15]
+    regexp -line {^cc .*$} [dict get $deck text] line
+    set line
+} -result {cc y_c 0 9e-15}
+
+test char_constraint-3.2 {every constraint is searched at 1 fF and at max_capacitance} -body {
+    set inverter [dict create name zi_mq_inv_1 inputs A output Y function !A max_capacitance 14e-15 \
+        levels {A {0.65 1.11} Y {0.65 1.11}} corner [deck::corner tt_027C_1v80] \
+        netlist [file join $root cells zi_mq_inv_1 zi_mq_inv_1.cdl] ports {A Y VPHI VPHIB VPWR VGND} \
+        waveform {{0 0} {0.5 0.5} {1 1}}]
+    set loads {}
+    dict for {job deck} [characterise::decks $inverter] {
+        if {[regexp {^(setup|hold)_} $job]} {
+            regexp -line {^cc y_c 0 (\S+)$} [dict get $deck text] -> load
+            lappend loads $job $load
+        }
+    }
+    set loads
+} -result {setup_A_rise_light 1e-15 setup_A_rise_heavy 1.4e-14 setup_A_fall_light 1e-15 setup_A_fall_heavy 1.4e-14 hold_A_rise_light 1e-15 hold_A_rise_heavy 1.4e-14 hold_A_fall_light 1e-15 hold_A_fall_heavy 1.4e-14}
+
+# the walk keeps the load that sets each entry
+proc load_setters {light heavy} {
+    set decks [dict create setup_A_fall_light [dict create tags {}] setup_A_fall_heavy [dict create tags {}]]
+    set results [dict create setup_A_fall_light [dict create p0 [dict create setup $light]] \
+        setup_A_fall_heavy [dict create p0 [dict create setup $heavy]]]
+    characterise::setters [dict create inputs A] $decks $results
+}
+
+test char_constraint-3.3 {the worse load sets the entry, in either order} -body {
+    list [load_setters 1.58e-9 3.35e-9] [load_setters 3.35e-9 1.58e-9]
+} -result {{setup_A_fall_heavy p0} {setup_A_fall_light p0}}
 
 cleanupTests
