@@ -10,9 +10,8 @@ namespace eval liberty_timing {
     variable slews {1.48e-9 14.8e-9}
     # the rerun closes the cell and moves its inputs this much earlier
     variable earlier 2.5e-9
-    # Within 5 percent or 2 ps: a difference is taken over the larger of the
-    # reference and 40 ps, and held to the share.
-    variable share 0.05
+    # A difference is taken over the larger of the reference and 40 ps, so
+    # that the rows' 5 percent is 2 ps for a reference under 40 ps.
     variable floor 40e-12
 }
 
@@ -97,8 +96,8 @@ proc liberty_timing::table_slews {file name output slews loads} {
 }
 
 # Difference of a table entry from its reference as a share of the larger
-# of the reference and the floor, so that the share holds it to 5 percent
-# or 2 ps. sense over counts only a table below the reference.
+# of the reference and the floor. With sense over only a table below the
+# reference counts, and a table above it gives a negative share.
 proc liberty_timing::miss {table reference sense} {
     variable floor
     set difference [expr {$sense eq "over" ? $reference - $table : abs($table - $reference)}]
@@ -143,8 +142,8 @@ proc liberty_timing::worst_setups {jobs results} {
     return $worst
 }
 
-# Figures of the setups: the table must cover the setup at each load, and
-# lie within the share of the worse of the two
+# Shares of the setups: the table must cover the setup at each load, and
+# lie near the worse of the two
 proc liberty_timing::setup_figures {table worst loads} {
     lassign $loads light heavy
     set figures [dict create light {} heavy {} fit {}]
