@@ -16,7 +16,7 @@ CI must end within 60 minutes on a machine with 2 cores. We budget time as the n
    * - Build
      - cells, extraction and routed block (8 min), characterisation (15 min)
      - 23 min
-     - 697 s, of which 684 s characterisation
+     - 741 s, of which 727 s characterisation
    * - Tests
      - tclsh tests/all.tcl
      - 2 min
@@ -24,9 +24,9 @@ CI must end within 60 minutes on a machine with 2 cores. We budget time as the n
    * - Sign-off
      - signoff run (25 min), our own benches (5 min)
      - 30 min
-     - 650 s, of which 620 s for the spec check and its bench rows
+     - 873 s, of which 836 s for the spec check and its bench rows
 
-The stages add up to 55 minutes, which leaves 5 minutes for setting up the machine. The measured column is CI on zi_mq_inv_1, zi_mq_nand2_1, zi_mq_xor2_1 and zi_tap_1, taken with ``.ci/run`` on a fresh clone of f03ff8d pinned to 2 cores (``taskset -c 0,1``), 22 min 31 s in all, against 33 min 4 s before the characterisation was cut. Characterisation now fits its 15 minutes, but the bench rows take about 10 minutes against 5, and the carry gate will not fit the characterisation budget (see below).
+The stages add up to 55 minutes, which leaves 5 minutes for setting up the machine. The measured column is CI on zi_mq_inv_1, zi_mq_nand2_1, zi_mq_xor2_1 and zi_tap_1, taken with ``.ci/run`` on a fresh clone of af24341 pinned to 2 cores (``taskset -c 0,1``), 27 min in all. A second CI run used the other six cores during the first 9 minutes of its build stage. That run ended on the three ``liberty_timing*_setup_light`` rows, whose negative shares sign-off took for a sign error until the next commit listed them as printed, so its sign-off stage ran every check. Characterisation fits its 15 minutes, but the bench rows take 14 minutes against 5, and the carry gate will not fit the characterisation budget (see below).
 
 Benches
 -------
@@ -69,6 +69,8 @@ Each bench runs once for each corner and spreads its ngspice runs over the cores
      - 3.0
 
 That is about 100 s for the benches of zi_mq_inv_1 at the three CI corners. The chain bench stays one per library.
+
+The liberty_timing bench of each cell runs two to eight setup searches at each of its two loads and one run of the VPHI arcs at four points. Each run alone on 2 cores (``taskset -c 0,1 tclsh benches/liberty_timing.tcl -cell CELL -corner CORNER -workers 2``) on the extracted cells of af24341 took 2.6 to 2.9 s a corner for zi_mq_inv_1, 6.3 to 7.2 s for zi_mq_nand2_1 and 30 to 31 s for zi_mq_xor2_1, 120 s for the three cells at the three CI corners. The spec check in CI grew from 620 s to 836 s with them, more than their 120 s alone.
 
 The benches of the two-input cells were timed the same way on their schematic stand-ins, two workers on two cores (``taskset -c 4,5 tclsh benches/NAME.tcl -cell CELL -corner CORNER -workers 2``), while the machine's other cores were busy. The extracted netlists will add their wiring capacitance, so expect these figures to grow a little.
 
@@ -328,6 +330,8 @@ What we cut, each held to the old Liberty by ``make char-compare``:
 - The slowest-state tables of ``make char-walk`` leave out the input arc points and constraint searches that set no entry: 57 percent of the XOR's input arc points, 15 percent of the NAND's and 14 percent of the inverter's, and half of the XOR's constraint searches.
 - Constraint runs start 5 ns before their first edge instead of 10 ns, with about the same step limit, and each search starts from a guess from three found entries.
 - The decks load five model files instead of thirteen, about 0.2 s less for each of the 181 decks.
+
+Every constraint is searched with 1 fF and with max_capacitance on Y (Characterisation, Setup and hold). ``make char-walk`` runs both, 19,404 runs and 3,246 s of ngspice at the three CI corners, 408 s on 8 workers for af24341. ``make lib`` runs only the load that sets each entry, 7,662 runs against 7,925 before, so CI runs no more searches than it did.
 
 What is left is the XOR's VPHI arc and energy decks, about a third of the total, because their eight and four instances share one transient, and alone they moved their slow points past the comparison's bounds (doc/characterisation.rst). The constraint searches are another third, at 11 to 12 runs an entry.
 
