@@ -36,7 +36,7 @@ proc liberty_energy::states {inputs} {
 # Internal power of a cell at one slew and load, in pJ: rise and fall of the
 # output on VPHI, and VPHI in each input state as "when STATE"
 proc liberty_energy::table_energies {file cell inputs output slew load} {
-    lassign [sine::liberty_cell liberty_energy $file $cell] body found
+    lassign [specify::cell $file $cell] body found
     set states [states $inputs]
 
     set energies [dict create]

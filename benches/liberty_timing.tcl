@@ -26,34 +26,19 @@ proc liberty_timing::cell {context} {
 }
 
 # Setup of each input against VPHI falling at one slew on both axes, in
-# seconds, as {pin edge} -> value
+# seconds, as {pin edge} -> value. The delays that specify::figures also
+# reads are taken at 1 fF, the first load of every table.
 proc liberty_timing::table_setups {file name inputs slew} {
-    lassign [sine::liberty_cell liberty_timing $file $name] library body
+    set ns [deck::number [expr {$slew * 1e9}]]
+    set figures [specify::figures $file $name $ns 0.001 $ns]
     set setups [dict create]
-    foreach pin [specify::groups $body pin] {
-        set pin_name [lindex $pin 2 0]
-        foreach timing [specify::groups [lindex $pin 3] timing] {
-            set items [lindex $timing 3]
-            if {[specify::attribute $items timing_type] ne "setup_falling"
-                    || [specify::attribute $items related_pin] ne "VPHI"} {
-                continue
-            }
-            foreach {group edge} {rise_constraint rise fall_constraint fall} {
-                set table [lindex [specify::groups $items $group] 0]
-                if {$table eq ""} {
-                    error "liberty_timing: no $group in the setup of $pin_name in $file"
-                }
-                set ns [deck::number [expr {$slew * 1e9}]]
-                dict set setups [list $pin_name $edge] \
-                    [expr {[specify::entry $library $table $ns $ns] * 1e-9}]
-            }
-        }
-    }
     foreach pin $inputs {
         foreach edge {rise fall} {
-            if {![dict exists $setups [list $pin $edge]]} {
+            set key [list setup VPHI $pin $edge]
+            if {![dict exists $figures $key]} {
                 error "liberty_timing: no setup of $pin $edge for $name in $file"
             }
+            dict set setups [list $pin $edge] [expr {[dict get $figures $key] * 1e-9}]
         }
     }
     return $setups
@@ -62,7 +47,7 @@ proc liberty_timing::table_setups {file name inputs slew} {
 # Output transitions of the VPHI arc at each slew and load, in seconds, as
 # {edge slew load} -> value
 proc liberty_timing::table_slews {file name output slews loads} {
-    lassign [sine::liberty_cell liberty_timing $file $name] library body
+    lassign [specify::cell $file $name] library body
     set found {}
     foreach pin [specify::groups $body pin] {
         if {[lindex $pin 2 0] ne $output} {

@@ -456,27 +456,6 @@ proc sine::distinct_loads {loads} {
     return $distinct
 }
 
-# The library group's body and one cell group's body of a Liberty file
-proc sine::liberty_cell {bench file cell} {
-    if {![file isfile $file]} {
-        error "$bench: no Liberty $file"
-    }
-    set chan [open $file r]
-    set items [specify::parse [read $chan]]
-    close $chan
-    set library [lindex [specify::groups $items library] 0]
-    if {$library eq ""} {
-        error "$bench: no library group in $file"
-    }
-    set body [lindex $library 3]
-    foreach group [specify::groups $body cell] {
-        if {[lindex $group 2 0] eq $cell} {
-            return [list $body [lindex $group 3]]
-        }
-    }
-    error "$bench: no $cell in $file"
-}
-
 # One figure as signoff reads it
 proc sine::figure {name value} {
     puts [format "%s = %.6g" $name $value]

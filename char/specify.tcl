@@ -208,9 +208,11 @@ proc specify::entry {library table first {second ""}} {
     return [lindex $line $column]
 }
 
-# Delays and limits of one cell at the nominal point of one Liberty file, as
-# a dict {kind from to edge} -> value in ns
-proc specify::figures {file cell slew load constraint_slew} {
+# Items of the library group and of one cell group of a Liberty file
+proc specify::cell {file cell} {
+    if {![file isfile $file]} {
+        error "specify: no Liberty $file"
+    }
     set chan [open $file r]
     set items [parse [read $chan]]
     close $chan
@@ -219,18 +221,21 @@ proc specify::figures {file cell slew load constraint_slew} {
         error "specify: no library group in $file"
     }
     set body [lindex $library 3]
-    set found ""
     foreach group [groups $body cell] {
         if {[lindex $group 2 0] eq $cell} {
-            set found $group
+            return [list $body [lindex $group 3]]
         }
     }
-    if {$found eq ""} {
-        error "specify: no cell $cell in $file"
-    }
+    error "specify: no cell $cell in $file"
+}
+
+# Delays and limits of one cell at the nominal point of one Liberty file, as
+# a dict {kind from to edge} -> value in ns
+proc specify::figures {file cell slew load constraint_slew} {
+    lassign [cell $file $cell] body found
 
     set figures [dict create]
-    foreach pin [groups [lindex $found 3] pin] {
+    foreach pin [groups $found pin] {
         set name [lindex $pin 2 0]
         foreach timing [groups [lindex $pin 3] timing] {
             set items [lindex $timing 3]
@@ -239,7 +244,7 @@ proc specify::figures {file cell slew load constraint_slew} {
             switch $type {
                 rising_edge - combinational {
                     foreach {group edge} {cell_rise rise cell_fall fall} {
-                        set table [lindex [groups $items $group] 0]
+                        set table [table $items $group $type $name $cell]
                         dict set figures [list path $related $name $edge] \
                             [entry $body $table $slew $load]
                     }
@@ -247,7 +252,7 @@ proc specify::figures {file cell slew load constraint_slew} {
                 setup_falling - hold_falling {
                     set kind [lindex [split $type _] 0]
                     foreach {group edge} {rise_constraint rise fall_constraint fall} {
-                        set table [lindex [groups $items $group] 0]
+                        set table [table $items $group $type $name $cell]
                         dict set figures [list $kind $related $name $edge] \
                             [entry $body $table $constraint_slew $constraint_slew]
                     }
@@ -259,6 +264,14 @@ proc specify::figures {file cell slew load constraint_slew} {
         }
     }
     return $figures
+}
+
+proc specify::table {items group type pin cell} {
+    set table [lindex [groups $items $group] 0]
+    if {$table eq ""} {
+        error "specify: no $group in the $type timing of $pin of $cell"
+    }
+    return $table
 }
 
 proc specify::triple {values typical} {

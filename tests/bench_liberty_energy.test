@@ -53,11 +53,11 @@ test bench_liberty_energy-1.2 {the output arcs follow the load} -body {
 
 test bench_liberty_energy-1.3 {a missing Liberty fails} -body {
     energies no_such_corner 1.48 0.0065
-} -returnCodes error -match glob -result {liberty_energy: no Liberty *no_such_corner.lib}
+} -returnCodes error -match glob -result {specify: no Liberty *no_such_corner.lib}
 
 test bench_liberty_energy-1.4 {a Liberty without the inverter fails} -body {
     energies no_cell 1.48 0.0065
-} -returnCodes error -match glob -result {liberty_energy: no zi_mq_inv_1 in *no_cell.lib}
+} -returnCodes error -match glob -result {specify: no cell zi_mq_inv_1 in *no_cell.lib}
 
 test bench_liberty_energy-1.5 {VPHI without its group for A low fails} -body {
     energies no_vphi_state 1.48 0.0065
@@ -171,7 +171,7 @@ test bench_liberty_energy-7.6 {Y without fall_power fails} -body {
 
 test bench_liberty_energy-7.7 {the NAND is not read as the inverter} -body {
     liberty_energy::table_energies [file join $nand_cases nand2.lib] zi_mq_inv_1 A Y 1.48 0.009
-} -returnCodes error -match glob -result {liberty_energy: no zi_mq_inv_1 in *nand2.lib}
+} -returnCodes error -match glob -result {specify: no cell zi_mq_inv_1 in *nand2.lib}
 
 # Worst of the pairs. Pairs 0 and 1 both fall to A&B, with fall arcs of 0.3
 # and 0.5 pJ given in both orders.

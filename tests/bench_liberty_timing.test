@@ -33,11 +33,11 @@ test bench_liberty_timing-1.2 {the VPHI arc gives each transition at both slews 
 
 test bench_liberty_timing-1.3 {a missing Liberty fails} -body {
     setups no_such_corner
-} -returnCodes error -match glob -result {liberty_timing: no Liberty *no_such_corner.lib}
+} -returnCodes error -match glob -result {specify: no Liberty *no_such_corner.lib}
 
 test bench_liberty_timing-1.4 {a Liberty without the cell fails} -body {
     setups other_cell
-} -returnCodes error -match glob -result {liberty_timing: no zi_mq_inv_1 in *other_cell.lib}
+} -returnCodes error -match glob -result {specify: no cell zi_mq_inv_1 in *other_cell.lib}
 
 test bench_liberty_timing-1.5 {an input without setup fails} -body {
     setups no_setup
@@ -45,7 +45,7 @@ test bench_liberty_timing-1.5 {an input without setup fails} -body {
 
 test bench_liberty_timing-1.6 {a setup without its fall table fails} -body {
     setups no_fall_constraint
-} -returnCodes error -match glob -result {liberty_timing: no fall_constraint in the setup of A in *}
+} -returnCodes error -match glob -result {specify: no fall_constraint in the setup_falling timing of A of zi_mq_inv_1}
 
 test bench_liberty_timing-1.7 {an output without a VPHI arc fails} -body {
     slews no_vphi_arc

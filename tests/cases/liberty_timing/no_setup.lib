@@ -18,16 +18,6 @@ library (case) {
             direction : "input";
             timing () {
                 related_pin : "VPHI";
-                timing_type : "recovery_falling";
-                rise_constraint ("constraint_1x1") {
-                    values("1.05708");
-                }
-                fall_constraint ("constraint_1x1") {
-                    values("1.58263");
-                }
-            }
-            timing () {
-                related_pin : "VPHI";
                 timing_type : "hold_falling";
                 rise_constraint ("constraint_1x1") {
                     values("-0.771442");
@@ -42,6 +32,12 @@ library (case) {
             timing () {
                 related_pin : "A";
                 timing_type : "combinational";
+                cell_rise ("delay_2x2") {
+                    values("1, 1", "1, 1");
+                }
+                cell_fall ("delay_2x2") {
+                    values("1, 1", "1, 1");
+                }
                 rise_transition ("delay_2x2") {
                     values("9, 9", "9, 9");
                 }
@@ -52,6 +48,12 @@ library (case) {
             timing () {
                 related_pin : "VPHI";
                 timing_type : "rising_edge";
+                cell_rise ("delay_2x2") {
+                    values("1.4682, 2.0048", "8.4596, 9.0221");
+                }
+                cell_fall ("delay_2x2") {
+                    values("0.8741, 1.2852", "5.9382, 6.6901");
+                }
                 rise_transition ("delay_2x2") {
                     values("0.5856, 2.2247", "11.3183, 4.0965");
                 }
