@@ -265,45 +265,61 @@ proc sine::string_vectors {strings} {
 
 # A walk over the input vectors from start and back to it that takes every
 # change of vector that moves the output exactly once. Each such change has
-# its reverse, so the walk exists (Hierholzer's algorithm).
+# its reverse, so the walk exists.
 proc sine::walk {inputs function start} {
     set vectors [deck::vectors $inputs]
+    set next [dict create]
     set count 0
     foreach old $vectors {
         set name [deck::vector_name $old]
         set vector($name) $old
-        set next($name) {}
+        dict set next $name {}
         foreach new $vectors {
             if {[deck::evaluate $function $old] != [deck::evaluate $function $new]} {
-                lappend next($name) [deck::vector_name $new]
+                dict lappend next $name [deck::vector_name $new]
                 incr count
             }
         }
     }
     set first [deck::vector_name $start]
-    if {![info exists next($first)]} {
+    if {![dict exists $next $first]} {
         error "sine: start vector $first is not a vector of $inputs"
     }
     if {$count == 0} {
         error "sine: the output of $function never changes"
     }
+    set path [circuit $first $next]
+    if {[llength $path] == 0} {
+        error "sine: no walk from $first takes every output change of $function"
+    }
+    return [lmap name $path {set vector($name)}]
+}
 
+# Closed walk from first that takes every edge of a graph once, where
+# successors maps each node to the nodes that it leads to (Hierholzer's
+# algorithm), or an empty list when no such walk exists
+proc sine::circuit {first successors} {
+    set count 0
+    dict for {node nodes} $successors {
+        incr count [llength $nodes]
+    }
     set stack [list $first]
     set path {}
     while {[llength $stack] > 0} {
         set top [lindex $stack end]
-        if {[llength $next($top)] > 0} {
-            set next($top) [lassign $next($top) successor]
+        set nodes [dict get $successors $top]
+        if {[llength $nodes] > 0} {
+            dict set successors $top [lassign $nodes successor]
             lappend stack $successor
         } else {
             set stack [lrange $stack 0 end-1]
             set path [linsert $path 0 $top]
         }
     }
-    if {[llength $path] != $count + 1} {
-        error "sine: no walk from $first takes every output change of $function"
+    if {[llength $path] != $count + 1 || [lindex $path end] ne $first} {
+        return {}
     }
-    return [lmap name $path {set vector($name)}]
+    return $path
 }
 
 # Complement of every pin of a vector, the data behind inverting drivers

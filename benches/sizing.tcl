@@ -11,7 +11,6 @@ namespace eval sizing {
     variable periods_per_bit 2
     variable steps_per_period 500
     variable corner_file {signoff zirad_corners.limits.toml}
-    variable swing_load 5e-15
     # contacted diffusion beyond a gate, as the generators draw it
     variable diffusion_length 0.265
     variable pfet_widths {0.42 0.55 0.65 0.84}
@@ -498,8 +497,7 @@ proc sizing::swing_context {cell spec netlist driver_netlist corner} {
 # Swing jobs of one variant, each corner at every frequency of the swing
 # bench, and the run list that swing::envelope takes
 proc sizing::swing_jobs {cell spec netlist driver_netlist corners tag dir} {
-    variable swing_load
-    set loads [sine::distinct_loads [list $swing_load [dict get $spec max_capacitance]]]
+    set loads [swing_loads [dict get $spec max_capacitance]]
     set vectors [swing::vectors [dict get $spec inputs] [dict get $spec function]]
     set held [swing::held_periods $vectors [dict get $spec function]]
     set names [swing::names $held [llength $loads]]
@@ -516,6 +514,17 @@ proc sizing::swing_jobs {cell spec netlist driver_netlist corners tag dir} {
         }
     }
     return [list $jobs $runs $loads $held]
+}
+
+# The swing bench's loads up to max_capacitance, the receiver included
+proc sizing::swing_loads {max_capacitance} {
+    set loads {}
+    foreach load [swing::loads $max_capacitance] {
+        if {$load eq "receiver" || $load <= $max_capacitance} {
+            lappend loads $load
+        }
+    }
+    return $loads
 }
 
 # Least swing margin from the swing bench's envelope, as {margin where}

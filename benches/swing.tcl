@@ -5,32 +5,64 @@ source [file join [file dirname [info script]] sine.tcl]
 
 namespace eval swing {
     variable frequencies {4e6 10e6 40e6 100e6 200e6 400e6}
-    variable fixed_loads {5e-15 20e-15}
+    variable fixed_loads {1e-15 5e-15 20e-15}
+    # One more load is a single zi_mq_inv_1 on Y, on the same clocks, with
+    # this on its own output. The receiver's gate couples the clocks into Y.
+    variable receiver_load 5e-15
     # Each vector holds for two periods, as in the paper's inverter chain. Y
     # follows the pins through the drivers, and its held level is read in the
     # H that follows the second E of each vector.
     variable vector_periods 2
-    # the walk over every output change repeats until Y holds each value at
-    # least this often
+    # the walk repeats until Y holds each value at least this often
     variable least_held 2
 }
 
+# Capacitive loads in rising order, then the receiver
 proc swing::loads {max_capacitance} {
     variable fixed_loads
-    return [sine::distinct_loads [concat $fixed_loads [list $max_capacitance]]]
+    return [concat [sine::distinct_loads [concat $fixed_loads [list $max_capacitance]]] receiver]
 }
 
-# Vectors at the cell's pins. The walk starts with every pin high, so that
-# the drivers' data starts low.
+proc swing::load_name {load} {
+    if {$load eq "receiver"} {
+        return "one $::sine::driver"
+    }
+    return "[deck::number [expr {$load * 1e15}]] fF"
+}
+
+# Vectors at the cell's pins. The walk takes every change of vector, those
+# that leave Y alone too, and is unrolled by one more change, so that every
+# held vector is read up to the data edges of every other one. It starts
+# with every pin high, so that the drivers' data starts low.
 proc swing::vectors {inputs function} {
     variable least_held
     set start [dict create]
     foreach pin $inputs {
         dict set start $pin 1
     }
-    set walk [sine::walk $inputs $function $start]
-    set vectors $walk
+    set names {}
+    foreach vector [deck::vectors $inputs] {
+        set name [deck::vector_name $vector]
+        lappend names $name
+        set vector_of($name) $vector
+    }
+    set changes [dict create]
+    foreach name $names {
+        dict set changes $name [lsearch -all -inline -exact -not $names $name]
+    }
+    set circuit [sine::circuit [deck::vector_name $start] $changes]
+    if {[llength $circuit] < 2} {
+        error "swing: no walk takes every change of $inputs"
+    }
+
+    # the circuit, repeated at least up to its second vector again
+    set cycle [lrange $circuit 0 end-1]
+    set length [expr {[llength $cycle] + 2}]
     while 1 {
+        set vectors {}
+        for {set index 0} {$index < $length} {incr index} {
+            lappend vectors $vector_of([lindex $cycle [expr {$index % [llength $cycle]}]])
+        }
         set counts {0 0}
         foreach pair [held_periods $vectors $function] {
             lset counts [lindex $pair 1] [expr {[lindex $counts [lindex $pair 1]] + 1}]
@@ -38,7 +70,7 @@ proc swing::vectors {inputs function} {
         if {min([lindex $counts 0], [lindex $counts 1]) >= $least_held} {
             return $vectors
         }
-        lappend vectors {*}[lrange $walk 1 end]
+        incr length
     }
 }
 
@@ -57,6 +89,7 @@ proc swing::held_periods {vectors function} {
 # One run: each load on its own DUT, each DUT behind its own drivers
 proc swing::deck {context frequency loads vectors} {
     variable vector_periods
+    variable receiver_load
     set period [expr {1.0 / $frequency}]
     set corner [dict get $context corner]
     set cell [dict get $context cell]
@@ -78,7 +111,14 @@ proc swing::deck {context frequency loads vectors} {
         append text [sine::input_drivers $context "" $index $pins $supplies]
         set nets [dict merge $supplies $pins [dict create [dict get $context output] y$index]]
         append text [deck::instance xdut$index $cell $ports $nets]\n
-        append text "cload$index y$index 0 [deck::number $load]\n"
+        if {$load eq "receiver"} {
+            set driver_ports [deck::ports [dict get $context driver_netlist] $::sine::driver]
+            set nets [dict merge $supplies [dict create A y$index Y r$index]]
+            append text [deck::instance xreceive$index $::sine::driver $driver_ports $nets]\n
+            append text "cload$index r$index 0 [deck::number $receiver_load]\n"
+        } else {
+            append text "cload$index y$index 0 [deck::number $load]\n"
+        }
         incr index
     }
     append text $::deck::options\n
@@ -123,7 +163,7 @@ proc swing::envelope {results runs loads held} {
         set values [dict get $results $name p0]
         set index 0
         foreach load $loads {
-            set where "$label, [deck::number [expr {$load * 1e15}]] fF"
+            set where "$label, [load_name $load]"
             foreach pair $held {
                 lassign $pair at value
                 if {$value} {

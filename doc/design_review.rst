@@ -144,3 +144,8 @@ Faults found in the built cells after the fourth review, with their repairs.
      - major
      - Constraints at both loads, worse kept. Slew threshold 90 mV past the start.
      - liberty_timing rows, tests/char_slew.test
+   * - L-2
+     - At 4 MHz and 125 C, 1 fF or one receiver on Y: highs down to 1.067 V, lows up to 0.736 V (NAND, both inputs falling next).
+     - major
+     - Open. An ideal 4 fF on every Y holds the swing there.
+     - swing rows, signoff/pending

@@ -12,16 +12,18 @@ and the XOR, because the inverter drives the inputs of the other two.
 Targets
 -------
 
-The stated swing is set before any sizing. It is the envelope of the swing
-bench on the drawn cells over all fifteen corners, 4 to 400 MHz, 5 fF to
-max_capacitance, rounded outward to 10 mV. On the drawn cells the greatest
-held low is 0.646 V (zi_mq_nand2_1, sf 125 C, 4 MHz,
-5 fF) and the least held high 1.120 V (zi_mq_xor2_1, fs 125 C, 4 MHz, 5 fF),
-so the study sizes against 0.65 / 1.11 V. At the present sizes, in ``make
-corners`` on this change, the envelope within max_capacitance is 0.646 V
-(the NAND, unchanged) and 1.119 V (the XOR, fs 125 C, 4 MHz, 5 fF), still
-inside the stated swing. The mismatch bench shows that this envelope does not
-cover mismatch; see the last section.
+The stated swing is set before any sizing. It was taken as the envelope of
+the swing bench on the drawn cells over all fifteen corners, 4 to 400 MHz,
+5 fF to max_capacitance, rounded outward to 10 mV, when the bench walked only
+the changes of vector that move Y. On the drawn cells the greatest held low
+was 0.646 V (zi_mq_nand2_1, sf 125 C, 4 MHz, 5 fF) and the least held high
+1.120 V (zi_mq_xor2_1, fs 125 C, 4 MHz, 5 fF), so the study sizes against
+0.65 / 1.11 V. The swing bench now also loads Y with 1 fF and with one
+zi_mq_inv_1 and walks every change of vector, and on the present sizes it
+holds lows up to 0.736 V (the NAND, sf 125 C, 1 fF) and highs down to 1.067 V
+(the XOR, fs 125 C, one receiver), outside the stated swing (datasheets,
+Swing). The mismatch bench shows that the envelope does not cover mismatch
+either; see the last section.
 
 Method
 ------
@@ -36,8 +38,9 @@ A variant passes only if, at every corner:
   drivers the inputs sit well below the stated low, so a weak pull-up never
   shows.
 - Behind zi_mq_inv_1 drivers, the held levels of the swing bench (the same
-  vectors and readings, 4, 10, 40, 100, 200 and 400 MHz) with 5 fF and with
-  the cell's max_capacitance stay beyond the stated swing. The inverter is
+  vectors and readings, 4, 10, 40, 100, 200 and 400 MHz) with 1 fF, 5 fF, the
+  cell's max_capacitance and one zi_mq_inv_1 on Y stay beyond the stated
+  swing. The inverter is
   driven by copies of itself, the other cells by the chosen inverter.
 - With the timing of signoff's logic check where it has no Liberty, as at
   the make-corners points (each input state held 6 ns, the output read 5.4 ns
@@ -91,8 +94,11 @@ Results
 -------
 
 The runs are the commands of ``make sizing`` (``tclsh benches/sizing.tcl
--cell NAME``, with ``-workers`` as given) on the study as committed, with the
-stated 0.65 / 1.11 V as targets and the drawn zi_mq_inv_1 as the driver.
+-cell NAME``, with ``-workers`` as given) on the study at e01bf2c, whose swing
+check loaded Y with 5 fF and max_capacitance only and walked only the changes
+of vector that move Y, with the stated 0.65 / 1.11 V as targets and the drawn
+zi_mq_inv_1 as the driver. The study has not been run with the present swing
+check.
 Energy is in fJ per data cycle. Margins are in volts, or in stages for the
 depth rule, and a negative one fails. The tables give the cheapest variants
 of each kind, the choice, and the sizes drawn before it. A dash is a check
@@ -298,11 +304,12 @@ time. The settling, full-sine and chain checks come from that trial.
 A swing that covers mismatch
 ----------------------------
 
-The mismatch bench (``make mismatch``) holds lows up to 0.704 V at sf 125 C
-and highs down to 1.111 V at fs 125 C on the cells as first drawn, so a swing
-that covers mismatch is about 0.71 / 1.11 V. At its present sizes the XOR
-holds highs down to 1.106 V (3 of 30 below 1.11 V) and lows up to 0.685 V.
-We ran the earlier study, with the DC and swing checks only, at 0.71 / 1.11 V. The inverter passes with a mixed 0.84 / 0.52 um variant (37.39 fJ). No
+The mismatch bench (``make mismatch``) held lows up to 0.704 V at sf 125 C
+and highs down to 1.111 V at fs 125 C on the cells as first drawn, when it
+walked only the changes of vector that move Y, so a swing that covers
+mismatch was about 0.71 / 1.11 V. With the present walk, on this change, it
+holds lows up to 0.723 V (zi_mq_nand2_1, 15 of 30 above 0.65 V) and highs
+down to 1.106 V (zi_mq_xor2_1, 3 of 30 below 1.11 V). We ran the earlier study, with the DC and swing checks only, at 0.71 / 1.11 V. The inverter passes with a mixed 0.84 / 0.52 um variant (37.39 fJ). No
 NAND variant passes the DC check, whatever its threshold. The best,
 mixed 0.84 / 0.65 um, leaves Y at 0.776 V with both inputs at 1.11 V at
 fs 125 C, and every hvt variant loses the high at sf -40 C with one input at

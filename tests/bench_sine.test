@@ -152,6 +152,18 @@ test bench_sine-5.6 {a start vector of other pins fails} -body {
     sine::walk {A B} A^B {A 0 C 0}
 } -returnCodes error -match glob -result {sine: start vector A0C0 is not a vector of A B}
 
+test bench_sine-5.7 {a closed walk takes every edge once} -body {
+    sine::circuit a {a {b c} b {a} c {a}}
+} -result {a b a c a}
+
+test bench_sine-5.8 {a graph with more edges out of a node than into it has no closed walk} -body {
+    sine::circuit a {a {b c} b {a} c {}}
+} -result {}
+
+test bench_sine-5.9 {edges out of reach of the start leave no closed walk} -body {
+    sine::circuit a {a {b} b {a} c {d} d {c}}
+} -result {}
+
 test bench_sine-6.1 {the paper's NAND strings give one vector a bit} -body {
     sine::string_vectors [sine::paper_strings zi_mq_nand2_1]
 } -result {{A 1 B 1} {A 0 B 1} {A 0 B 0}}

@@ -263,6 +263,10 @@ test bench_sizing-5.1 {a variant whose swing is short at the first corner only i
     list [format %.3f [lindex $swing 0]] [lindex $swing 1] [sizing::verdict 0.1 [lindex $swing 0]]
 } -result {-0.020 ff_n40C_1v80/4MHz/5fF/high fails_swing}
 
+test bench_sizing-5.4 {the swing check takes the bench's loads up to max_capacitance and the receiver} -body {
+    list [sizing::swing_loads 7.5e-15] [sizing::swing_loads 20e-15] [sizing::swing_loads 19.9e-15]
+} -result {{1e-15 5e-15 7.5e-15 receiver} {1e-15 5e-15 20e-15 receiver} {1e-15 5e-15 19.9e-15 receiver}}
+
 test bench_sizing-5.2 {a variant whose swing is short at the last corner only is rejected} -body {
     set runs {ff_n40C_1v80/f4 ff_n40C_1v80/4MHz tt_027C_1v80/f4 tt_027C_1v80/4MHz fs_125C_1v80/f400 fs_125C_1v80/400MHz}
     lassign [swing_results $runs fs_125C_1v80/f400 1.07] results held

@@ -123,7 +123,7 @@ Figures
      - signoff run signoff/zirad.toml on this change (pex)
    * - Stated swing, held low / held high
      - at most 0.65 V / at least 1.11 V
-     - swing bench on the three MQSERL cells, ``make corners``, fifteen corners
+     - not met at 125 C with 1 fF or one receiver on Y (Swing)
    * - Input levels
      - 0.65 V / 1.11 V
      - the stated swing of the driving MQSERL cell
@@ -150,66 +150,79 @@ VPHI troughs, so A moves the way it does in a block. Each value lasts two
 power-clock periods, as in the inverter chain of Performance Analysis of
 Modified QSERL Circuit (Section 3), and the held level is the least high and
 the greatest low of Y over the H after the second E of each value. The bench
-runs at 4, 10, 40, 100, 200 and 400 MHz with 5 fF, 14 fF (max_capacitance)
-and 20 fF on Y. Held levels in volts, the worst over those runs, from
-``signoff run signoff/zirad.toml`` on this change at the CI corners and from
-``make corners`` on this change at the two corners that bound the envelope:
+runs at 4, 10, 40, 100, 200 and 400 MHz with 1 fF, 5 fF, 14 fF
+(max_capacitance) and 20 fF on Y, and with one more zi_mq_inv_1 on Y that
+drives 5 fF itself. Held levels in volts, the worst over the loads up to
+max_capacitance and the receiver, from ``tclsh benches/swing.tcl -cell
+zi_mq_inv_1 -corner CORNER`` at all fifteen corners on this change:
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 20 20
+   :widths: 16 12 24 12 24
 
    * - Corner
      - Held high
+     - Set by
      - Held low
      - Set by
    * - tt 27 C
-     - 1.304
-     - 0.544
-     - 4 MHz, 5 fF
+     - 1.249
+     - 4 MHz, one zi_mq_inv_1
+     - 0.581
+     - 4 MHz, 1 fF
    * - ss -40 C
-     - 1.420
-     - 0.477
-     - 4 MHz, 5 fF
+     - 1.377
+     - 4 MHz, one zi_mq_inv_1
+     - 0.508
+     - 4 MHz, 1 fF
    * - tt 125 C
-     - 1.197
-     - 0.580
-     - 4 MHz, 5 fF
-   * - fs 125 C (worst high of fifteen)
-     - 1.135
-     - 0.517
-     - 4 MHz, 5 fF
-   * - sf 125 C (worst low of fifteen)
-     - 1.254
-     - 0.642
-     - 4 MHz, 5 fF
+     - 1.137
+     - 4 MHz, one zi_mq_inv_1
+     - 0.621
+     - 4 MHz, 1 fF
+   * - ff 125 C
+     - 1.086
+     - 4 MHz, one zi_mq_inv_1
+     - 0.660
+     - 4 MHz, 1 fF
+   * - fs 125 C
+     - 1.074
+     - 4 MHz, one zi_mq_inv_1
+     - 0.551
+     - 4 MHz, 1 fF
+   * - sf 125 C
+     - 1.204
+     - 4 MHz, one zi_mq_inv_1
+     - 0.687
+     - 4 MHz, 1 fF
 
 The slow end of the range always sets the envelope, because a slow sine keeps
-P1 and N1 weakly on for longer as they close. A larger load only helps the
-inverter: with 20 fF the worst over the fifteen corners is 1.190 V high
-(fs 125 C) and 0.599 V low (sf 125 C).
+P1 and N1 weakly on for longer as they close, and the lightest loads set it,
+because the clocks and the data edges couple into a light Y through the
+devices and the receiver's gate. With 5 fF and more the inverter holds
+0.642 / 1.135 V over the fifteen corners. With 1 fF the low reaches 0.687 V at
+sf 125 C, and with one receiver the high falls to 1.074 V at fs 125 C, so the
+cell misses the stated swing at ff 125 C, fs 125 C and sf 125 C (rows
+swing_high and swing_low, listed in signoff/pending). With 20 fF the worst
+over the fifteen corners is 1.190 V high (fs 125 C) and 0.599 V low
+(sf 125 C).
 
-The stated swing is the envelope of all three MQSERL cells over the fifteen
-corners, rounded outward to 10 mV, which gives 0.65 / 1.11 V. The NAND sets
-the low (0.646 V at sf 125 C) and the XOR the high (1.120 V at fs 125 C). The
-inverter's own envelope of 0.642 / 1.135 V clears it by 8 mV on the low and
-25 mV on the high. At the CI corners the least margins are 70 mV on the low
-and 87 mV on the high, both at tt 125 C, and the CI corners alone would give
-0.58 / 1.19 V, which the skewed corners at 125 C miss. signoff/library.toml
-carries the stated swing as the levels of A and Y, so signoff logic and arcs
-drive A at it and hold Y to it, and the swing bench holds every corner to it
-(rows swing_high and swing_low). The Liberty and Verilog in this repository
-were characterised at 0.65 / 1.11 V.
+The stated swing was set as the envelope of all three MQSERL cells over the
+fifteen corners with 5 fF and max_capacitance, rounded outward to 10 mV,
+which gave 0.65 / 1.11 V. signoff/library.toml carries it as the levels of A
+and Y, so signoff logic and arcs drive A at it and hold Y to it, and the
+swing bench holds every corner to it (rows swing_high and swing_low). The
+Liberty and Verilog in this repository were characterised at 0.65 / 1.11 V.
 
 Mismatch
 --------
 
 The stated swing is a corner envelope, and it does not cover device mismatch
 yet. The mismatch bench (``benches/mismatch.tcl``, ``make mismatch``) runs the
-swing bench's slowest case, a 4 MHz power clock and 5 fF, on 30 samples
-(seeds 1 to 30) with the driver and the cell both varied under the PDK's
-mismatch models. It runs at the two corners that set the stated swing.
-Held levels in volts from ``make mismatch`` on the drawn cell:
+swing bench's case of a 4 MHz power clock and 5 fF on 30 samples (seeds 1
+to 30) with the driver and the cell both varied under the PDK's mismatch
+models. It runs at the two corners that set the stated swing. Held levels in
+volts from ``make mismatch`` on this change:
 
 .. list-table::
    :header-rows: 1

@@ -126,7 +126,7 @@ Figures
      - signoff run signoff/zirad.toml on this change (pex)
    * - Stated swing, held low / held high
      - at most 0.65 V / at least 1.11 V
-     - swing bench on the three MQSERL cells, ``make corners``, fifteen corners
+     - not met with 1 fF or one receiver on Y (Swing)
    * - Input levels
      - 0.65 V / 1.11 V
      - the stated swing of the driving MQSERL cell
@@ -141,50 +141,65 @@ Swing
 -----
 
 The swing bench drives A and B from two zi_mq_inv_1, whose inputs change at
-VPHI troughs, along a walk that takes every transition of Y once. It runs at
-4 to 400 MHz with 5 fF, 9 fF (max_capacitance) and 20 fF on Y. Held levels in
-volts, the worst over the loads up to max_capacitance, from ``signoff run
-signoff/zirad.toml`` on this change (bench swing_nand2) at the CI corners and
-from ``make corners`` on this change at the two corners that bound the
-envelope:
+VPHI troughs, along a walk through every change of input vector, so that each
+held value meets the data edges of every next vector. It runs at 4 to
+400 MHz with 1 fF, 5 fF, 9 fF (max_capacitance) and 20 fF on Y, and with one
+zi_mq_inv_1 on Y that drives 5 fF itself. Held levels in volts, the worst over
+the loads up to max_capacitance and the receiver, from ``tclsh
+benches/swing.tcl -cell zi_mq_nand2_1 -corner CORNER`` at all fifteen corners
+on this change:
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 17 17 36
+   :widths: 16 12 24 12 24
 
    * - Corner
      - Held high
+     - Set by
      - Held low
      - Set by
    * - tt 27 C
-     - 1.303
-     - 0.551
-     - 4 MHz, 5 fF
+     - 1.259
+     - 4 MHz, one zi_mq_inv_1
+     - 0.635
+     - 4 MHz, 1 fF
    * - ss -40 C
-     - 1.428
-     - 0.488
-     - 4 MHz, 5 fF
+     - 1.395
+     - 4 MHz, one zi_mq_inv_1
+     - 0.565
+     - 4 MHz, 1 fF
    * - tt 125 C
-     - 1.198
-     - 0.580
-     - 4 MHz, 5 fF
-   * - fs 125 C (worst high of fifteen)
-     - 1.127
-     - 0.512
-     - 4 MHz, 5 fF
-   * - sf 125 C (worst low of fifteen)
-     - 1.261
-     - 0.646
-     - 4 MHz, 5 fF
+     - 1.148
+     - 4 MHz, one zi_mq_inv_1
+     - 0.666
+     - 4 MHz, 1 fF
+   * - ff 125 C
+     - 1.090
+     - 4 MHz, 1 fF
+     - 0.705
+     - 4 MHz, 1 fF
+   * - fs 125 C
+     - 1.078
+     - 4 MHz, one zi_mq_inv_1
+     - 0.591
+     - 4 MHz, 1 fF
+   * - sf 125 C
+     - 1.222
+     - 4 MHz, one zi_mq_inv_1
+     - 0.736
+     - 4 MHz, 1 fF
 
-The NAND's low at sf 125 C is the greatest of the three cells, so it sets the
-library's stated low of 0.65 V, with 4 mV to spare. Its least high, 1.127 V at
-fs 125 C, clears the stated 1.11 V by 17 mV. At the CI corners the least
-margins are 40 mV on the high (ss -40 C) and 70 mV on the low (tt 125 C),
-which are the figures of rows swing_nand2_high and swing_nand2_low. The high
-at ss -40 C is set by 20 fF at 400 MHz, beyond max_capacitance, where Y holds
-1.150 V. Over the fifteen corners with 20 fF the least high is that 1.150 V
-and the greatest low 0.595 V (sf 125 C).
+The low is worst when both inputs fall after it. Each driver's data edge at
+the trough lifts the driver's held high by about 0.23 V, and both lifts
+reach Y through MNA and MNB. At sf 125 C with 1 fF the low rises from 0.653 V
+before that edge to 0.736 V, against 0.688 V when only A falls. With 1 fF the
+low misses the stated 0.65 V at six corners (tt 125 C, ff 27 C, ff 125 C,
+sf -40 C, sf 27 C and sf 125 C), and with 5 fF it still reaches 0.666 V at
+sf 125 C. The high misses with one receiver at fs 125 C (1.078 V) and with
+1 fF at ff 125 C (1.090 V). Rows swing_nand2_high and swing_nand2_low miss,
+the low also at tt 125 C in CI, and are listed in signoff/pending. With 20 fF,
+beyond max_capacitance, the least high over the fifteen corners is 1.155 V
+(ss -40 C, 400 MHz) and the greatest low 0.602 V (sf 125 C).
 
 Mismatch
 --------
@@ -192,8 +207,8 @@ Mismatch
 The mismatch bench (``make mismatch``) runs the swing bench's 4 MHz, 5 fF
 case on 30 samples (seeds 1 to 30), with the NAND and its two zi_mq_inv_1
 drivers all varied under the PDK's mismatch models, at the two corners that
-set the stated swing. Held levels in volts from ``make mismatch`` on the drawn
-cell:
+set the stated swing. Held levels in volts from ``make mismatch`` on this
+change:
 
 .. list-table::
    :header-rows: 1
@@ -208,11 +223,11 @@ cell:
      - Beyond the stated swing
    * - sf 125 C
      - low
-     - 0.646
-     - 0.633
+     - 0.666
+     - 0.653
      - 0.026
-     - 0.704 (seed 25)
-     - 6 of 30 above 0.65 V
+     - 0.723 (seed 25)
+     - 15 of 30 above 0.65 V
    * - fs 125 C
      - high
      - 1.128
@@ -221,11 +236,13 @@ cell:
      - 1.115 (seed 23)
      - none below 1.11 V
 
-The stated swing does not cover the lows yet. Six samples hold a low above
-0.65 V, and the worst of them, 0.704 V, is the greatest low of the three
-cells. No NAND size passes the sizing study at a swing widened to
-0.71 / 1.11 V (Sizing of the MQSERL cells), so this stays open as finding R4-5 of
-the design review and row release1:swing:mismatch of signoff/pending.
+The stated swing does not cover the lows even without mismatch, because the
+nominal low with both inputs falling after it is 0.666 V. Half the samples
+hold a low above 0.65 V, and the worst of them, 0.723 V, is the greatest low
+of the three cells. No NAND size passes the sizing study at a swing widened
+to 0.71 / 1.11 V (Sizing of the MQSERL cells), so this stays open as finding
+R4-5 of the design review and row release1:swing:mismatch of
+signoff/pending.
 
 Load and speed
 --------------

@@ -145,8 +145,7 @@ Figures
      - signoff run signoff/zirad.toml on this change (pex)
    * - Stated swing, held low / held high
      - at most 0.65 V / at least 1.11 V
-     - envelope of the swing bench on the three MQSERL cells over the fifteen
-       corners, ``make corners`` on this change
+     - not met at 125 C with 1 fF or one receiver on Y (Swing)
    * - Input levels
      - 0.65 V / 1.11 V
      - the stated swing of the driving MQSERL cell
@@ -161,52 +160,63 @@ Swing
 -----
 
 The swing bench drives A and B from two zi_mq_inv_1 along a walk through every
-input vector and every transition of Y, at 4 to 400 MHz with 5 fF, 7.5 fF
-(max_capacitance) and 20 fF on Y. Held levels in volts over the loads up to
-max_capacitance, from ``signoff run signoff/zirad.toml`` on this change (bench
-swing_xor2) at the CI corners and from ``make corners`` on this change at the
-two corners that bound the envelope:
+change of input vector, at 4 to 400 MHz with 1 fF, 5 fF, 7.5 fF
+(max_capacitance) and 20 fF on Y, and with one zi_mq_inv_1 on Y that drives
+5 fF itself. Held levels in volts, the worst over the loads up to
+max_capacitance and the receiver, from ``tclsh benches/swing.tcl -cell
+zi_mq_xor2_1 -corner CORNER`` at all fifteen corners on this change:
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 17 17 36
+   :widths: 16 12 24 12 24
 
    * - Corner
      - Held high
+     - Set by
      - Held low
      - Set by
    * - tt 27 C
-     - 1.290
-     - 0.530
-     - 4 MHz, 5 fF
+     - 1.243
+     - 4 MHz, one zi_mq_inv_1
+     - 0.569
+     - 4 MHz, 1 fF
    * - ss -40 C
-     - 1.406
-     - 0.464
-     - 4 MHz, 5 fF
+     - 1.368
+     - 4 MHz, 1 fF
+     - 0.498
+     - 4 MHz, 1 fF
    * - tt 125 C
-     - 1.185
-     - 0.562
-     - 4 MHz, 5 fF
-   * - fs 125 C (worst high of fifteen)
-     - 1.119
-     - 0.492
-     - 4 MHz, 5 fF
-   * - sf 125 C (worst low of fifteen)
-     - 1.248
-     - 0.629
-     - 4 MHz, 5 fF
+     - 1.133
+     - 4 MHz, one zi_mq_inv_1
+     - 0.605
+     - 4 MHz, 1 fF
+   * - ff 125 C
+     - 1.083
+     - 4 MHz, one zi_mq_inv_1
+     - 0.644
+     - 4 MHz, 1 fF
+   * - fs 125 C
+     - 1.067
+     - 4 MHz, one zi_mq_inv_1
+     - 0.530
+     - 4 MHz, 1 fF
+   * - sf 125 C
+     - 1.204
+     - 4 MHz, 1 fF
+     - 0.674
+     - 4 MHz, 1 fF
 
-Within max_capacitance the XOR's high at fs 125 C is the least of the three
-cells, so it sets the library's stated high of 1.11 V, with 9 mV to spare. Its
-greatest low, 0.629 V at sf 125 C, is 21 mV under the stated low. At the CI
-corners the least margins within max_capacitance are 75 mV on the high and
-88 mV on the low, both at tt 125 C.
+With 5 fF and more the XOR keeps the stated swing at every corner, by 9 mV on
+the high (fs 125 C). With one receiver the high falls to 1.067 V at fs 125 C
+and 1.083 V at ff 125 C, and with 1 fF the low reaches 0.674 V at sf 125 C, so
+rows swing_xor2_high and swing_xor2_low miss in ``make corners`` and are
+listed in signoff/pending. At the CI corners the least margins are 23 mV on
+the high and 45 mV on the low, both at tt 125 C.
 
 With 20 fF, which is beyond max_capacitance, Y falls short of the stated high
-at 400 MHz at five corners. At ss -40 C it holds only 0.766 V, so the row
-swing_xor2_high misses in CI and stays listed in signoff/pending. Held high
-with 20 fF at 400 MHz where it misses, from ``signoff run signoff/zirad.toml``
-(ss -40 C) and ``make corners`` on this change:
+at 400 MHz at five corners. At ss -40 C it holds only 0.765 V, so the row
+swing_xor2_high misses in CI as well. Held high with 20 fF at 400 MHz where
+it misses, from the same runs:
 
 .. list-table::
    :header-rows: 1
@@ -215,17 +225,17 @@ with 20 fF at 400 MHz where it misses, from ``signoff run signoff/zirad.toml``
    * - Corner
      - Held high (V)
    * - ss -40 C
-     - 0.766
+     - 0.765
    * - sf -40 C
      - 0.799
    * - ss 27 C
-     - 0.983
+     - 0.977
    * - sf 27 C
      - 1.070
    * - tt -40 C
      - 1.107
 
-The greatest low with 20 fF is 0.591 V (sf 125 C).
+The greatest low with 20 fF is 0.595 V (sf 125 C).
 
 Mismatch
 --------
@@ -249,11 +259,11 @@ change:
      - Beyond the stated swing
    * - sf 125 C
      - low
-     - 0.628
-     - 0.628
+     - 0.640
+     - 0.640
      - 0.026
-     - 0.685 (seed 25)
-     - 6 of 30 above 0.65 V
+     - 0.696 (seed 25)
+     - 8 of 30 above 0.65 V
    * - fs 125 C
      - high
      - 1.119
@@ -263,7 +273,7 @@ change:
      - 3 of 30 below 1.11 V
 
 The stated swing covers neither level of the XOR under mismatch. At sf 125 C
-six samples hold a low above 0.65 V, up to 0.685 V, and at fs 125 C three
+eight samples hold a low above 0.65 V, up to 0.696 V, and at fs 125 C three
 samples hold a high below 1.11 V, down to 1.106 V. This stays open as finding
 R4-5 of the design review and row release1:swing:mismatch of signoff/pending.
 

@@ -30,7 +30,7 @@ Swing, full_sine, energy, vectors, liberty_energy and liberty_timing take the ce
 
 | Bench | What its rows hold |
 |---|---|
-| swing | held levels behind zi_mq_inv_1 drivers, 4 to 400 MHz, 5 fF, 20 fF and max_capacitance, inside the stated swing. The inputs walk through every input vector and every change of vector that moves Y |
+| swing | held levels behind zi_mq_inv_1 drivers, 4 to 400 MHz, with 1 fF, 5 fF, max_capacitance, 20 fF or one zi_mq_inv_1 (itself loaded with 5 fF) on Y, inside the stated swing. The inputs walk through every change of input vector, those that leave Y unchanged included, so that each held value meets the data edges of every next vector |
 | full_sine | every Liberty grid point reaches the stated swing under a continuous sine before P1 and N1 close, from the slowest input state of each output edge |
 | chain | the MQSERL depth that settles in one E, the library's depth rule |
 | energy | energy per data cycle against data rate and load beside the kit's cell of the same function, and the swing at each point. The two-input cells run the paper's strings, and their ratio at 200/50 MHz and 20 fF is held to the one of Table 1 |
@@ -42,7 +42,7 @@ The strings come from Performance Analysis of Modified QSERL Circuit, Sections 3
 
 The slowest input states of the full-sine bench are a table in benches/full_sine.tcl. The NAND falls from A1B0 to A1B1 through the series stack and rises back through one pfet, and the XOR falls from A0B1 to A0B0 and rises from A1B1 to A1B0. With `-walk` the bench runs every change of vector that moves Y instead, and after any change of sizes it must give the same margins as the table. On the schematics the two agree within 2 mV at tt 27 C and ss -40 C, and on the extracted XOR at its present sizes within 0.2 mV.
 
-The stated swing of every MQSERL pin is 0.65 / 1.11 V, the swing bench's envelope over all fifteen corners within max_capacitance, rounded outward. The mismatch bench (`make mismatch`, outside CI) runs 30 seeded samples of the kit's mismatch models at the corner and rate that set each level, and shows that lows up to 0.704 V and highs down to 1.106 V are not covered yet (doc/sizing_study.rst). The sizing study (`make sizing`) sizes each cell against the stated swing at all fifteen corners, with the logic check's settling time, the present max_capacitance and, for the inverter, the depth rule.
+The stated swing of every MQSERL pin is 0.65 / 1.11 V, the swing bench's envelope over all fifteen corners with 5 fF up to max_capacitance, rounded outward. With 1 fF or one zi_mq_inv_1 on Y the cells miss it at 125 C, down to 1.067 V high and up to 0.736 V low, and the NAND's low also misses at 5 fF when both inputs fall after it (datasheets, Swing, and signoff/pending). The mismatch bench (`make mismatch`, outside CI) runs 30 seeded samples of the kit's mismatch models at 4 MHz and 5 fF at the corners that set each level, and shows that lows and highs beyond the stated swing are not covered yet (doc/sizing_study.rst). The sizing study (`make sizing`) sizes each cell against the stated swing at all fifteen corners, with the logic check's settling time, the present max_capacitance and, for the inverter, the depth rule.
 
 A bench runs by hand as, for example, `tclsh benches/swing.tcl -cell zi_mq_nand2_1 -corner ss_n40C_1v80`, with its runs under build/benches/swing/zi_mq_nand2_1/ss_n40C_1v80. `-workers N` sets the number of ngspice runs at once, which is otherwise one for each core.
 
