@@ -44,9 +44,9 @@ Each bench runs once for each corner and spreads its ngspice runs over the cores
      - tt_125C_1v80 (s)
    * - swing
      - 6
-     - 7.1
-     - 9.1
-     - 8.5
+     - 15.5
+     - 14.7
+     - 15.5
    * - full_sine
      - 5
      - 4.2
@@ -68,7 +68,7 @@ Each bench runs once for each corner and spreads its ngspice runs over the cores
      - 1.7
      - 3.0
 
-That is about 100 s for the benches of zi_mq_inv_1 at the three CI corners. The chain bench stays one per library.
+That is about 120 s for the benches of zi_mq_inv_1 at the three CI corners. The chain bench stays one per library. The swing bench loads Y with 1 fF and one zi_mq_inv_1 besides 5 fF, max_capacitance and 20 fF, and walks every change of input vector. Its figures, here and for the two-input cells below, were taken on the extracted cells of 2c409cf, each run alone on an otherwise idle machine with ``taskset -c 0,1 tclsh benches/swing.tcl -cell CELL -corner CORNER -workers 2``.
 
 The liberty_timing bench of each cell runs two to eight setup searches at each of its two loads and one run of the VPHI arcs at four points. Each run alone on 2 cores (``taskset -c 0,1 tclsh benches/liberty_timing.tcl -cell CELL -corner CORNER -workers 2``) on the extracted cells of af24341 took 2.6 to 2.9 s a corner for zi_mq_inv_1, 6.3 to 7.2 s for zi_mq_nand2_1 and 30 to 31 s for zi_mq_xor2_1, 120 s for the three cells at the three CI corners. The spec check in CI grew from 620 s to 836 s with them, more than their 120 s alone.
 
@@ -86,10 +86,10 @@ The benches of the two-input cells were timed the same way on their schematic st
      - three cells, tt (s)
    * - swing
      - 6
-     - 9.7 / 7.2
-     - 16.1 / 15.3
-     - 36.1 / 36.7
-     - 62
+     - 15.5 / 14.7
+     - 66.7 / 67.1
+     - 133.3 / 114.6
+     - 215
    * - full_sine
      - 5
      - 4.2 / 3.8
@@ -109,7 +109,7 @@ The benches of the two-input cells were timed the same way on their schematic st
      - 4.0 / 4.1
      - 8
 
-The XOR costs most, because it holds 18 transistors against the inverter's 4 and its swing walk has nine vectors. Its Liberty energy bench runs 20 copies of the cell in one ngspice run, about 84 s a corner on one core. On the extracted cells in CI on 2 cores, the spec check with every bench row took 717 s for the three corners, and 620 s on the change whose decks load five model files instead of thirteen (.ci/run at f03ff8d), so the own benches overrun their 5 minutes by about 5. The largest parts to cut are the XOR's swing, energy and Liberty energy runs, which this change did not touch.
+The XOR costs most, because it holds 18 transistors against the inverter's 4 and its swing walk has fourteen vectors, each on five loads. Its Liberty energy bench runs 20 copies of the cell in one ngspice run, about 84 s a corner on one core. On the extracted cells in CI on 2 cores, the spec check with every bench row took 717 s for the three corners, and 620 s on the change whose decks load five model files instead of thirteen (.ci/run at f03ff8d), so the own benches overrun their 5 minutes by about 5. The largest parts to cut are the XOR's swing, energy and Liberty energy runs, which this change did not touch.
 
 Characterisation
 ----------------

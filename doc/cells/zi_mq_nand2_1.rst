@@ -191,8 +191,9 @@ on this change:
 
 The low is worst when both inputs fall after it. Each driver's data edge at
 the trough lifts the driver's held high by about 0.23 V, and both lifts
-reach Y through MNA and MNB. At sf 125 C with 1 fF the low rises from 0.653 V
-before that edge to 0.736 V, against 0.688 V when only A falls. With 1 fF the
+reach Y through MNA and MNB. At sf 125 C with 1 fF the low is 0.653 V just
+before that edge and 0.736 V at most after it, against 0.695 V when only A
+falls. With 1 fF the
 low misses the stated 0.65 V at six corners (tt 125 C, ff 27 C, ff 125 C,
 sf -40 C, sf 27 C and sf 125 C), and with 5 fF it still reaches 0.666 V at
 sf 125 C. The high misses with one receiver at fs 125 C (1.078 V) and with
