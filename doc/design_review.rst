@@ -149,3 +149,8 @@ Faults found in the built cells after the fourth review, with their repairs.
      - major
      - Open. An ideal 4 fF on every Y holds the swing there.
      - swing rows, signoff/pending
+   * - L-3
+     - The depth rule did not say that its load is the whole output net, the next input included. No power-up order was given.
+     - minor
+     - Both stated. VPWR comes up before, or with, the power clocks.
+     - datasheets, README

@@ -32,7 +32,9 @@ Ports
      - met1 track at y 1.53 um, LEF USE CLOCK
    * - VPWR
      - supply
-     - middle met1 rail, 1.8 V DC, biases the n-well only
+     - middle met1 rail, 1.8 V DC, biases the n-well only. VPWR must be up
+       before, or together with, VPHI and VPHIB, because P1's p+ source on
+       VPHI forward-biases into an unbiased n-well.
    * - VGND
      - ground
      - both outer met1 rails, joined by the level above
@@ -130,10 +132,10 @@ Figures
    * - max_capacitance
      - 14 fF
      - full-sine sweep at ss -40 C on this change
-   * - Depth per E, 5 fF on each stage
+   * - Depth per E, 5 fF in all on each stage's output net
      - 4 at 200 MHz, 2 at 400 MHz
      - chain bench at ss -40 C, signoff run signoff/zirad.toml on this change
-   * - Depth per E, 14 fF on each stage
+   * - Depth per E, 14 fF in all on each stage's output net
      - 2 at 200 MHz, 1 at 400 MHz
      - chain bench at ss -40 C, signoff run signoff/zirad.toml on this change
 
@@ -303,16 +305,16 @@ Depth rule
 
 All MQSERL cells on one power clock open together, but a stage starts to move
 only once its input has moved. The chain bench (``benches/chain.tcl``) drives
-eight zi_mq_inv_1 in series from an ideal source that changes at a VPHI
-trough, and counts the leading stages that reach the stated swing by the
-close of that E. At ss -40 C, the worst CI corner, in ``signoff run
+eight zi_mq_inv_1 in series from an ideal rail-to-rail source that changes at
+a VPHI trough, with 5 fF or 14 fF beside each next stage's input, and counts
+the leading stages that reach the stated swing by the close of that E. At ss -40 C, the worst CI corner, in ``signoff run
 signoff/zirad.toml`` on this change:
 
 .. list-table::
    :header-rows: 1
    :widths: 40 30 30
 
-   * - Load on each stage
+   * - Load on each stage's output net, next input included
      - 200 MHz
      - 400 MHz
    * - 5 fF
@@ -323,7 +325,10 @@ signoff/zirad.toml`` on this change:
      - 1
 
 These are the library's depth rule. A path of MQSERL cells that must settle in
-one E has at most as many cells as the table gives for its clock and loads.
+one E has at most as many cells as the table gives for its clock and for the
+whole load on each stage's output net, the next cell's input included. For
+example, 4 cells settle at 200 MHz when each stage's output net holds 5 fF in
+all.
 The bench rows chain_200, chain_400, chain_200_max and chain_400_max hold
 every corner to these counts. In ``make corners`` on this change every one of
 the fifteen corners meets them, and sf -40 C, ss 27 C and ss 125 C match

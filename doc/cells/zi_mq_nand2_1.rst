@@ -36,7 +36,9 @@ Ports
      - met1 track at y 1.53 um, LEF USE CLOCK
    * - VPWR
      - supply
-     - middle met1 rail, 1.8 V DC, biases the n-well only
+     - middle met1 rail, 1.8 V DC, biases the n-well only. VPWR must be up
+       before, or together with, VPHI and VPHIB, because P1's p+ source on
+       VPHI forward-biases into an unbiased n-well.
    * - VGND
      - ground
      - both outer met1 rails, joined by the level above

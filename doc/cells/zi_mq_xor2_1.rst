@@ -36,7 +36,9 @@ Ports
      - met1 track at y 1.53 um, LEF USE CLOCK
    * - VPWR
      - supply
-     - middle met1 rail, 1.8 V DC, biases the n-well only
+     - middle met1 rail, 1.8 V DC, biases the n-well only. VPWR must be up
+       before, or together with, VPHI and VPHIB, because P1's p+ source on
+       VPHI forward-biases into an unbiased n-well.
    * - VGND
      - ground
      - both outer met1 rails, joined by the level above
@@ -118,7 +120,8 @@ and until then the stage sees A and AN (or B and BN) at the same value, so Y
 can start towards the wrong rail before it turns. The cell counts as two
 stages against the depth rule of zi_mq_inv_1. In ``signoff run
 signoff/zirad.toml`` on this change (bench chain) that rule allows four
-stages with 5 fF each at 200 MHz and two at 400 MHz (ss -40 C). At 400 MHz an
+stages at 200 MHz and two at 400 MHz when each stage's output net holds 5 fF
+in all, the next input included (ss -40 C). At 400 MHz an
 XOR therefore fills a whole E on its own.
 
 Figures

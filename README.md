@@ -46,7 +46,7 @@ The stated swing of every MQSERL pin is 0.65 / 1.11 V, the swing bench's envelop
 
 A bench runs by hand as, for example, `tclsh benches/swing.tcl -cell zi_mq_nand2_1 -corner ss_n40C_1v80`, with its runs under build/benches/swing/zi_mq_nand2_1/ss_n40C_1v80. `-workers N` sets the number of ngspice runs at once, which is otherwise one for each core.
 
-The chain bench sets the library's depth rule. A path of MQSERL cells that must settle in one E may hold at most 4 cells at a 200 MHz power clock and 2 at 400 MHz when each drives 5 fF, and 2 and 1 when each drives its max_capacitance (ss -40 C, datasheet of zi_mq_inv_1). zi_mq_xor2_1 counts as two cells, because it makes the complements of its inputs in a first stage of its own.
+The chain bench sets the library's depth rule. A path of MQSERL cells that must settle in one E may hold at most 4 cells at a 200 MHz power clock and 2 at 400 MHz when each stage's output net holds 5 fF in all, the next cell's input included, and 2 and 1 when it holds max_capacitance in all (ss -40 C, datasheet of zi_mq_inv_1). The bench measured these counts on a chain fed by a rail-to-rail edge at a VPHI trough, with 5 fF, or max_capacitance, beside each next stage's input. zi_mq_xor2_1 counts as two cells, because it makes the complements of its inputs in a first stage of its own.
 
 ## Tools
 
