@@ -41,19 +41,21 @@ proc swing::vectors {inputs function} {
         dict set start $pin 1
     }
     set names {}
+    set values {}
     foreach vector [deck::vectors $inputs] {
         set name [deck::vector_name $vector]
         lappend names $name
         set vector_of($name) $vector
+        lappend values [deck::evaluate $function $vector]
+    }
+    if {[llength [lsort -unique $values]] < 2} {
+        error "swing: Y of $function never changes"
     }
     set changes [dict create]
     foreach name $names {
         dict set changes $name [lsearch -all -inline -exact -not $names $name]
     }
     set circuit [sine::circuit [deck::vector_name $start] $changes]
-    if {[llength $circuit] < 2} {
-        error "swing: no walk takes every change of $inputs"
-    }
 
     # the circuit, repeated at least up to its second vector again
     set cycle [lrange $circuit 0 end-1]

@@ -145,9 +145,9 @@ Faults found in the built cells after the fourth review, with their repairs.
      - Constraints at both loads, worse kept. Slew threshold 90 mV past the start.
      - liberty_timing rows, tests/char_slew.test
    * - L-2
-     - At 4 MHz and 125 C, 1 fF or one receiver on Y: highs down to 1.067 V, lows up to 0.736 V (NAND, both inputs falling next).
+     - 4 MHz, 125 C, 1 fF or one receiver: highs to 1.067 V, lows to 0.736 V (NAND, both inputs falling next).
      - major
-     - Open. An ideal 4 fF on every Y holds the swing there.
+     - Open. 4 fF more on Y mends it but halves the depth rule.
      - swing rows, signoff/pending
    * - L-3
      - The depth rule did not say that its load is the whole output net, the next input included. No power-up order was given.

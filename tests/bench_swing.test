@@ -103,9 +103,13 @@ test bench_swing-4.6 {the drivers' data starts low} -body {
     sine::pin_values [lmap vector [swing::vectors {A B} !(A&B)] {sine::complement $vector}] A 2
 } -result {0 0 1 1 1 1 1 1 0 0 1 1 0 0 1 1 0 0 1 1 0 0 0 0 0 0 1 1}
 
-test bench_swing-4.7 {no walk over the changes of a vector set without pins} -body {
+test bench_swing-4.7 {a function that never changes has no held values to walk for} -body {
+    swing::vectors {A B} A|!A
+} -returnCodes error -result {swing: Y of A|!A never changes}
+
+test bench_swing-4.8 {a cell without input pins has nothing to walk} -body {
     swing::vectors {} 1
-} -returnCodes error -result {swing: no walk takes every change of }
+} -returnCodes error -result {swing: Y of 1 never changes}
 
 test bench_swing-3.4 {the worst high on the receiver and the worst low on 1 fF} -body {
     set results [dict create \
