@@ -138,7 +138,8 @@ specification covers, and a CI run alone cannot show that the stated swing is
 met. The stated swing, the signoff key levels and the inputs of the restore
 bench must therefore be taken from the fifteen-corner envelope.
 
-The swing bench on the extracted cell behind an MQSERL driver now sets the
-stated swing in the same way (datasheet of zi_mq_inv_1). Its fifteen-corner
-envelope, 1.135 / 0.642 V, is about 30 mV narrower on each side than the
-figures above, and the stated swing became 0.65 / 1.13 V.
+The swing bench on the extracted cells behind an MQSERL driver takes the same
+fifteen-corner view (datasheets, Swing). With 5 fF on Y it gives 1.135 /
+0.642 V for the inverter, about 30 mV narrower on each side than the figures
+above, and the stated swing is 0.65 / 1.11 V. With 1 fF or one receiver on Y
+the cells fall outside it at 125 C.
