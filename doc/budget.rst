@@ -16,7 +16,7 @@ CI must end within 60 minutes on a machine with 2 cores. We budget time as the n
    * - Build
      - cells, extraction and routed block (8 min), characterisation (15 min)
      - 23 min
-     - 741 s, of which 727 s characterisation
+     - 813 s, of which 799 s characterisation
    * - Tests
      - tclsh tests/all.tcl
      - 2 min
@@ -24,9 +24,9 @@ CI must end within 60 minutes on a machine with 2 cores. We budget time as the n
    * - Sign-off
      - signoff run (25 min), our own benches (5 min)
      - 30 min
-     - 873 s, of which 836 s for the spec check and its bench rows
+     - 1,467 s, of which 1,430 s for the spec check and its bench rows
 
-The stages add up to 55 minutes, which leaves 5 minutes for setting up the machine. The measured column is CI on zi_mq_inv_1, zi_mq_nand2_1, zi_mq_xor2_1 and zi_tap_1, taken with ``.ci/run`` on a fresh clone of af24341 pinned to 2 cores (``taskset -c 0,1``), 27 min in all. A second CI run used the other six cores during the first 9 minutes of its build stage. That run ended on the three ``liberty_timing*_setup_light`` rows, whose negative shares sign-off took for a sign error until the next commit listed them as printed, so its sign-off stage ran every check. Characterisation fits its 15 minutes, but the bench rows take 14 minutes against 5, and the carry gate will not fit the characterisation budget (see below).
+The stages add up to 55 minutes, which leaves 5 minutes for setting up the machine. The measured column is CI on zi_mq_inv_1, zi_mq_nand2_1, zi_mq_xor2_1 and zi_tap_1, taken with ``.ci/run`` on a fresh clone of 37f1cb0 pinned to 2 cores (``taskset -c 0,1``) on an otherwise idle machine, 38 min in all. The spec check grew from 836 s on af24341 to 1,430 s with the swing bench's new loads and walk. Characterisation did not change, and its 799 s against 727 s on af24341 is the spread between two runs. Characterisation fits its 15 minutes, but the bench rows take 24 minutes against 5, and the carry gate will not fit the characterisation budget (see below).
 
 Benches
 -------

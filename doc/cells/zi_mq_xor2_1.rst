@@ -209,11 +209,11 @@ zi_mq_xor2_1 -corner CORNER`` at all fifteen corners on this change:
      - 0.674
      - 4 MHz, 1 fF
 
-With 5 fF and more the XOR keeps the stated swing at every corner, by 9 mV on
-the high (fs 125 C). With one receiver the high falls to 1.067 V at fs 125 C
-and 1.083 V at ff 125 C, and with 1 fF the low reaches 0.674 V at sf 125 C, so
-rows swing_xor2_high and swing_xor2_low miss in ``make corners`` and are
-listed in signoff/pending. At the CI corners the least margins are 23 mV on
+With 5 fF up to max_capacitance the XOR keeps the stated swing at every
+corner, by 9 mV on the high (fs 125 C). With one receiver the high falls to
+1.067 V at fs 125 C and 1.083 V at ff 125 C, and with 1 fF the low reaches
+0.674 V at sf 125 C, so rows swing_xor2_high and swing_xor2_low miss at those
+corners and are listed in signoff/pending. At the CI corners the least margins are 23 mV on
 the high and 45 mV on the low, both at tt 125 C.
 
 With 20 fF, which is beyond max_capacitance, Y falls short of the stated high
