@@ -210,8 +210,8 @@ over the fifteen corners is 1.190 V high (fs 125 C) and 0.599 V low
 (sf 125 C).
 
 The stated swing was set as the envelope of all three MQSERL cells over the
-fifteen corners with 5 fF and max_capacitance, rounded outward to 10 mV,
-which gave 0.65 / 1.11 V. signoff/library.toml carries it as the levels of A
+fifteen corners with 5 fF and max_capacitance, rounded outward to 10 mV, when
+the bench walked only the changes that move Y, which gave 0.65 / 1.11 V. signoff/library.toml carries it as the levels of A
 and Y, so signoff logic and arcs drive A at it and hold Y to it, and the
 swing bench holds every corner to it (rows swing_high and swing_low). The
 Liberty and Verilog in this repository were characterised at 0.65 / 1.11 V.
