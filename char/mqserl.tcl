@@ -8,6 +8,10 @@ namespace eval mqserl {
     variable settle 20e-9
     # least time before a constraint probe's first edge can start
     variable lead 5e-9
+    # Time from an input arc's last preset event to its measured edge. Open
+    # at ss -40 C with A at the stated low, zi_mq_inv_1 still holds
+    # max_capacitance below mid-swing 5 ns after A falls.
+    variable preset_hold 15e-9
     # Least steps of an input arc run. One instance alone takes no steps of
     # others, so a slow edge needs more of its own.
     variable run_steps 2000
@@ -243,12 +247,13 @@ proc mqserl::edge_names {tags} {
 # Instances of the input arcs, as tag -> meaning: each sensitised pin and
 # side state, in two histories of the cell (open throughout, and closed and
 # opened again), with the pin falling and rising. The table takes the slower
-# history. Each measured edge starts 5 ns after the last preset event of its
-# history.
+# history. Each measured edge starts preset_hold after the last preset event
+# of its history.
 proc mqserl::input_instances {cell} {
     variable close_at
     variable move_at
-    set starts [dict create open [expr {$close_at + 5e-9}] reopened [expr {$move_at + 5e-9}]]
+    variable preset_hold
+    set starts [dict create open [expr {$close_at + $preset_hold}] reopened [expr {$move_at + $preset_hold}]]
     set instances [dict create]
     foreach sensitised [sensitising $cell] {
         lassign $sensitised pin side

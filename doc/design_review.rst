@@ -147,8 +147,8 @@ Faults found in the built cells after the fourth review, with their repairs.
    * - L-2
      - 4 MHz, 125 C, 1 fF or one receiver: highs to 1.067 V, lows to 0.736 V (NAND, both inputs falling next).
      - major
-     - Open. 4 fF more on Y mends it but halves the depth rule.
-     - swing rows, signoff/pending
+     - Mended. Capacitor on Y, two P1 fingers, wider N1. XOR: P1 at 0.22 um.
+     - datasheets, Devices
    * - L-3
      - The depth rule did not say that its load is the whole output net, the next input included. No power-up order was given.
      - minor

@@ -19,11 +19,10 @@ the changes of vector that move Y. On the drawn cells the greatest held low
 was 0.646 V (zi_mq_nand2_1, sf 125 C, 4 MHz, 5 fF) and the least held high
 1.120 V (zi_mq_xor2_1, fs 125 C, 4 MHz, 5 fF), so the study sizes against
 0.65 / 1.11 V. The swing bench now also loads Y with 1 fF and with one
-zi_mq_inv_1 and walks every change of vector, and on the present sizes it
-holds lows up to 0.736 V (the NAND, sf 125 C, 1 fF) and highs down to 1.067 V
-(the XOR, fs 125 C, one receiver), outside the stated swing (datasheets,
-Swing). The mismatch bench shows that the envelope does not cover mismatch
-either; see the last section.
+zi_mq_inv_1 and walks every change of vector. On the study's sizes it held
+lows up to 0.736 V (the NAND, sf 125 C, 1 fF) and highs down to 1.067 V (the
+XOR, fs 125 C, one receiver), outside the stated swing, so the drawn cells
+were mended outside the study (end of Results).
 
 Method
 ------
@@ -294,6 +293,18 @@ The study's choices are:
      - hvt 0.65 um
      - 0.42 um
 
+The drawn cells no longer follow these choices. With 1 fF or one
+zi_mq_inv_1 on Y, the swing bench put the chosen sizes outside the stated
+swing at 125 C, and no variant of the study can hold a light Y, because it
+offers neither a load capacitor, nor a second clock finger, nor a longer clock
+pfet. The cells were mended outside the study instead. We ran the swing,
+full-sine and chain benches over all fifteen corners on the extracted
+netlists with the devices edited in, and then drew the result (datasheets,
+Devices). zi_mq_inv_1 and zi_mq_nand2_1 now carry an nfet capacitor on Y
+(0.5 and 1.0 um2 of gate), P1 in two fingers and a 0.63 um N1, and the NAND's
+MPA and MPB are 0.84 um. The XOR's stage has P1 in two fingers of L 0.22 um
+and a 0.63 um N1. The study has not been run on these sizes.
+
 An earlier version of the study had only the DC and swing checks. It chose a
 mixed 0.42 um inverter and an XOR with a 0.65 um stage and standard 0.55 um
 complements, and a trial build of those lowered max_capacitance from 13 to
@@ -304,15 +315,15 @@ time. The settling, full-sine and chain checks come from that trial.
 A swing that covers mismatch
 ----------------------------
 
-The mismatch bench (``make mismatch``) held lows up to 0.704 V at sf 125 C
-and highs down to 1.111 V at fs 125 C on the cells as first drawn, when it
-walked only the changes of vector that move Y, so a swing that covers
-mismatch was about 0.71 / 1.11 V. With the present walk, on this change, it
-holds lows up to 0.723 V (zi_mq_nand2_1, 15 of 30 above 0.65 V) and highs
-down to 1.106 V (zi_mq_xor2_1, 3 of 30 below 1.11 V). We ran the earlier study, with the DC and swing checks only, at 0.71 / 1.11 V. The inverter passes with a mixed 0.84 / 0.52 um variant (37.39 fJ). No
-NAND variant passes the DC check, whatever its threshold. The best,
-mixed 0.84 / 0.65 um, leaves Y at 0.776 V with both inputs at 1.11 V at
-fs 125 C, and every hvt variant loses the high at sf -40 C with one input at
-0.71 V. The XOR was not run at these targets. The stated swing therefore
-stays the corner envelope, and the mismatch margin is an open row of
+The mismatch bench (``make mismatch``) runs 30 seeded samples of the kit's
+mismatch models at 4 MHz and 5 fF, at sf 125 C for the lows and fs 125 C for
+the highs. Before the swing mend the cells held lows up to 0.723 V
+(zi_mq_nand2_1, 15 of 30 samples above 0.65 V) and highs down to 1.106 V
+(zi_mq_xor2_1). A swing widened to 0.71 / 1.11 V to cover them had no NAND
+variant that passes the DC check of the study, so the stated swing stayed
+the corner envelope. On the cells as now drawn, ``make mismatch`` on this
+change holds every sample of every cell inside the stated swing. The greatest
+low is 0.644 V and the least high 1.124 V, both zi_mq_inv_1. The bench has
+not been run with 1 fF or one receiver on Y, where the corner margins are
+smallest, so the mismatch margin at light load stays an open row of
 signoff/pending (design review, R4-5).

@@ -139,7 +139,8 @@ met. The stated swing, the signoff key levels and the inputs of the restore
 bench must therefore be taken from the fifteen-corner envelope.
 
 The swing bench on the extracted cells behind an MQSERL driver takes the same
-fifteen-corner view (datasheets, Swing). With 5 fF on Y it gives 1.135 /
-0.642 V for the inverter, about 30 mV narrower on each side than the figures
-above, and the stated swing is 0.65 / 1.11 V. With 1 fF or one receiver on Y
-the cells fall outside it at 125 C.
+fifteen-corner view (datasheets, Swing), and the stated swing is
+0.65 / 1.11 V. On the inverter as now drawn, with its load capacitor, it gives
+1.136 / 0.614 V with 5 fF on Y and 1.114 / 0.625 V at worst with 1 fF or one
+receiver (``make corners`` on this change). The cells as first drawn fell
+outside the stated swing at 125 C with 1 fF or one receiver on Y.

@@ -128,113 +128,132 @@ from. We arrange a new cell in this order:
 4. Find the level at which most links run side by side. Its stripes, gate
    columns and poly contacts set the width.
 
-The inverter is the worked example. Both stacks share the A column, and N1
-and P1 share the second column, so A runs in poly and neither clock link can.
-Between the two clock pads three li1 links run side by side: Y, VPHI going up
-from N1's gate and VPHIB going down to P1's gate. Left of the second column
-there is room for one stripe beside Y (0.485 to 0.655 um, with Y narrowed to
-0.17 um), so one clock link runs there and the other must pass a pad on the
-right. A pad contact on the second column sits right of it, because its pad
-must keep 0.21 um from the A column, so its li1 reaches x = 1.01 um, and a
-stripe of the other net beside it needs x = 1.18 to 1.35 um, past the
-keep-out of a three-site cell at 1.295 um. That is why P1's pad drops to
-VPHIB in a fourth column. We counted
-this and did not draw it. We drew the other arrangement, with each stack
-split across its two bands, which needs 1.28 um where three sites leave
-1.21 um (below).
+The inverter is the worked example. N1 ends the nfet stack next to its VPHIB
+contact, and P1 sits in the upper pfet band, which the VPHI track crosses,
+drawn as two fingers (P1 and P1B) around one source contact, so both sources
+reach their tracks with a short drop. MN and MP share the A column, with A's
+pad between them, so A is one poly column. Four long links remain: Y from the
+drains of MN and MP up to the load capacitor CY, p from MP up to the P1
+fingers, VPHI from N1's gate up to the middle P1 contact, and VPHIB from N1's
+source up to the P1 gate pad under VPWR. All four cross the level between MP
+and the P1 row, where they run as li1 stripes side by side (Y on the left
+edge, p over MP's right contact, then VPHI and VPHIB), and four sites hold
+them. The right p contact is reached in met1, across the VPHI link. In this
+cell CY alone already rules out three sites (below).
 
 zi_mq_inv_1
 -----------
 
-The inverter is four sites wide (1.84 um). The pull-down pair (MN, then N1)
-sits in the lower nfet band and the pull-up pair (MP, then P1) in the upper
-pfet band, both with the shared gate A in the left column, so neither stack
-needs a contact on its inner node. Gate A leaves through a pad above the pfet
-band, under the A pin. N1 and P1 share the second gate column. N1's gate
-reaches a pad in the empty lower pfet band and climbs the third column to the
-VPHI track, joining P1's source. P1's gate leaves through a pad under the VPWR
-rail and drops to the VPHIB track in the fourth column, which N1's source
-reaches from below. Both pfets are hvt, because P1 and MP share one diffusion
-with no contact between them and a mixed stack would need 0.36 um between the
-gates for hvtp.
+The inverter is four sites wide (1.84 um). The pull-down stack (MN, then N1)
+sits in the lower nfet band and MP alone in the lower pfet band, both on the
+A column, whose pad lies between them. P1 is drawn as two fingers that share
+the upper pfet band in the order p, P1, VPHI, P1B, p. Their common source
+reaches the VPHI track from the middle contact, which also takes N1's gate
+from below. Their gates are joined in poly under the row and drop from a pad
+under VPWR to the VPHIB track beside N1's source. MP's p contact runs straight
+up in li1 to the left P1 contact, and the two p contacts are joined in met1
+between the VPWR rail and the VPHI track. The load capacitor CY fills the
+upper nfet band, with its gate pad on the Y pin and both ends tied up to the
+top VGND rail. All three pfets are hvt, as the sizing study chose.
 
-The fourth column is why the cell is 10.01 um2, against 7.51 um2 for twice
-sky130_fd_sc_hd__inv_1. That miss is listed in signoff/pending.
+N1 is 0.63 um wide against 0.42 um for MN, so the stack's diffusion widens
+0.25 um before N1's gate (poly.7). N1's pad sits right of MP, 0.235 um from
+its diffusion.
 
-We also drew the inverter with each series stack split across the two bands
-of its kind (P1 in the lower pfet band, MP in the upper one, MN in the lower
-nfet band and N1 in the upper one), which keeps an hvt P1 apart from a
-standard MP. It passes drc, lvs and abutment in four sites but not in three.
-n, VPHIB and VPHI must all pass MP in li1, and MP's two contact stripes with
-one more stripe on each side need 1.28 um, where three sites leave 1.21 um
-between the 0.085 um edge keep-outs.
+CY sets the width. Its 0.5 um2 of gate needs at least 0.75 um of channel in
+the 0.665 um high band, which with a contact at each end is 1.28 um of
+diffusion, and three sites leave 1.08 um between the edge keep-outs. Here the
+diffusion keeps only 0.15 um from the sides instead of the 0.165 um of the
+keep-out table. That still leaves 0.30 um to a mirrored copy and 0.295 um to
+the taps of zi_tap_1, against the 0.27 um of diff/tap.3. The cell is
+10.01 um2 against 7.51 um2 for twice sky130_fd_sc_hd__inv_1, and that miss is
+listed in signoff/pending.
+
+Before CY was added, we also drew the inverter with each series stack split
+across the two bands of its kind (P1 in the lower pfet band, MP in the upper
+one, MN in the lower nfet band and N1 in the upper one), which keeps an hvt P1
+apart from a standard MP. It passed drc, lvs and abutment in four sites but
+not in three. That arrangement puts N1 in the upper nfet band, which CY now
+fills.
 
 zi_mq_nand2_1
 -------------
 
-The NAND is four sites wide (1.84 um). All three pfets share one row in the
-upper pfet band, in the order p, MPA, Y, MPB, p, P1, VPHI, and all three
-nfets one stack in the lower nfet band, in the order Y, MNA, m, MNB, n, N1,
-VPHIB. The gates of A, B and the switches then line up in three columns, so
-A and B run straight up in poly from the nfets to the pfets and leave through
-pads above the row, under their pins. The two p contacts are joined in li1
-above the single Y contact, and Y drops down the middle column to the stack.
-N1 and P1 share the right column, so the lower pfet band carries their
-clocks: N1's gate pad sits low and reaches up the right edge to P1's VPHI
-contact and the VPHI track, and P1's gate pad sits higher and drops to the
-VPHIB track beside it, together with N1's source. B steps 0.07 um left past
-the P1 pad.
+The NAND is six sites wide (2.76 um). The four pfets share one row in the
+upper pfet band, in the order VPHI, P1, p, MPA, Y, MPB, p, P1B, VPHI, and the
+three nfets one stack in the lower nfet band, in the order Y, MNA, m, MNB, n,
+N1, VPHIB. A and B run straight up in poly from the nfets to the pfets and
+leave through pads in the lower pfet band, under their pins, so that band
+holds only pads and the power-clock drops. P1's gate drops to a pad on the
+VPHIB track, and its source reaches the VPHI track at the left edge. P1B and
+N1 share the right column. N1's gate pad sits low and reaches up the right
+edge to P1B's VPHI contact and the track, and P1B's gate pad sits higher and
+drops to the VPHIB track together with N1's source. The two inner p contacts
+are joined in met1 over the Y contact.
 
-The row and the stack are 1.54 um long, so they keep only 0.15 um from the
-sides instead of the 0.165 um of the keep-out table. That still leaves
-0.30 um to a mirrored copy and 0.295 um to the taps of zi_tap_1, against the
-0.27 um of diff/tap.3, and the abutment run holds it to that. The band
-heights follow the sizes of the schematic through one variable each at the
-top of the generator, and the layout stays clean for nfets up to 0.65 um and
-pfets from 0.42 um to 0.84 um.
+The load capacitor CY (XCY in the schematic) fills the upper nfet band,
+centred, with both ends tied up to the top VGND rail through met1 tabs. Y
+runs from the stack contact up the pin stripe on the left edge, jogs under
+the row to the pfet drain and climbs to a pad on CY's gate above P1.
 
-We could not fit the NAND in three sites. P1, MPA and MPB all meet at the
-contacted node p, the n-well holds only two rows of pfets 0.65 um or wider,
-and a row of two devices around a contact needs 1.11 um of diffusion where
-three sites leave 1.08 um. The cell is 10.01 um2 against 7.51 um2 for twice
+N1 is 0.63 um against 0.42 um for MNA and MNB, and P1 and P1B are 0.65 um
+against 0.84 um for MPA and MPB, so the stack steps up towards N1 and the row
+steps down towards each P1 finger. A step lies 0.25 um past the wider gate
+(poly.7) and 0.075 um from the narrower gate's end cap (poly.4). The
+generator takes the sizes of the schematic at its top, and it stops with an
+error if the steps go the other way or if the Y pad has no room under CY.
+
+CY sets the width. Its 1.0 um2 of gate, at most 0.665 um wide in the band,
+needs more than the 2.03 um of diffusion that five sites leave once each side
+keeps 0.135 um (diff/tap.3 against a mirrored copy), and the lower nfet band
+is taken by the stack. Two 0.5 by 1.0 um devices in a row would need 2.81 um,
+more than six sites leave, so CY is drawn as one 0.625 by 1.6 um device of
+the same gate area. The cell is 15.01 um2 against 7.51 um2 for twice
 sky130_fd_sc_hd__nand2_1, and that miss is listed in signoff/pending.
-
-Standard-threshold data pfets beside the hvt P1 do not fit four sites either.
-hvtp.4 keeps an hvt gate 0.36 um from a standard one, so the one row grows to
-1.62 um, while four sites leave 1.57 um once each side keeps 0.135 um towards
-a mirrored copy (diff/tap.3). Spreading the devices over all four bands fails
-too, because li1 can cross the contacted MPA and MPB row only beside its ends,
-and n, VPHIB and VPHI all need to cross it (1.88 um against 1.84 um). We drew
-such a NAND in five sites (2.30 um) with the row split by a 0.36 um p node,
-and it passes drc, lvs and abutment, but the sizing study keeps the NAND hvt
-and in four sites.
 
 zi_mq_xor2_1
 ------------
 
-The XOR is nine sites wide (4.14 um). Its output stage takes the upper half:
-the pull-up chain P1, M1, M3, M4, M2 in the upper pfet band and the pull-down
-chain M8, M6, M5, M7, N1 in the upper nfet band, with A, AN and BN on gate
-columns that both chains share. The two input inverters take the lower half,
-pfets above nfets, so that AN and BN leave their drains straight upward to
-pads under VPWR and feed the shared columns from below. P1 and PA1 share one
-VPHIB column, and A runs as one poly column through all four bands.
+The XOR is ten sites wide (4.60 um). Its output stage takes the upper half:
+the pull-up chain P1, M1, M3, M4, M2, P1B in the upper pfet band and the
+pull-down chain M8, M6, M5, M7, N1 in the upper nfet band, with A, AN and BN
+on gate columns that both chains share. The two input inverters take the
+lower half, pfets above nfets, so that AN and BN leave their drains straight
+upward to pads under VPWR and feed the shared columns from below. A runs as
+one poly column through all four bands.
 
-The pull-up chain is contacted at every node, so li1 crosses the upper pfet
-band only beside its ends. The left end carries VPHI down from P1's source to
-the inverters, the right end carries VPHIB up to N1's source. B is the input
-left over: M8 and M2 sit at opposite ends of the stage, so their pads in the
-gap above the pfets are joined in met1 above the VPHI track. M8's pad could
-not sit over P1's end cap with the 0.52 um nfets first drawn, where poly
-spacing below and licon.14 above left no room, so it moved left of the chains
-next to the A pin strap. We have not tried it again with the present 0.42 um
-nfets. Together these cost the two sites over the kit's xor2_1 (22.52 um2
-against 17.52 um2).
+P1 is drawn as two fingers at the two ends of the pull-up chain, each on the
+VPHIB column of one inverter (P1 above PA1, P1B above PB1) and each with its
+own VPHI contact. The fingers keep the outer edges of those columns, so their
+0.22 um gates grow the chain outward. The chain is contacted at every node,
+so li1 crosses the upper pfet band only beside its ends. The left end carries
+VPHI down from P1's source to the inverters. At the right end P1B's source
+runs straight up to N1's pad, and VPHIB goes up the right edge (R1) to N1's
+source. B is the input left over: M8 and M2 sit at opposite ends of the
+stage, so their pads in the gap above the pfets are joined in met1 above the
+VPHI track. M8's pad sits left of the chains, next to the A pin strap,
+because with the 0.52 um nfets first drawn it could not sit over P1's end cap
+(poly spacing below and licon.14 above left no room).
+
+Those two constraints set the former nine sites. P1B and its VPHI contact add
+half a site on the right. N1 at 0.63 um cannot take its pad under its own
+diffusion (licon.14 against the psdm band), so the pad sits over P1B's end
+cap, 0.19 um under the upper nfet diffusion, and N1 follows it to the right.
+The diffusion widens for N1 at a step 0.19 um from the pad cut, and N1 starts
+0.25 um beyond the step (poly.7). Nine sites would need another 0.34 um off
+the right end of the upper nfet diffusion. The cell is 25.02 um2 against
+17.52 um2 for twice sky130_fd_sc_hd__xor2_1, and that miss is listed in
+signoff/pending.
+
+The upper nsdm band is drawn from under N1's step. Magic's own nsdm around
+the step stops 0.13 um short of the right edge and fails nsdm.1 against a
+mirrored neighbour.
 
 The pins are A on the left edge, B in the lower right corner and Y on the
 output contact of the pull-up chain. A lands on four met1 tracks, B and Y on
-two each. The generator takes one width for each band and accepts upper nfets
-up to 0.56 um and upper pfets from 0.48 um.
+two each. The generator takes one width for each band and the sizes of the
+stage's clock devices. It accepts upper nfets up to 0.44 um, N1 up to 0.63 um
+and upper pfets from 0.48 to 0.84 um, all limited by N1's pad.
 
 The four pfets of the input inverters (PA1, MPA, PB1 and MPB) share one width
 and one threshold, hvt or standard, both set at the top of the generator. The

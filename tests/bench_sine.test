@@ -101,7 +101,7 @@ test bench_sine-4.5 {signoff gives the stated swing and the largest load} -setup
     set context [sine::context swing {}]
     list [dict get $context corner name] [dict get $context low] [dict get $context high] \
         [dict get $context max_capacitance]
-} -cleanup restore_environment -result {tt_027C_1v80 0.65 1.11 14e-15}
+} -cleanup restore_environment -result {tt_027C_1v80 0.65 1.11 17e-15}
 
 # Bench cases of the two-input cells
 set extracted [file join $cases extracted]

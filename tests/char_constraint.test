@@ -78,4 +78,12 @@ test char_constraint-3.3 {the worse load sets the entry, in either order} -body 
     list [load_setters 1.58e-9 3.35e-9] [load_setters 3.35e-9 1.58e-9]
 } -result {{setup_A_fall_heavy p0} {setup_A_fall_light p0}}
 
+# Input arcs
+test char_constraint-4.1 {an input arc's measured edge starts preset_hold after the last preset event of its history} -body {
+    set cell [dict create name zi_mq_inv_1 inputs A output Y function !A]
+    lsort -unique [lmap {tag meaning} [mqserl::input_instances $cell] {
+        list [dict get $meaning history] [format %.1f [expr {[dict get $meaning start] * 1e9}]]
+    }]
+} -result {{open 19.5} {reopened 24.0}}
+
 cleanupTests

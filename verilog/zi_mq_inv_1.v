@@ -15,10 +15,10 @@ module zi_mq_inv_1 (A, Y, VPHI, VPHIB, VPWR, VGND);
       Y = !A;
 
   specify
-    (VPHI => Y) = (1.15:1.474:3.412, 1.03:1.077:1.291);
-    (A => Y) = (0.7154:1.086:3.152, 0.3814:0.3814:0.7444);
-    $setuphold(negedge VPHI, posedge A, 1.801:1.817:2.523, -0.9901:-0.7714:-0.7714);
-    $setuphold(negedge VPHI, negedge A, 2.273:3.353:5.46, -1.843:-1.188:-0.7838);
+    (VPHI => Y) = (1.243:1.634:4.238, 1.163:1.202:1.466);
+    (A => Y) = (0.8243:1.265:4.045, 0.5643:0.5643:0.9735);
+    $setuphold(negedge VPHI, posedge A, 2.023:2.043:2.885, -1.214:-0.9432:-0.9432);
+    $setuphold(negedge VPHI, negedge A, 2.5:3.819:5.223, -2.094:-1.331:-0.9491);
   endspecify
 endmodule
 `default_nettype wire

@@ -16,13 +16,13 @@ module zi_mq_nand2_1 (A, B, Y, VPHI, VPHIB, VPWR, VGND);
       Y = !(A & B);
 
   specify
-    (VPHI => Y) = (1.119:1.438:3.363, 1.148:1.21:1.522);
-    (A => Y) = (0.6418:1.029:2.979, 0.4346:0.4346:0.8389);
-    (B => Y) = (0.6839:1.061:3.115, 0.5088:0.5088:0.9797);
-    $setuphold(negedge VPHI, posedge A, 1.936:1.936:2.855, -1.075:-0.8529:-0.8529);
-    $setuphold(negedge VPHI, negedge A, 2.065:3.02:5.549, -1.891:-1.185:-0.7503);
-    $setuphold(negedge VPHI, posedge B, 1.992:1.992:2.997, -1.292:-0.983:-0.983);
-    $setuphold(negedge VPHI, negedge B, 2.102:3.047:5.559, -2.069:-1.291:-0.8589);
+    (VPHI => Y) = (1.259:1.671:4.295, 1.618:1.642:2.249);
+    (A => Y) = (0.7489:1.258:3.968, 0.9261:0.9261:1.592);
+    (B => Y) = (0.781:1.279:4.063, 0.9858:0.9858:1.729);
+    $setuphold(negedge VPHI, posedge A, 2.579:2.579:3.985, -1.422:-1.148:-1.148);
+    $setuphold(negedge VPHI, negedge A, 2.237:3.482:5.58, -2.24:-1.4:-0.9618);
+    $setuphold(negedge VPHI, posedge B, 2.644:2.644:4.126, -1.608:-1.27:-1.27);
+    $setuphold(negedge VPHI, negedge B, 2.264:3.492:5.594, -2.345:-1.447:-1.012);
   endspecify
 endmodule
 `default_nettype wire

@@ -16,13 +16,13 @@ module zi_mq_xor2_1 (A, B, Y, VPHI, VPHIB, VPWR, VGND);
       Y = A ^ B;
 
   specify
-    (VPHI => Y) = (1.15:1.411:3.302, 1.196:1.327:2.586);
-    (A => Y) = (0.5447:0.9701:2.97, 0.7369:0.9691:2.288);
-    (B => Y) = (0.589:0.9995:3.089, 0.7352:0.9739:2.317);
-    $setuphold(negedge VPHI, posedge A, 2.071:2.379:5.668, -1.234:-0.9834:-0.9834);
-    $setuphold(negedge VPHI, negedge A, 1.877:2.786:5.759, -2.24:-1.267:-0.7427);
-    $setuphold(negedge VPHI, posedge B, 2.075:2.464:5.715, -1.432:-1.104:-1.051);
-    $setuphold(negedge VPHI, negedge B, 1.896:2.793:5.774, -2.426:-1.358:-0.8461);
+    (VPHI => Y) = (1.157:1.422:3.316, 1.217:1.33:2.595);
+    (A => Y) = (0.5434:0.9864:3.105, 0.7415:0.9741:2.299);
+    (B => Y) = (0.5874:1.013:3.216, 0.737:0.9764:2.324);
+    $setuphold(negedge VPHI, posedge A, 2.133:2.468:5.694, -1.214:-0.9568:-0.9568);
+    $setuphold(negedge VPHI, negedge A, 1.918:2.866:5.7, -2.232:-1.233:-0.6637);
+    $setuphold(negedge VPHI, posedge B, 2.132:2.545:5.699, -1.418:-1.079:-1.039);
+    $setuphold(negedge VPHI, negedge B, 1.937:2.873:5.714, -2.409:-1.325:-0.7828);
   endspecify
 endmodule
 `default_nettype wire

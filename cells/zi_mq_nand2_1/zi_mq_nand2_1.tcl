@@ -1,114 +1,195 @@
 # zi_mq_nand2_1 layout generator (Magic batch)
 #
-# All three pfets share one row in the upper pfet band (p | MPA | Y | MPB | p
-# | P1 | VPHI) and the three nfets one stack in the lower nfet band (Y | MNA |
-# m | MNB | n | N1 | VPHIB), so A and B run straight up in poly and the lower
-# pfet band is left for the power-clock drops. Three sites cannot hold the
-# cell: P1, MPA and MPB all reach the contacted node p, the n-well has room
-# for only two rows of pfets 0.65 um or wider, and a row of two devices
-# around a contact takes 1.11 um of diffusion (licon.1 plus licon.11 to each
-# gate) where three sites leave at most 1.08 um between the edge keep-outs.
+# The four pfets share one row in the upper pfet band (VPHI | P1 | p | MPA | Y
+# | MPB | p | P1B | VPHI) and the three nfets one stack in the lower nfet band
+# (Y | MNA | m | MNB | n | N1 | VPHIB), so A and B run straight up in poly and
+# the lower pfet band is left for the pads and power-clock drops. The load
+# capacitor XCY fills the upper nfet band, tied to the top VGND rail at both
+# ends, and Y reaches its gate through a pad above P1.
+#
+# The cell is six sites wide because of XCY. Its 1.0 um2 of gate, at most
+# 0.665 um wide in the band, needs more than the 2.03 um of diffusion that
+# five sites leave once each side keeps 0.135 um (diff/tap.3 against a
+# mirrored copy), and the lower nfet band is taken by the stack. Two
+# 0.5 x 1.0 um devices in a row would need 2.81 um, more than six sites leave,
+# so XCY is drawn as one 0.625 x 1.6 um device of the same gate area.
 
 source [file join [file dirname [info script]] .. .. layout template.tcl]
 set params [zi::open_cell [info script]]
 set name [dict get $params cell]
 
-# device widths, each the height of its band's diffusion
+# device sizes, as in the schematic
 set nfet_width 0.42
-set pfet_width 0.65
+set n1_width 0.63
+set pfet_width 0.84
+set p1_width 0.65
+set cap_width 0.625
+set cap_length 1.6
 
+# Diffusion beyond an end gate, between two gates around a contact, and
+# where the width steps. A step must lie 0.25 um past the wider gate
+# (poly.7) and 0.075 um from the narrower gate's end cap (poly.4).
+set end 0.265
+set gap 0.28
+set step_gap 0.325
+set end_cap 0.13
+
+# band edges
 set nfet_y0 0.315
 set nfet_y1 [expr {$nfet_y0 + $nfet_width}]
+set n1_y1 [expr {$nfet_y0 + $n1_width}]
 set pfet_y0 3.09
 set pfet_y1 [expr {$pfet_y0 + $pfet_width}]
-zi::in_band "$name nfets" lower_nfet $nfet_y0 $nfet_y1
-zi::in_band "$name pfets" upper_pfet $pfet_y0 $pfet_y1
+set p1_y1 [expr {$pfet_y0 + $p1_width}]
+set cap_y1 5.125
+set cap_y0 [expr {$cap_y1 - $cap_width}]
+zi::in_band "$name nfets" lower_nfet $nfet_y0 [expr {max($nfet_y1, $n1_y1)}]
+zi::in_band "$name pfets" upper_pfet $pfet_y0 [expr {max($pfet_y1, $p1_y1)}]
+zi::in_band "$name XCY" upper_nfet $cap_y0 $cap_y1
+if {$n1_width < $nfet_width || $pfet_width < $p1_width} {
+    error "$name: the stack and the row step up towards N1 and down towards P1 and P1B"
+}
 
-# The row and the stack keep 0.15 um from the sides, more than the 0.135 um
-# that diff/tap.3 needs against a mirrored copy, so that the four-contact
-# pfet row fits in four sites.
-set diff_x0 0.15
-set diff_x1 1.69
-set gates {{0.415 0.565} {0.845 0.995} {1.275 1.425}}
+# gate columns, left to right
+set row_x0 0.425
+set p1_x [expr {$row_x0 + $end}]
+set a_x [expr {$p1_x + 0.15 + $step_gap}]
+set b_x [expr {$a_x + 0.15 + $gap}]
+set p1b_x [expr {$b_x + 0.15 + $step_gap}]
+set row_x1 [expr {$p1b_x + 0.15 + $end}]
+set stack_x0 [expr {$a_x - $end}]
+
+# contact columns
+set vphi_left [expr {$row_x0 + 0.125}]
+set p_left [expr {$a_x - 0.165}]
+set y_x [expr {$a_x + 0.29}]
+set p_right [expr {$b_x + 0.315}]
+set vphi_right [expr {$p1b_x + 0.29}]
+set y_stack [expr {$a_x - 0.14}]
 
 # nfet stack: Y | MNA (A) | m | MNB (B) | n | N1 (VPHI) | VPHIB
-zi::draw ndiff $diff_x0 $nfet_y0 $diff_x1 $nfet_y1
-lassign [zi::cut_column ndiffc 0.275 $nfet_y0 $nfet_y1] ncut_y0 ncut_y1
-zi::cut_column ndiffc 1.565 $nfet_y0 $nfet_y1
+zi::draw ndiff $stack_x0 $nfet_y0 $row_x1 $nfet_y1
+zi::draw ndiff [expr {$p1b_x - $step_gap + 0.075}] $nfet_y0 $row_x1 $n1_y1
+lassign [zi::cut_column ndiffc $y_stack $nfet_y0 $nfet_y1] ncut_y0 ncut_y1
+set vphib_cuts [zi::cut_column ndiffc $vphi_right $nfet_y0 $n1_y1]
 set nli_y0 [expr {$ncut_y0 - 0.08}]
 set nli_y1 [expr {$ncut_y1 + 0.08}]
 
-# pfet row: p | MPA (A) | Y | MPB (B) | p | P1 (VPHIB) | VPHI
-zi::draw pdiff $diff_x0 $pfet_y0 $diff_x1 $pfet_y1
-foreach x {0.275 1.135 1.565} {
-    zi::cut_column pdiffc $x $pfet_y0 $pfet_y1
-}
-zi::cut pdiffc 0.705 3.235
-
-# gate ends below the stack and above the row
-foreach gate $gates {
-    lassign $gate x0 x1
-    zi::draw poly $x0 [expr {$nfet_y0 - 0.13}] $x1 $nfet_y1
-    zi::draw poly $x0 $pfet_y0 $x1 [expr {$pfet_y1 + 0.13}]
+# pfet row: VPHI | P1 (VPHIB) | p | MPA (A) | Y | MPB (B) | p | P1B (VPHIB) | VPHI
+zi::draw pdiff $row_x0 $pfet_y0 $row_x1 $p1_y1
+zi::draw pdiff [expr {$a_x - 0.25}] $pfet_y0 [expr {$b_x + 0.4}] $pfet_y1
+foreach x [list $vphi_left $p_left $y_x $p_right $vphi_right] {
+    zi::cut_column pdiffc $x $pfet_y0 $p1_y1
 }
 
-# A and B run straight from the nfets to the pfets. B steps 0.07 um left
-# past the P1 gate pad, which would otherwise sit 0.14 um from it.
-zi::draw poly 0.415 $nfet_y1 0.565 4.415
-zi::draw poly 0.845 $nfet_y1 0.995 1.975
-zi::draw poly 0.775 1.825 0.995 1.975
-zi::draw poly 0.775 1.825 0.925 2.875
-zi::draw poly 0.775 2.725 0.995 2.875
-zi::draw poly 0.845 2.725 0.995 4.415
+# A and B run straight from the nfets to the pfets
+foreach x [list $a_x $b_x] {
+    zi::draw poly $x [expr {$nfet_y0 - $end_cap}] [expr {$x + 0.15}] [expr {$pfet_y1 + $end_cap}]
+}
 
-# input pads above the pfet row
-zi::draw poly 0.185 4.085 0.565 4.415
-zi::draw poly 0.785 4.085 1.055 4.415
-zi::cut polycont 0.32 4.25
-zi::cut polycont 0.92 4.25
+# Input pads in the lower pfet band, above the P1 pad. A's cut sits 0.05 um
+# left of its column to keep the two pads 0.21 um apart.
+set input_pad 2.05
+zi::poly_pad [expr {$a_x + 0.025}] $input_pad y y
+zi::poly_pad [expr {$b_x + 0.075}] $input_pad y y
 
-# N1 gate pad, low, and P1 gate pad, high, in the one switch column
-zi::draw poly 1.275 $nfet_y1 1.425 1.615
-zi::draw poly 1.275 1.285 1.655 1.615
-zi::cut polycont 1.52 1.45
-zi::draw poly 1.275 2.185 1.425 $pfet_y0
-zi::draw poly 1.135 2.185 1.425 2.515
-zi::cut polycont 1.27 2.35
+# P1 drops to a pad on the VPHIB track
+zi::draw poly $p1_x $zi::vphib_y [expr {$p1_x + 0.15}] [expr {$p1_y1 + $end_cap}]
+zi::poly_pad [expr {$p1_x + 0.075}] $zi::vphib_y y y
+
+# N1 gate pad, low, and P1B gate pad, high, in the one switch column
+set n1_pad 1.35
+set p1b_pad 2.60
+zi::draw poly $p1b_x [expr {$nfet_y0 - $end_cap}] [expr {$p1b_x + 0.15}] [expr {$n1_pad + 0.135}]
+zi::poly_pad $vphi_right $n1_pad x y
+zi::draw poly $p1b_x $p1b_pad [expr {$p1b_x + 0.15}] [expr {$p1_y1 + $end_cap}]
+zi::poly_pad [expr {$p1b_x + 0.08}] $p1b_pad x y
+
+# XCY: VGND | XCY (Y) | VGND, centred in the upper nfet band
+set cap_x0 [expr {($zi::width - $cap_length) / 2.0 - $end}]
+set cap_gate_x0 [expr {$cap_x0 + $end}]
+set cap_gate_x1 [expr {$cap_gate_x0 + $cap_length}]
+zi::draw ndiff $cap_x0 $cap_y0 [expr {$cap_gate_x1 + $end}] $cap_y1
+zi::draw poly $cap_gate_x0 [expr {$cap_y0 - $end_cap}] $cap_gate_x1 [expr {$cap_y1 + $end_cap}]
+
+# Y pad on XCY's gate, above P1 and clear of MPA's taller diffusion. Its poly
+# keeps 0.21 um from P1's end cap, which leaves the cut only 0.01 um inside
+# licon.14 below XCY.
+set y_pad_x [expr {$p1_x - 0.1}]
+set y_pad_y [expr {$p1_y1 + $end_cap + 0.21 + 0.135}]
+if {$y_pad_y + 0.085 > $cap_y0 - 0.19 + 1e-6} {
+    error "$name: no room for the Y pad under XCY"
+}
+zi::draw poly [expr {$y_pad_x - 0.165}] [expr {$y_pad_y - 0.135}] [expr {$y_pad_x + 0.165}] [expr {$cap_y0 - $end_cap}]
+zi::poly_pad $y_pad_x $y_pad_y x y
 
 # channels last, so that no later poly paint covers them
-foreach gate $gates {
-    lassign $gate x0 x1
-    zi::gate scnfet $x0 $nfet_y0 $x1 $nfet_y1
-    zi::gate scpfethvt $x0 $pfet_y0 $x1 $pfet_y1
+foreach x [list $a_x $b_x] {
+    zi::gate scnfet $x $nfet_y0 [expr {$x + 0.15}] $nfet_y1
+    zi::gate scpfethvt $x $pfet_y0 [expr {$x + 0.15}] $pfet_y1
 }
+zi::gate scnfet $p1b_x $nfet_y0 [expr {$p1b_x + 0.15}] $n1_y1
+foreach x [list $p1_x $p1b_x] {
+    zi::gate scpfethvt $x $pfet_y0 [expr {$x + 0.15}] $p1_y1
+}
+zi::gate scnfet $cap_gate_x0 $cap_y0 $cap_gate_x1 $cap_y1
 
-# Y: stack contact, pin stripe, shared pfet drain
-zi::draw locali 0.19 $nli_y0 0.775 $nli_y1
+# Y: stack contact, pin stripe, jog under the row, pfet drain, XCY pad
+set jog_y0 2.73
+set jog_y1 [expr {$jog_y0 + 0.17}]
+zi::draw locali 0.145 $nli_y0 [expr {$y_stack + 0.085}] $nli_y1
 zi::pin_stripe $params Y
-zi::draw locali 0.62 3.07 0.79 3.40
+zi::draw locali 0.145 $jog_y0 [expr {$y_x + 0.085}] $jog_y1
+zi::draw locali [expr {$y_x - 0.085}] $jog_y0 [expr {$y_x + 0.085}] [expr {$y_pad_y + 0.085}]
+zi::draw locali [expr {$y_pad_x - 0.085}] [expr {$y_pad_y - 0.085}] [expr {$y_x + 0.085}] [expr {$y_pad_y + 0.085}]
 
-# p: both ends of the row, joined above the Y contact
-zi::draw locali 0.19 3.07 0.36 3.74
-zi::draw locali 1.05 3.07 1.22 3.74
-zi::draw locali 0.19 3.57 1.22 3.74
+# p: both inner contacts, joined in met1 over the Y contact
+set p_strap 3.45
+foreach x [list $p_left $p_right] {
+    zi::draw locali [expr {$x - 0.085}] 3.07 [expr {$x + 0.085}] $p1_y1
+    zi::mcon_pad $x $p_strap
+}
+zi::draw metal1 [expr {$p_left - 0.145}] [expr {$p_strap - 0.115}] [expr {$p_right + 0.145}] [expr {$p_strap + 0.115}]
 
-# VPHIB: stack source and P1 gate, to the track
-zi::draw locali 1.095 $nli_y0 1.65 $nli_y1
-zi::draw locali 1.095 $nli_y0 1.265 2.515
-zi::draw locali 1.185 2.185 1.355 2.515
-zi::cut viali 1.18 1.53
+# VPHI, left: P1's source to the track, left of the Y pad. The drop keeps
+# its mcon 0.105 um from the edge, half the ct.2 spacing to a mirrored copy.
+set vphi_drop 0.19
+zi::draw locali [expr {$vphi_left - 0.085}] 3.07 [expr {$vphi_left + 0.085}] $p1_y1
+zi::draw locali [expr {$vphi_drop - 0.085}] 3.07 [expr {$vphi_left + 0.085}] 3.40
+zi::draw locali [expr {$vphi_drop - 0.085}] 3.07 [expr {$vphi_drop + 0.085}] [expr {$zi::vphi_y + 0.085}]
+zi::cut viali $vphi_drop $zi::vphi_y
 
-# VPHI: P1 source and N1 gate, to the track
-zi::draw locali 1.435 1.285 1.605 1.615
-zi::draw locali 1.525 1.285 1.695 3.995
-zi::draw locali 1.48 3.07 1.65 3.995
-zi::cut viali 1.565 3.91
+# VPHI, right: P1B's source and N1's gate, up the right edge to the track
+set li_right [expr {$zi::width - 0.085}]
+zi::draw locali [expr {$vphi_right - 0.085}] 3.07 [expr {$vphi_right + 0.085}] [expr {$zi::vphi_y + 0.085}]
+zi::cut viali $vphi_right $zi::vphi_y
+zi::draw locali [expr {$vphi_right - 0.085}] 3.07 $li_right 3.40
+zi::draw locali [expr {$li_right - 0.17}] [expr {$n1_pad - 0.165}] $li_right 3.40
+zi::draw locali $vphi_right [expr {$n1_pad - 0.165}] $li_right [expr {$n1_pad + 0.165}]
+
+# VPHIB: stack source and P1B gate to the track, P1 gate on it
+set vphib_x [expr {$p1b_x - 0.06}]
+zi::draw locali [expr {$vphi_right - 0.085}] $nli_y0 [expr {$vphi_right + 0.085}] [expr {[lindex $vphib_cuts 1] + 0.08}]
+zi::draw locali [expr {$vphib_x - 0.085}] $nli_y0 [expr {$vphi_right + 0.085}] $nli_y1
+zi::draw locali [expr {$vphib_x - 0.085}] $nli_y0 [expr {$vphib_x + 0.085}] [expr {$p1b_pad + 0.165}]
+zi::draw locali [expr {$vphib_x - 0.085}] [expr {$p1b_pad - 0.165}] [expr {$p1b_x + 0.165}] [expr {$p1b_pad + 0.165}]
+zi::cut viali $vphib_x $zi::vphib_y
+zi::cut viali [expr {$p1_x + 0.075}] $zi::vphib_y
+
+# XCY: both ends to the top VGND rail through met1 tabs. One cut at each
+# end, because two do not keep licon.5c in 0.625 um. The mcon stays 0.19 um
+# from the rail contacts that zi_tap_1 centres on the edge of the next row.
+set vgnd_cut [expr {$cap_y1 - 0.145}]
+foreach x [list [expr {$cap_x0 + 0.125}] [expr {$cap_gate_x1 + 0.14}]] {
+    zi::cut ndiffc $x $vgnd_cut
+    zi::draw locali [expr {$x - 0.085}] [expr {$vgnd_cut - 0.165}] [expr {$x + 0.085}] 5.165
+    zi::mcon_pad $x 5.08
+    zi::draw metal1 [expr {$x - 0.145}] 5.08 [expr {$x + 0.145}] $zi::cell_height
+}
 
 # input pins
 zi::pin_stripe $params A
-zi::draw locali 0.145 4.085 0.405 4.415
 zi::pin_stripe $params B
-zi::draw locali 0.835 4.085 1.235 4.415
 
 # ports in schematic order
 zi::pin_port $params A
@@ -116,7 +197,8 @@ zi::pin_port $params B
 zi::pin_port $params Y
 zi::frame_ports
 
-set nsdm_top [expr {max(0.98, ceil(($nfet_y1 + 0.125) * 100 - 1e-6) / 100.0)}]
-zi::implants [list [list nsdm 0.19 $nsdm_top] {psdm 2.96 4.07}]
+set nsdm_low [expr {max(0.98, ceil(($n1_y1 + 0.125) * 100 - 1e-6) / 100.0)}]
+set nsdm_high [expr {min(4.46, floor(($cap_y0 - 0.125) * 100 + 1e-6) / 100.0)}]
+zi::implants [list [list nsdm 0.19 $nsdm_low] {psdm 2.96 4.07} [list nsdm $nsdm_high 5.25]]
 zi::finish $name zi_dbl
 zi::write_views $name $out_folder

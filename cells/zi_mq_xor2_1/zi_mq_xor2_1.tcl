@@ -3,20 +3,24 @@
 # The XOR stage fills the upper half, its pull-up chain in the upper pfet band
 # and its pull-down chain in the upper nfet band, with A, AN and BN on gate
 # columns shared by both. The two input inverters fill the lower half and send
-# AN and BN up to pads under VPWR. Every clock device reaches one clock
-# directly and the other over a long strap: VPHI comes down the left from P1's
-# source, VPHIB goes up the right (R1) to N1's source.
+# AN and BN up to pads under VPWR. P1 is drawn as two fingers at the two ends
+# of the pull-up chain, each on the VPHIB column of one inverter (P1 above PA1,
+# P1B above PB1) and each with its own VPHI contact. VPHI comes down the left
+# from P1's source, and P1B's source runs straight up to N1's pad. VPHIB goes
+# up the right (R1) to N1's source.
 #
-# The cell is nine sites wide, not seven, because li1 can cross the fully
-# contacted XOR pull-up band only beside its two ends, and with the 0.52 um
-# nfets first drawn M8's pad could not sit over P1's end cap (0.21 um poly
-# spacing below it, 0.19 um of licon.14 above), so M8's pad and the A pin
-# strap both need room left of the chains. We have not tried that again with
-# the present 0.42 um nfets.
+# The cell is ten sites wide. The old nine were set by the pull-up band,
+# where li1 can cross the fully contacted chain only beside its ends, and by
+# M8's pad and the A strap left of the chains. P1B and its VPHI contact add
+# half a site on the right. N1 at 0.63 um cannot take its pad under its own
+# diffusion (licon.14 against the psdm band), so the pad sits over P1B's end
+# cap and N1 follows it to the right. Nine sites would need another 0.34 um
+# off the right end of the upper nfet diffusion.
 #
-# Supported widths: upper nfet up to 0.56 um, upper pfet from 0.48 um. The
-# four inverter pfets take 0.42 to 0.84 um, hvt or standard, up to the edge of
-# the lower pfet band, 0.015 um inside what diff/tap.8 allows. Lower nfets and pfets share the lower gap and
+# Supported widths: upper nfet up to 0.44 um, N1 up to 0.63 um and upper pfet
+# from 0.48 to 0.84 um, all set by N1's pad. The four inverter pfets take 0.42
+# to 0.84 um, hvt or standard, up to the edge of the lower pfet band, 0.015 um
+# inside what diff/tap.8 allows. Lower nfets and pfets share the lower gap and
 # may add up to 1.43 um (licon.9 + psdm.5a from the clock pads), for example
 # 0.65 um nfets beside 0.78 um pfets. Outside these the generator stops with
 # an error.
@@ -25,13 +29,15 @@ source [file join [file dirname [info script]] .. .. layout template.tcl]
 set params [zi::open_cell [info script]]
 set name [dict get $params cell]
 
-# device widths, one for each band, and the threshold (hvt or std) of the
-# inverter pfets, as in the schematic
+# device sizes, as in the schematic: one width for each band, the threshold
+# (hvt or std) of the inverter pfets, and the clock devices of the stage
 set lower_nfet 0.42
 set lower_pfet 0.65
 set lower_flavour hvt
 set upper_pfet 0.84
 set upper_nfet 0.42
+set clock_pfet_length 0.22
+set clock_nfet 0.63
 
 # Magic device type of each pfet threshold
 set pfet_types {hvt scpfethvt std scpfet}
@@ -49,10 +55,12 @@ set upper_p0 3.09
 set upper_p1 [expr {$upper_p0 + $upper_pfet}]
 set upper_n1 5.125
 set upper_n0 [expr {$upper_n1 - $upper_nfet}]
+set clock_n0 [expr {$upper_n1 - $clock_nfet}]
 
 # Poly contact rows. The upper gap holds the pads of the upper nfet gates
-# (M8's sits left of the chain, clear of P1's end cap), the lower gap the
-# clock pads of the inverters, the middle the AN, BN and PB1 pads.
+# (M8's sits left of the chain, clear of P1's end cap, and N1's over P1B's),
+# the lower gap the clock pads of the inverters, the middle the AN, BN and
+# PB1 pads.
 set upper_pad [expr {max($upper_p1 + 0.35, 4.28)}]
 set m8_pad [expr {max($upper_p1 + 0.475, 4.405)}]
 set middle_pad 2.665
@@ -63,10 +71,34 @@ if {$upper_pad + 0.085 > $upper_n0 - 0.19 || $m8_pad + 0.015 > $upper_n0 - 0.075
 }
 set jog [expr {$lower_pad + 0.34}]
 
+# Columns at the ends of the pull-up chain and right of it. P1 and P1B keep
+# the outer edges of the PA1 and PB1 columns that they share, so a longer
+# clock pfet grows the chain outward. N1's pad sits on P1B's VPHI column at
+# M8's height, clear of P1B's end cap below and 0.19 um (licon.14) under the
+# upper nfet diffusion. Its poly strap to N1 runs 0.075 um (poly.4) under the
+# step where the diffusion widens for N1, the step keeps 0.19 um from the pad
+# cut, and N1 starts 0.25 um (poly.7) beyond the step.
+set p1_x0 [expr {1.065 - $clock_pfet_length}]
+set p1b_x1 [expr {3.075 + $clock_pfet_length}]
+set vphi_left [expr {$p1_x0 - 0.135}]
+set vphi_right [expr {$p1b_x1 + 0.135}]
+set n1_pad_x $vphi_right
+set n1_pad_y $m8_pad
+set n1_strap_y0 [expr {$n1_pad_y - 0.135}]
+set n1_strap_y1 [expr {$clock_n0 - 0.075}]
+set clock_step [expr {$n1_pad_x + 0.275}]
+set n1_x0 [expr {$clock_step + 0.25}]
+set n1_x1 [expr {$n1_x0 + 0.15}]
+set vphib_x [expr {$n1_x1 + 0.135}]
+if {$n1_pad_y + 0.275 > $upper_n0 + 1e-6 || $n1_strap_y1 - $n1_strap_y0 < 0.15 - 1e-6} {
+    error "zi_mq_xor2_1: these band widths leave no room for N1's pad over P1B"
+}
+
 zi::in_band "zi_mq_xor2_1 lower nfets" lower_nfet $lower_n0 $lower_n1
 zi::in_band "zi_mq_xor2_1 lower pfets" lower_pfet $lower_p0 $lower_p1
 zi::in_band "zi_mq_xor2_1 upper pfets" upper_pfet $upper_p0 $upper_p1
 zi::in_band "zi_mq_xor2_1 upper nfets" upper_nfet $upper_n0 $upper_n1
+zi::in_band "zi_mq_xor2_1 N1" upper_nfet $clock_n0 $upper_n1
 
 if {$lower_pfet < 0.42} {
     error "zi_mq_xor2_1: lower pfets of $lower_pfet um are under the 0.42 um minimum"
@@ -99,12 +131,14 @@ if {$upper_pfet < 0.48} {
 zi::draw ndiff 1.075 $lower_n0 3.065 $lower_n1
 zi::draw pdiff 0.655 $lower_p0 1.745 $lower_p1
 zi::draw pdiff 2.395 $lower_p0 3.485 $lower_p1
-zi::draw pdiff 0.655 $upper_p0 3.065 $upper_p1
-zi::draw ndiff 0.655 $upper_n0 3.675 $upper_n1
+zi::draw pdiff [expr {$vphi_left - 0.145}] $upper_p0 [expr {$vphi_right + 0.145}] $upper_p1
+zi::draw ndiff 0.655 $upper_n0 [expr {$vphib_x + 0.145}] $upper_n1
+zi::draw ndiff $clock_step $clock_n0 [expr {$vphib_x + 0.145}] $upper_n1
 
 # gate columns that cross more than one band
 set cap 0.13
-zi::draw poly 0.915 [expr {$lower_pad - 0.135}] 1.065 [expr {$upper_p1 + $cap}]
+zi::draw poly 0.915 [expr {$lower_pad - 0.135}] 1.065 $middle_pad
+zi::draw poly $p1_x0 $middle_pad 1.065 [expr {$upper_p1 + $cap}]
 zi::draw poly 1.335 [expr {$lower_n0 - $cap}] 1.485 [expr {$upper_n1 + $cap}]
 zi::draw poly 1.755 [expr {$middle_pad - 0.165}] 1.905 [expr {$upper_n1 + $cap}]
 zi::draw poly 2.235 [expr {$middle_pad - 0.165}] 2.385 [expr {$upper_n1 + $cap}]
@@ -113,9 +147,10 @@ zi::draw poly 2.655 [expr {$lower_n0 - $cap}] 2.805 [expr {$upper_pad + 0.165}]
 # gate columns of one band
 zi::draw poly 1.785 [expr {$lower_n0 - $cap}] 1.935 [expr {$lower_n1 + 0.225}]
 zi::draw poly 2.205 [expr {$lower_n0 - $cap}] 2.355 [expr {$lower_n1 + 0.225}]
-zi::draw poly 3.075 [expr {$lower_p0 - $cap}] 3.225 [expr {$middle_pad + 0.165}]
+zi::draw poly 3.075 [expr {$lower_p0 - $cap}] 3.225 $middle_pad
+zi::draw poly 3.075 $middle_pad $p1b_x1 [expr {$upper_p1 + $cap}]
 zi::draw poly 0.915 [expr {$m8_pad - 0.135}] 1.065 [expr {$upper_n1 + $cap}]
-zi::draw poly 3.265 [expr {$upper_pad - 0.165}] 3.415 [expr {$upper_n1 + $cap}]
+zi::draw poly $n1_x0 $n1_strap_y0 $n1_x1 [expr {$upper_n1 + $cap}]
 
 # NA1 and NB1 joined over their VPHIB contact
 zi::draw poly 1.785 [expr {$lower_n1 + 0.075}] 2.355 [expr {$lower_n1 + 0.225}]
@@ -142,9 +177,13 @@ foreach x {0.99 1.41 2.73 3.15} {
     }
 }
 
-# upper pfets: VPHI | P1 (VPHIB) | p | M1 (A) | q | M3 (AN) | Y | M4 (BN) | q | M2 (B) | p
-foreach x {0.99 1.41 1.83 2.31 2.73} {
-    set gate [list [expr {$x - 0.075}] $upper_p0 [expr {$x + 0.075}] $upper_p1]
+# upper pfets: VPHI | P1 (VPHIB) | p | M1 (A) | q | M3 (AN) | Y | M4 (BN) | q | M2 (B) | p | P1B (VPHIB) | VPHI
+set upper_gates [list [list $p1_x0 1.065] [list 3.075 $p1b_x1]]
+foreach x {1.41 1.83 2.31 2.73} {
+    lappend upper_gates [list [expr {$x - 0.075}] [expr {$x + 0.075}]]
+}
+foreach span $upper_gates {
+    set gate [list [lindex $span 0] $upper_p0 [lindex $span 1] $upper_p1]
     zi::gate scpfethvt {*}$gate
     lappend hvt_gates $gate
 }
@@ -177,9 +216,10 @@ foreach gate $std_gates {
 }
 
 # upper nfets: n | M8 (B) | r | M6 (A) | Y | M5 (AN) | s | M7 (BN) | n | N1 (VPHI) | VPHIB
-foreach x {0.99 1.41 1.83 2.31 3.34} {
+foreach x {0.99 1.41 1.83 2.31} {
     zi::gate scnfet [expr {$x - 0.075}] $upper_n0 [expr {$x + 0.075}] $upper_n1
 }
+zi::gate scnfet $n1_x0 $clock_n0 $n1_x1 $upper_n1
 
 # gate pads
 zi::poly_pad 0.78 $lower_pad x x
@@ -191,7 +231,8 @@ zi::poly_pad 3.15 $middle_pad y x
 zi::poly_pad 0.38 $m8_pad x x
 zi::poly_pad 1.41 $upper_pad y y
 zi::poly_pad 2.73 $upper_pad y x
-zi::poly_pad 3.21 $upper_pad y y
+zi::poly_pad $n1_pad_x $n1_pad_y x y
+zi::draw poly $n1_pad_x $n1_strap_y0 $n1_x1 $n1_strap_y1
 zi::draw poly 0.545 [expr {$m8_pad - 0.135}] 1.065 [expr {$upper_n0 - 0.075}]
 
 # diffusion contacts
@@ -202,13 +243,15 @@ zi::contact_column pdiffc 0.78 [list $high_cut] x
 foreach x {1.62 2.52 3.36} {
     zi::contact_column pdiffc $x $lower_p_cuts
 }
-foreach x {0.78 1.2 1.62 2.52 2.94} {
+foreach x [list $vphi_left 1.2 1.62 2.52 2.94 $vphi_right] {
     zi::contact_column pdiffc $x $upper_p_cuts
 }
 zi::contact_column pdiffc 2.07 $y_cuts x
-foreach x {0.78 1.62 2.52 3.55} {
+foreach x {0.78 1.62 2.52} {
     zi::contact_column ndiffc $x $upper_n_cuts
 }
+set clock_n_cuts [cut_rows [expr {($clock_n0 + $upper_n1) / 2.0 - 0.17 * ([cut_count $clock_nfet] - 1)}] 0.34 [cut_count $clock_nfet]]
+zi::contact_column ndiffc $vphib_x $clock_n_cuts
 
 # A: pad in the upper gap, strap under M8's pad to the pin on the left edge
 zi::pin_stripe $params A
@@ -248,25 +291,26 @@ zi::draw locali 2.855 [expr {$lower_n_cut - 0.165}] 3.025 [expr {$jog + 0.17}]
 
 # VPHI: tab from the track onto P1's source, strap down the left to the
 # inverters, met1 across to PB1's source and down to the NA1/NB1 pad
-zi::cut viali 0.78 3.3
-zi::draw metal1 0.665 3.155 0.895 $zi::vphi_y
-zi::draw locali 0.695 $high_cut 0.865 $upper_p0
+zi::cut viali $vphi_left 3.3
+zi::draw metal1 [expr {$vphi_left - 0.115}] 3.155 [expr {$vphi_left + 0.115}] $zi::vphi_y
+zi::draw locali [expr {$vphi_left - 0.085}] $high_cut [expr {$vphi_left + 0.085}] $upper_p0
 zi::cut viali 0.78 $high_cut
 zi::cut viali 2.07 $high_cut
 zi::cut viali 3.36 $high_cut
 zi::draw metal1 0.635 [expr {$high_cut - 0.115}] 3.505 [expr {$high_cut + 0.115}]
 zi::draw locali 1.985 $lower_pad 2.155 [expr {$high_cut + 0.085}]
-zi::cut viali 3.21 $upper_pad
-zi::draw metal1 3.065 $zi::vphi_y 3.355 [expr {$upper_pad + 0.115}]
 
-# VPHIB: PA1 and P1 from the track, R1 up the right to N1's source and PB1,
-# and a tab down onto the NA1/NB1 source
+# P1B's source straight up to the track and on to N1's pad
+zi::cut viali $vphi_right $zi::vphi_y
+zi::draw locali [expr {$vphi_right - 0.085}] $upper_p0 [expr {$vphi_right + 0.085}] $n1_pad_y
+
+# VPHIB: PA1 and P1 from the track, R1 up the right to N1's source and to
+# the PB1 and P1B pad, and a tab down onto the NA1/NB1 source
 zi::draw locali 0.695 $lower_pad 0.865 1.615
 zi::cut viali 0.78 $zi::vphib_y
-zi::draw locali 3.465 [expr {$middle_pad - 0.005}] 3.635 [expr {$upper_n_cut + 0.165}]
-zi::draw locali 3.065 [expr {$middle_pad - 0.005}] 3.785 [expr {$middle_pad + 0.165}]
-zi::draw locali 3.615 1.445 3.785 [expr {$middle_pad + 0.165}]
-zi::cut viali 3.7 $zi::vphib_y
+zi::draw locali [expr {$vphib_x - 0.085}] [expr {$zi::vphib_y - 0.085}] [expr {$vphib_x + 0.085}] [lindex $clock_n_cuts 0]
+zi::draw locali 3.065 [expr {$middle_pad - 0.005}] [expr {$vphib_x + 0.085}] [expr {$middle_pad + 0.165}]
+zi::cut viali $vphib_x $zi::vphib_y
 zi::cut viali 2.07 [lindex $lower_n_cuts end]
 zi::draw metal1 1.955 [expr {[lindex $lower_n_cuts end] - 0.145}] 2.185 $zi::vphib_y
 
@@ -278,7 +322,11 @@ zi::frame_ports
 
 # implant bands from the diffusion, on Magic's 0.01 um grid
 set nsdm_low [expr {max(0.98, ceil(($lower_n1 + 0.125) * 100 - 1e-6) / 100.0)}]
-set nsdm_high [expr {min(4.46, floor(($upper_n0 - 0.125) * 100 + 1e-6) / 100.0)}]
+
+# The upper nsdm band starts under N1's step. Magic's own nsdm round the step
+# stops 0.13 um short of the right edge and fails nsdm.1 against a mirrored
+# neighbour.
+set nsdm_high [expr {min(4.46, floor(($clock_n0 - 0.125) * 100 + 1e-6) / 100.0)}]
 set psdm_bands [list \
     [expr {floor(($lower_p0 - 0.125) * 100 + 1e-6) / 100.0}] [expr {ceil(($lower_p1 + 0.125) * 100 - 1e-6) / 100.0}] \
     [expr {floor(($upper_p0 - 0.125) * 100 + 1e-6) / 100.0}] [expr {ceil(($upper_p1 + 0.125) * 100 - 1e-6) / 100.0}]]

@@ -21,13 +21,13 @@ Ports
      - Notes
    * - A
      - input
-     - li1 stripe at x = 0.23 um, y 4.085 to 5.185 um
+     - li1 stripe at x = 1.15 um, y 0.795 to 2.56 um
    * - B
      - input
-     - li1 stripe at x = 1.15 um, y 4.085 to 5.185 um
+     - li1 stripe at x = 1.61 um, y 0.295 to 2.56 um
    * - Y
      - output
-     - li1 stripe at x = 0.69 um, y 0.295 to 3.40 um
+     - li1 stripe at x = 0.23 um, y 0.295 to 2.90 um
    * - VPHI
      - power clock
      - met1 track at y 3.91 um, LEF USE CLOCK
@@ -54,23 +54,40 @@ Devices
      - Model
      - W (um)
      - L (um)
-   * - P1, MPA, MPB
+   * - P1, P1B
      - sky130_fd_pr__pfet_01v8_hvt
      - 0.65
      - 0.15
-   * - MNA, MNB, N1
+   * - MPA, MPB
+     - sky130_fd_pr__pfet_01v8_hvt
+     - 0.84
+     - 0.15
+   * - MNA, MNB
      - sky130_fd_pr__nfet_01v8
      - 0.42
      - 0.15
+   * - N1
+     - sky130_fd_pr__nfet_01v8
+     - 0.63
+     - 0.15
+   * - CY
+     - sky130_fd_pr__nfet_01v8
+     - 0.625
+     - 1.6
 
-The widths come from the sizing study (Sizing of the MQSERL cells), which
-runs all fifteen corners at the stated 0.65 / 1.11 V and keeps these sizes.
-In ``make sizing`` on this change, hvt pull-ups of 0.65 um and nfets of
-0.42 um give the NAND the lowest energy per data cycle of the variants that
-pass (41.97 fJ), with margins of 0.068 V on the logic check's settling time,
-0.045 V on the full sine at its 9 fF of max_capacitance and 0.007 V on the
-swing. Pull-ups of 0.55 um fail its DC case at sf -40 C, where Y with A at 0
-and B at 1 stays 44 mV short of the stated high.
+P1 and P1B are two fingers of the charging switch. CY is a load capacitor on
+Y, one nfet with its gate on Y and the rest on VGND, which has the gate area
+of two 0.5 by 1.0 um devices in a shape that fits the upper nfet band. With a
+4 MHz power clock at 125 C and only 1 fF or one zi_mq_inv_1 on Y, the clocks
+and the next data edge coupled into the lightly loaded Y of the cell as first
+drawn, which held a low of 0.736 V at sf 125 C with 1 fF. CY holds Y against
+that coupling, and the second P1 finger and the wider MPA, MPB and N1 make up
+the drive that CY takes, which max_capacitance and the depth rule depend on.
+These sizes were chosen with the swing, full-sine and chain benches over all
+fifteen corners, run on the extracted netlist with the devices edited in
+before the layout was drawn, and not by the sizing study
+(``benches/sizing.tcl``), which offers no capacitor and no second clock
+finger.
 
 Function
 --------
@@ -115,28 +132,28 @@ Figures
      - Value
      - Run
    * - Size
-     - 1.84 by 5.44 um
+     - 2.76 by 5.44 um
      - layout generator, LEF
    * - Area
-     - 10.01 um2
+     - 15.01 um2
      - signoff run signoff/zirad.toml on this change (lvs)
    * - Area of sky130_fd_sc_hd__nand2_1
      - 3.75 um2 (1.38 by 2.72 um)
      - the kit's LEF
    * - Wiring capacitance
-     - 4.01 fF
+     - 5.74 fF
      - signoff run signoff/zirad.toml on this change (pex)
    * - Stated swing, held low / held high
      - at most 0.65 V / at least 1.11 V
-     - not met with 1 fF or one receiver on Y (Swing)
+     - met with every load of the swing bench at all fifteen corners (Swing)
    * - Input levels
      - 0.65 V / 1.11 V
      - the stated swing of the driving MQSERL cell
    * - max_capacitance
-     - 9 fF
+     - 9.5 fF
      - full-sine sweep at ss -40 C on this change
 
-The area is 2.67 times that of the kit's NAND, above the goal of twice, and
+The area is 4.00 times that of the kit's NAND, above the goal of twice, and
 stays listed in signoff/pending. The cell template document gives the reason.
 
 Swing
@@ -144,8 +161,8 @@ Swing
 
 The swing bench drives A and B from two zi_mq_inv_1, whose inputs change at
 VPHI troughs, along a walk through every change of input vector, so that each
-held value meets the data edges of every next vector. It runs at 4 to
-400 MHz with 1 fF, 5 fF, 9 fF (max_capacitance) and 20 fF on Y, and with one
+held value meets the data edges of every next vector. It runs at 4 to 400 MHz
+with 1 fF, 5 fF, 9.5 fF (max_capacitance) and 20 fF on Y, and with one
 zi_mq_inv_1 on Y that drives 5 fF itself. Held levels in volts, the worst over
 the loads up to max_capacitance and the receiver, from ``tclsh
 benches/swing.tcl -cell zi_mq_nand2_1 -corner CORNER`` at all fifteen corners
@@ -161,57 +178,56 @@ on this change:
      - Held low
      - Set by
    * - tt 27 C
-     - 1.259
-     - 4 MHz, one zi_mq_inv_1
-     - 0.635
+     - 1.300
+     - 4 MHz, 1 fF
+     - 0.528
      - 4 MHz, 1 fF
    * - ss -40 C
-     - 1.395
-     - 4 MHz, one zi_mq_inv_1
-     - 0.565
+     - 1.421
+     - 4 MHz, 1 fF
+     - 0.486
      - 4 MHz, 1 fF
    * - tt 125 C
-     - 1.148
-     - 4 MHz, one zi_mq_inv_1
-     - 0.666
+     - 1.195
+     - 4 MHz, 1 fF
+     - 0.554
      - 4 MHz, 1 fF
    * - ff 125 C
-     - 1.090
+     - 1.145
      - 4 MHz, 1 fF
-     - 0.705
+     - 0.577
      - 4 MHz, 1 fF
    * - fs 125 C
-     - 1.078
+     - 1.129
      - 4 MHz, one zi_mq_inv_1
-     - 0.591
+     - 0.490
      - 4 MHz, 1 fF
    * - sf 125 C
-     - 1.222
-     - 4 MHz, one zi_mq_inv_1
-     - 0.736
+     - 1.255
+     - 4 MHz, 1 fF
+     - 0.611
      - 4 MHz, 1 fF
 
-The low is worst when both inputs fall after it. Each driver's data edge at
-the trough lifts the driver's held high by about 0.23 V, and both lifts
-reach Y through MNA and MNB. At sf 125 C with 1 fF the low is 0.653 V just
-before that edge and 0.736 V at most after it, against 0.695 V when only A
-falls. With 1 fF the
-low misses the stated 0.65 V at six corners (tt 125 C, ff 27 C, ff 125 C,
-sf -40 C, sf 27 C and sf 125 C), and with 5 fF it still reaches 0.666 V at
-sf 125 C. The high misses with one receiver at fs 125 C (1.078 V) and with
-1 fF at ff 125 C (1.090 V). Rows swing_nand2_high and swing_nand2_low miss,
-the low also at tt 125 C in CI, and are listed in signoff/pending. With 20 fF,
-beyond max_capacitance, the least high over the fifteen corners is 1.155 V
-(ss -40 C, 400 MHz) and the greatest low 0.602 V (sf 125 C).
+Both levels are worst at 4 MHz with 1 fF on Y, except the high at fs 27 C and
+fs 125 C, which the receiver sets. The low is worst when A and B are both high
+and then both fall after it, because each driver's data edge at the trough
+lifts that driver's held high, and both lifts couple into Y through MNA and
+MNB. The high is worst when both inputs rise after it. CY now holds Y against
+these edges, and in ``make corners`` on this change every held level stays
+inside the stated swing. The least margins are 19 mV on the high (fs 125 C,
+one receiver) and 39 mV on the low (sf 125 C, 1 fF). Rows swing_nand2_high and
+swing_nand2_low are met in ``signoff run signoff/zirad.toml`` on this change,
+with least margins of 85 mV on the high and 96 mV on the low, both at
+tt 125 C. With 20 fF, beyond max_capacitance, the least high over the fifteen
+corners is 1.174 V (fs 125 C, 4 MHz) and the greatest low 0.579 V (sf 125 C).
 
 Mismatch
 --------
 
-The mismatch bench (``make mismatch``) runs the swing bench's 4 MHz, 5 fF
-case on 30 samples (seeds 1 to 30), with the NAND and its two zi_mq_inv_1
-drivers all varied under the PDK's mismatch models, at the two corners that
-set the stated swing. Held levels in volts from ``make mismatch`` on this
-change:
+The mismatch bench (``benches/mismatch.tcl``, ``make mismatch``) runs the
+swing bench's case of a 4 MHz power clock and 5 fF on 30 samples (seeds 1 to
+30), with the NAND and its two zi_mq_inv_1 drivers all varied under the PDK's mismatch models, at the two corners that set
+the stated swing. Held levels in volts from ``make mismatch`` on this change:
 
 .. list-table::
    :header-rows: 1
@@ -226,26 +242,24 @@ change:
      - Beyond the stated swing
    * - sf 125 C
      - low
-     - 0.666
-     - 0.653
-     - 0.026
-     - 0.723 (seed 25)
-     - 15 of 30 above 0.65 V
+     - 0.602
+     - 0.592
+     - 0.017
+     - 0.619 (seed 6)
+     - none above 0.65 V
    * - fs 125 C
      - high
-     - 1.128
-     - 1.127
-     - 0.007
-     - 1.115 (seed 23)
+     - 1.143
+     - 1.142
+     - 0.005
+     - 1.129 (seed 18)
      - none below 1.11 V
 
-The stated swing does not cover the lows even without mismatch, because the
-nominal low with both inputs falling after it is 0.666 V. Half the samples
-hold a low above 0.65 V, and the worst of them, 0.723 V, is the greatest low
-of the three cells. No NAND size passes the sizing study at a swing widened
-to 0.71 / 1.11 V (Sizing of the MQSERL cells), so this stays open as finding
-R4-5 of the design review and row release1:swing:mismatch of
-signoff/pending.
+Every sample holds the stated swing at 5 fF. The bench has not been run with
+1 fF or one receiver on Y, where the corner margins are smallest, so the
+stated swing is not yet shown to cover mismatch at light load
+(signoff/pending). Before this change (commit 599d6a8) the same bench
+held lows above 0.65 V in 15 of 30 samples.
 
 Load and speed
 --------------
@@ -255,16 +269,22 @@ sine, from the slowest input state of each edge (B falling with A high for the
 rise through MPB alone, and the fall through the series stack). At ss -40 C
 the rise at a 400 MHz power clock is the limit. The sweep ``tclsh
 benches/full_sine.tcl -sweep -cell zi_mq_nand2_1 -corner ss_n40C_1v80``, run
-on this change at the stated 0.65 / 1.11 V in steps of 0.5 fF, finds 9 fF the
-largest load that passes, so max_capacitance stays 9 fF. The CI row
-full_sine_nand2_next_load requires 10 fF to miss the swing at ss -40 C, and in
-``signoff run signoff/zirad.toml`` on this change it misses 1.11 V by 53 mV.
-Over the grid the least margins in that run are 28 mV on the rise (ss -40 C,
-0.74 ns, 9 fF) and 90 mV on the fall (tt 125 C, 73.8 ns, 1 fF). The other
-corners were not swept again, and the sweep at the former high of 1.13 V gave
-largest passing loads of 16.5 fF at tt 27 C and 20.5 fF at tt 125 C. The NAND
-has less drive than the inverter, because its pfets are narrower and its
-wiring adds 4 fF.
+on this change at the stated 0.65 / 1.11 V in steps of 0.5 fF, finds 9.5 fF
+the largest load that passes (10 fF fails), so max_capacitance is now 9.5 fF,
+up from 9 fF. The Liberty load index is 1 fF and four equal steps up to it
+(2.375, 4.75, 7.125 and 9.5 fF).
+
+The CI row full_sine_nand2_next_load requires 1 fF more, 10.5 fF, to miss the
+swing at ss -40 C, and in ``signoff run signoff/zirad.toml`` on this change it
+misses 1.11 V by 30 mV. At tt 27 C and tt 125 C the same run holds 10.5 fF
+inside the swing by 165 mV and 131 mV. Over the grid the least margins in that
+run are 13 mV on the rise (ss -40 C, 0.74 ns, 9.5 fF) and 116 mV on the fall
+(tt 125 C, 73.8 ns, 1 fF). The other corners were not swept on this change,
+but in ``make corners`` on this change the grid up to 9.5 fF holds at all
+fifteen, with least margins of 13 mV on the rise (ss -40 C) and 64 mV on the
+fall (sf 125 C). The NAND has less drive than the inverter (17 fF), because its
+charging switch is narrower, its CY has twice the gate area and its wiring
+adds 5.7 fF.
 
 Vectors
 -------
@@ -275,21 +295,28 @@ drivers at max_capacitance. The expected output, 011011..., is computed from
 the function of the cell. In ``signoff run signoff/zirad.toml`` on this change
 every bit holds its value at both the nominal rates (200 MHz power clock,
 50 MHz data) and at 400/100 MHz, at every CI corner, with a least margin of
-0.27 V beyond the stated swing (tt 125 C, 200 MHz). In ``make corners`` on
-this change no bit is wrong at any of the fifteen corners, and the least
-margin is 0.20 V (sf 125 C).
+0.30 V beyond the stated swing (tt 27 C, 200 MHz). In ``make corners`` on this
+change no bit is wrong at any of the fifteen corners, and the least margin is
+0.26 V (sf -40 C, 200 MHz).
 
 Timing
 ------
 
 Figures from the committed Liberty of this change at a VPHI and input slew of
-1.48 ns (the 200 MHz point), with A and B at 0.65 / 1.11 V, from ``make
-lib``. Every arcs item of the NAND passes in ``signoff run
-signoff/zirad.toml`` on this change but six setups at tt 27 C and ss -40 C,
-which sign-off tries with 1 fF on Y only. The setups are taken with 9 fF
-(max_capacitance) on Y, as for the inverter, and with 1 fF the setup of A
-falling at tt 27 C is 1.65 ns against the 3.02 ns below (liberty_timing
+1.48 ns (the 200 MHz point), with A and B at 0.65 / 1.11 V, from ``make lib``.
+Each setup and hold is the worse of 1 fF and 9.5 fF (max_capacitance) on Y.
+For the setups that is 9.5 fF but for the falling setups at ss -40 C, which
+1 fF sets (5.58 ns for A, against 5.27 ns with 9.5 fF). With 1 fF the setup of
+A falling at tt 27 C is 2.44 ns against the 3.48 ns below (liberty_timing
 bench on this change).
+
+In ``signoff run signoff/zirad.toml`` on this change every arcs item of the
+NAND passes but nine, all where sign-off tries the constraint with 1 fF on Y
+only and finds the table more pessimistic than the cell needs there. Four are
+setups (A and B falling at tt 27 C, A and B rising at ss -40 C) and five are
+holds (A and B, rising and falling, at ss -40 C, and B falling at tt 125 C).
+The holds did not fail before this change. At ss -40 C the table gives
+-1.92 ns for A falling, where the cell works with 1 fF at -2.49 ns.
 
 .. list-table::
    :header-rows: 1
@@ -299,44 +326,44 @@ bench on this change).
      - tt_027C_1v80
      - ss_n40C_1v80
      - tt_125C_1v80
-   * - VPHI to Y rise / fall, 4.5 fF (ns)
-     - 1.44 / 1.21
-     - 3.36 / 1.52
-     - 1.12 / 1.15
-   * - VPHI to Y rise / fall, 9 fF (ns)
-     - 1.87 / 1.46
-     - 5.12 / 1.93
-     - 1.38 / 1.41
-   * - A to Y rise / fall, 4.5 fF (ns)
-     - 1.03 / 0.43
-     - 2.98 / 0.84
-     - 0.64 / 0.57
-   * - B to Y rise / fall, 4.5 fF (ns)
-     - 1.06 / 0.51
-     - 3.12 / 0.98
-     - 0.68 / 0.57
-   * - setup of A rise / fall to VPHI falling, 9 fF (ns)
-     - 1.94 / 3.02
-     - 2.86 / 5.55
-     - 2.02 / 2.06
-   * - setup of B rise / fall to VPHI falling, 9 fF (ns)
-     - 1.99 / 3.05
-     - 3.00 / 5.56
-     - 2.02 / 2.10
+   * - VPHI to Y rise / fall, 4.75 fF (ns)
+     - 1.67 / 1.64
+     - 4.30 / 2.25
+     - 1.26 / 1.62
+   * - VPHI to Y rise / fall, 9.5 fF (ns)
+     - 1.98 / 1.88
+     - 5.62 / 2.65
+     - 1.43 / 1.88
+   * - A to Y rise / fall, 4.75 fF (ns)
+     - 1.26 / 0.93
+     - 3.97 / 1.59
+     - 0.75 / 1.10
+   * - B to Y rise / fall, 4.75 fF (ns)
+     - 1.28 / 0.99
+     - 4.06 / 1.73
+     - 0.78 / 1.10
+   * - setup of A rise / fall to VPHI falling (ns)
+     - 2.58 / 3.48
+     - 3.98 / 5.58
+     - 2.79 / 2.24
+   * - setup of B rise / fall to VPHI falling (ns)
+     - 2.64 / 3.49
+     - 4.13 / 5.59
+     - 2.79 / 2.26
    * - hold of A rise / fall to VPHI falling (ns)
-     - -0.85 / -1.19
-     - -1.07 / -1.89
-     - -0.93 / -0.75
+     - -1.15 / -1.40
+     - -1.42 / -2.24
+     - -1.29 / -0.96
    * - capacitance of A / B / VPHI / VPHIB (fF)
-     - 2.90 / 2.66 / 3.98 / 3.69
-     - 2.70 / 2.45 / 3.83 / 3.71
-     - 2.94 / 2.73 / 3.61 / 2.94
+     - 3.42 / 2.97 / 8.10 / 8.13
+     - 3.18 / 2.72 / 7.33 / 7.56
+     - 3.47 / 3.07 / 9.43 / 5.02
 
 As for the inverter, these delays hold the inputs at the stated swing through
 the edge and so are slower than behind a real driver. While the cell is open
 with the inputs at the stated swing, partly-on devices draw a static current
-of 0.2 to 1.1 uW at tt 27 C and up to 5.8 uW at tt 125 C. A closed cell leaks
-about 0.015 nW at tt 27 C.
+of 0.2 to 1.2 uW at tt 27 C and up to 8.0 uW at tt 125 C. A closed cell leaks
+about 0.02 nW at tt 27 C.
 
 Energy
 ------
@@ -357,46 +384,54 @@ signoff/zirad.toml`` on this change (bench energy_nand2):
      - ss_n40C_1v80
      - tt_125C_1v80
    * - zi_mq_nand2_1 (fJ)
-     - 36.5
-     - 37.1
-     - 37.3
+     - 49.6
+     - 49.2
+     - 50.8
    * - sky130_fd_sc_hd__nand2_1 (fJ)
      - 49.5
      - 49.5
      - 49.7
    * - Ratio
-     - 0.74
-     - 0.75
-     - 0.75
+     - 1.00
+     - 0.99
+     - 1.02
 
 With the strings, Y rises once and falls once every three bits, so the kit
 cell charges 20 fF to 1.8 V two thirds of a time per data cycle, which is
 43.2 fJ. The bench's 49.5 fJ adds about 6 fJ of the kit cell's own charge and
 crowbar current.
 
+At 200/50 MHz and 20 fF the redrawn NAND draws as much as the kit's NAND, so
+the stretch row energy_nand2_nominal (at most the kit's energy) is missed at
+tt 27 C and tt 125 C. Before this change, at commit 599d6a8, the cell drew
+36.5 fJ at tt 27 C, a ratio of 0.74. We put most of the rise down to CY, which
+adds 1.0 um2 of gate to Y, because each fF on Y costs about 1.7 fJ here
+(32.6 fJ at 10 fF against 49.6 fJ at 20 fF, tt 27 C).
+
 Table 1 of Performance Analysis of Modified QSERL Circuit gives 7.2 fJ for its
 180 nm MQSERL NAND against 11.26 fJ for CMOS, a ratio of 0.64. Our ratio is
-1.15 to 1.17 times that, so the row energy_nand2_paper is a listed miss. Over
-the fifteen corners of ``make corners`` on this change it runs from 1.12
-(ff -40 C) to 1.21 (fs 125 C). The
-paper's load is not stated, and its CMOS NAND uses 240 nm pfets, where the
-kit's NAND is sized for speed. Our loss is dominated by the step from the held
-level to the clock as P1 or N1 opens (doc/cells/zi_mq_inv_1.rst), which the
-hvt switches and the held levels of SKY130 set.
+1.55 to 1.60 times that, so the row energy_nand2_paper is a listed miss. Over
+the fifteen corners of ``make corners`` on this change it runs from 1.53
+(ff -40 C) to 1.63 (fs 125 C). The paper's load is not stated, and its CMOS
+NAND uses 240 nm pfets, where the kit's NAND is sized for speed. Our loss is
+dominated by the step from the held level to the clock as P1 or N1 opens
+(doc/cells/zi_mq_inv_1.rst), which the hvt switches and the held levels of
+SKY130 set.
 
-Over the sweeps, our energy falls with the data rate (14.8 fJ at 1 MHz data
-against 48.2 fJ for the kit, tt 27 C). Every load past 9 fF is beyond
-max_capacitance. Y no longer reaches the stated 1.11 V with 50 fF and more at
-ss -40 C (1.04 V at 50 fF, 0.69 V at 100 fF) or with 100 fF at tt 27 C
-(1.04 V), and those points stay listed in signoff/pending. In ``make
-corners`` on this change 50 fF misses at 1 of the 15 corners, 70 fF at 5 and
-100 fF at 10.
+Over the sweeps, our energy falls with the data rate (20.3 fJ at 1 MHz data
+against 48.2 fJ for the kit, tt 27 C). Every load past 9.5 fF is beyond
+max_capacitance. At the CI corners Y now holds the stated swing with loads up
+to 70 fF, and with 100 fF it misses only at ss -40 C, where the high reaches
+1.07 V. That point stays listed in signoff/pending. In ``make corners`` on
+this change 50 fF and 70 fF hold the swing at every corner, and 100 fF misses
+at 5 of the 15 (sf -40 C, sf 27 C, ss -40 C, ss 27 C and ss 125 C). The worst
+are a high of 0.92 V at sf -40 C and a low of 0.73 V at ss 125 C.
 
 The Liberty energy bench (``benches/liberty_energy.tcl -cell zi_mq_nand2_1``)
 holds the 1.48 ns row of the tables to a second full-sine simulation. It runs
 one copy of the NAND for each of the three transition pairs and each load, A
 and B driven as in characterisation, and compares every rise and fall entry
-with the worst arc of that edge, and each VPHI state at 9 fF with the worst
+with the worst arc of that edge, and each VPHI state at 9.5 fF with the worst
 period in which Y is evaluated again. The rows liberty_energy_nand2_least and
 liberty_energy_nand2_greatest hold every entry to within 10 percent. Ratios of
 the simulated energy to the Liberty entry, from ``signoff run
@@ -411,13 +446,14 @@ signoff/zirad.toml`` on this change:
      - ss_n40C_1v80
      - tt_125C_1v80
    * - Least ratio
-     - 0.996
-     - 0.996
-     - 0.996
+     - 0.997
+     - 0.999
+     - 0.998
    * - Greatest ratio
      - 1.002
-     - 1.005
-     - 1.002
+     - 1.004
+     - 1.004
 
 The least ratio is the fall at 1 fF at tt 27 C and ss -40 C, and VPHI with A
-and B high at tt 125 C. The greatest is VPHI with A and B low at every corner.
+and B high at tt 125 C. The greatest is VPHI with A and B low at tt 27 C and
+ss -40 C, and the fall at 1 fF at tt 125 C.

@@ -42,7 +42,7 @@ The strings come from Performance Analysis of Modified QSERL Circuit, Sections 3
 
 The slowest input states of the full-sine bench are a table in benches/full_sine.tcl. The NAND falls from A1B0 to A1B1 through the series stack and rises back through one pfet, and the XOR falls from A0B1 to A0B0 and rises from A1B1 to A1B0. With `-walk` the bench runs every change of vector that moves Y instead, and after any change of sizes it must give the same margins as the table. On the schematics the two agree within 2 mV at tt 27 C and ss -40 C, and on the extracted XOR at its present sizes within 0.2 mV.
 
-The stated swing of every MQSERL pin is 0.65 / 1.11 V. It was set as the swing bench's envelope over all fifteen corners with 5 fF up to max_capacitance, rounded outward, when the bench walked only the changes of vector that move Y. With 1 fF or one zi_mq_inv_1 on Y the cells miss it at 125 C, down to 1.067 V high and up to 0.736 V low, and the NAND's low also misses at 5 fF when both inputs fall after it (datasheets, Swing, and signoff/pending). The mismatch bench (`make mismatch`, outside CI) runs 30 seeded samples of the kit's mismatch models at 4 MHz and 5 fF at the corners that set each level, and shows that lows and highs beyond the stated swing are not covered yet (doc/sizing_study.rst). The sizing study (`make sizing`) sizes each cell against the stated swing at all fifteen corners, with the logic check's settling time, the present max_capacitance and, for the inverter, the depth rule.
+The stated swing of every MQSERL pin is 0.65 / 1.11 V. It was set as the swing bench's envelope over all fifteen corners with 5 fF up to max_capacitance, rounded outward, when the bench walked only the changes of vector that move Y. The cells as now drawn also hold it with 1 fF or one zi_mq_inv_1 on Y and over every change of input vector, because the inverter and the NAND carry a MOS load capacitor on Y and every cell has stronger clock devices (datasheets, Devices). The mismatch bench (`make mismatch`, outside CI) runs 30 seeded samples of the kit's mismatch models at 4 MHz and 5 fF at the corners that set each level. Every sample holds the stated swing there, but the bench has not been run at lighter loads (doc/sizing_study.rst). The sizing study (`make sizing`) sizes each cell against the stated swing at all fifteen corners, with the logic check's settling time, the present max_capacitance and, for the inverter, the depth rule. It offers no load capacitor or second clock finger, so the drawn cells now differ from its choices.
 
 A bench runs by hand as, for example, `tclsh benches/swing.tcl -cell zi_mq_nand2_1 -corner ss_n40C_1v80`, with its runs under build/benches/swing/zi_mq_nand2_1/ss_n40C_1v80. `-workers N` sets the number of ngspice runs at once, which is otherwise one for each core.
 
