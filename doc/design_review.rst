@@ -145,9 +145,9 @@ Faults found in the built cells after the fourth review, with their repairs.
      - Constraints at both loads, worse kept. Slew threshold 90 mV past the start.
      - liberty_timing rows, tests/char_slew.test
    * - L-2
-     - 4 MHz, 125 C, 1 fF or one receiver: highs to 1.067 V, lows to 0.736 V (NAND, both inputs falling next).
+     - 4 MHz, 125 C, 1 fF or one receiver: highs to 1.067 V, lows to 0.736 V (NAND).
      - major
-     - Mended. Capacitor on Y, two P1 fingers, wider N1. XOR: P1 at 0.22 um.
+     - Swing held: capacitor on Y, two P1 fingers, wider N1. NAND logic misses at sf -40 C.
      - datasheets, Devices
    * - L-3
      - The depth rule did not say that its load is the whole output net, the next input included. No power-up order was given.

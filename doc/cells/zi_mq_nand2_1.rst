@@ -299,6 +299,14 @@ every bit holds its value at both the nominal rates (200 MHz power clock,
 change no bit is wrong at any of the fifteen corners, and the least margin is
 0.26 V (sf -40 C, 200 MHz).
 
+Sign-off's logic check holds the cell to its Verilog model at every CI corner
+on this change, but in ``make corners`` it misses at sf -40 C. With VPHI
+rising sharply, A at 0.65 V, B at 1.11 V and 2 fF on Y, Y reaches only
+0.998 V after 5.4 ns, against 1.11 V. The rise runs through MPA, whose gate
+sits at the stated low, into CY. The cell before this change passed there,
+and the miss is listed in signoff/pending until a wider MPA and MPB or a
+smaller CY is drawn.
+
 Timing
 ------
 
