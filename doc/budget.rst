@@ -68,7 +68,7 @@ Each bench runs once for each corner and spreads its ngspice runs over the cores
      - 1.7
      - 3.0
 
-That is about 120 s for the benches of zi_mq_inv_1 at the three CI corners. The chain bench stays one per library. The swing bench loads Y with 1 fF and one zi_mq_inv_1 besides 5 fF, max_capacitance and 20 fF, and walks every change of input vector. Its figures, here and for the two-input cells below, were taken on the extracted cells of 2c409cf, each run alone on an otherwise idle machine with ``taskset -c 0,1 tclsh benches/swing.tcl -cell CELL -corner CORNER -workers 2``.
+That is about 120 s for the benches of zi_mq_inv_1 at the three CI corners. The chain bench runs once more for the path that zi_mq_nand2_1 leads (row chain_nand2_400, two ngspice runs), which took 2.9 to 3.0 s a corner on the extracted cells of this change with ``taskset -c 0,1 tclsh benches/chain.tcl -lead zi_mq_nand2_1 -corner CORNER -workers 2``. The swing bench loads Y with 1 fF and one zi_mq_inv_1 besides 5 fF, max_capacitance and 20 fF, and walks every change of input vector. Its figures, here and for the two-input cells below, were taken on the extracted cells of 2c409cf, each run alone on an otherwise idle machine with ``taskset -c 0,1 tclsh benches/swing.tcl -cell CELL -corner CORNER -workers 2``.
 
 The liberty_timing bench of each cell runs two to eight setup searches at each of its two loads and one run of the VPHI arcs at four points. Each run alone on 2 cores (``taskset -c 0,1 tclsh benches/liberty_timing.tcl -cell CELL -corner CORNER -workers 2``) on the extracted cells of af24341 took 2.6 to 2.9 s a corner for zi_mq_inv_1, 6.3 to 7.2 s for zi_mq_nand2_1 and 30 to 31 s for zi_mq_xor2_1, 120 s for the three cells at the three CI corners. The spec check in CI grew from 620 s to 836 s with them, more than their 120 s alone.
 

@@ -39,7 +39,7 @@ An MQSERL cell is modelled as a latch that is open while VPHI is high. Its outpu
      - VPHI slew
      - energy of a period in which Y is evaluated again, the greatest over the loads, because an input pin's table has no load axis
 
-The grids are the plan's. The VPHI and input slews are 0.74, 1.48, 2.95, 14.8 and 73.8 ns (a sine at 400, 200, 100, 20 and 4 MHz), and the loads run in five steps from 1 fF to the cell's max_capacitance, which the full-sine bench sets (17 fF for zi_mq_inv_1, 9.5 fF for zi_mq_nand2_1 and 9 fF for zi_mq_xor2_1, see the datasheets). Every table with a load axis carries its own index_1 and index_2, because the cells differ in max_capacitance, and the library's templates hold the first cell's grid. Constraint tables use 0.74, 1.48 and 73.8 ns on both axes. The specify block takes its delays at 1.48 ns and the middle load of each cell (8.5 fF for zi_mq_inv_1), and its limits at 1.48 ns on both pins, as minimum, typical and maximum over the three corners, where typical is tt_027C_1v80.
+The grids are the plan's. The VPHI and input slews are 0.74, 1.48, 2.95, 14.8 and 73.8 ns (a sine at 400, 200, 100, 20 and 4 MHz), and the loads run in five steps from 1 fF to the cell's max_capacitance, which the full-sine bench sets (17 fF for zi_mq_inv_1, 14.5 fF for zi_mq_nand2_1 and 9 fF for zi_mq_xor2_1, see the datasheets). Every table with a load axis carries its own index_1 and index_2, because the cells differ in max_capacitance, and the library's templates hold the first cell's grid. Constraint tables use 0.74, 1.48 and 73.8 ns on both axes. The specify block takes its delays at 1.48 ns and the middle load of each cell (8.5 fF for zi_mq_inv_1), and its limits at 1.48 ns on both pins, as minimum, typical and maximum over the three corners, where typical is tt_027C_1v80.
 
 Edges, levels and thresholds
 ----------------------------

@@ -147,10 +147,15 @@ Faults found in the built cells after the fourth review, with their repairs.
    * - L-2
      - 4 MHz, 125 C, 1 fF or one receiver: highs to 1.067 V, lows to 0.736 V (NAND).
      - major
-     - Swing held: capacitor on Y, two P1 fingers, wider N1. NAND logic misses at sf -40 C.
+     - Swing held: capacitor on Y, two P1 fingers, wider N1.
      - datasheets, Devices
    * - L-3
      - The depth rule did not say that its load is the whole output net, the next input included. No power-up order was given.
      - minor
      - Both stated. VPWR comes up before, or with, the power clocks.
      - datasheets, README
+   * - L-4
+     - After L-2 the NAND's rise missed logic at sf -40 C, and a 400 MHz path it led settled one cell.
+     - major
+     - Shorter CY, wider P1, MNA and MNB. max_capacitance 9.5 to 14.5 fF.
+     - logic check, row chain_nand2_400

@@ -284,8 +284,8 @@ The study's choices are:
      - hvt 0.84 um (drawn; the study's mixed 0.65 um fails after extraction)
      - 0.42 um
    * - zi_mq_nand2_1
-     - hvt 0.65 um (as drawn)
-     - 0.42 um (as drawn)
+     - hvt 0.65 um (drawn at 0.84 um)
+     - 0.42 um (drawn at 0.55 um)
    * - zi_mq_xor2_1, stage
      - hvt 0.84 um
      - 0.42 um
@@ -301,8 +301,8 @@ pfet. The cells were mended outside the study instead. We ran the swing,
 full-sine and chain benches over all fifteen corners on the extracted
 netlists with the devices edited in, and then drew the result (datasheets,
 Devices). zi_mq_inv_1 and zi_mq_nand2_1 now carry an nfet capacitor on Y
-(0.5 and 1.0 um2 of gate), P1 in two fingers and a 0.63 um N1, and the NAND's
-MPA and MPB are 0.84 um. The XOR's stage has P1 in two fingers of L 0.22 um
+(0.5 and 0.56 um2 of gate), P1 in two fingers and a 0.63 um N1. Every pfet of
+the NAND is 0.84 um, and its MNA and MNB are 0.55 um. The XOR's stage has P1 in two fingers of L 0.22 um
 and a 0.63 um N1. The study has not been run on these sizes.
 
 An earlier version of the study had only the DC and swing checks. It chose a
@@ -321,9 +321,10 @@ the highs. Before the swing mend the cells held lows up to 0.723 V
 (zi_mq_nand2_1, 15 of 30 samples above 0.65 V) and highs down to 1.106 V
 (zi_mq_xor2_1). A swing widened to 0.71 / 1.11 V to cover them had no NAND
 variant that passes the DC check of the study, so the stated swing stayed
-the corner envelope. On the cells as now drawn, ``make mismatch`` on this
-change holds every sample of every cell inside the stated swing. The greatest
-low is 0.644 V and the least high 1.124 V, both zi_mq_inv_1. The bench has
+the corner envelope. On the cells as now drawn, ``make mismatch`` holds every
+sample of every cell inside the stated swing (the NAND run on this change, the
+inverter and the XOR at 78efc1b, whose cells have not changed since). The
+greatest low is 0.644 V and the least high 1.124 V, both zi_mq_inv_1. The bench has
 not been run with 1 fF or one receiver on Y, where the corner margins are
 smallest, so the mismatch margin at light load stays an open row of
 signoff/pending (design review, R4-5).

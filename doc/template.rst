@@ -191,25 +191,27 @@ edge to P1B's VPHI contact and the track, and P1B's gate pad sits higher and
 drops to the VPHIB track together with N1's source. The two inner p contacts
 are joined in met1 over the Y contact.
 
-The load capacitor CY (XCY in the schematic) fills the upper nfet band,
-centred, with both ends tied up to the top VGND rail through met1 tabs. Y
-runs from the stack contact up the pin stripe on the left edge, jogs under
-the row to the pfet drain and climbs to a pad on CY's gate above P1.
+The load capacitor CY (XCY in the schematic), 0.625 by 0.9 um, sits centred
+in the upper nfet band, with both ends tied up to the top VGND rail through
+met1 tabs. Y runs from the stack contact up the pin stripe on the left edge,
+jogs under the row to the pfet drain and climbs to a pad at the left edge,
+beside CY's diffusion. The 0.57 um between the pfet row and CY cannot hold a
+poly contact (licon.9 with psdm.5a below, licon.14 above), so a poly strip
+runs from the pad under CY's left VGND contact to the gate, 0.21 um above the
+pfet end caps and 0.075 um below CY's diffusion.
 
-N1 is 0.63 um against 0.42 um for MNA and MNB, and P1 and P1B are 0.65 um
-against 0.84 um for MPA and MPB, so the stack steps up towards N1 and the row
-steps down towards each P1 finger. A step lies 0.25 um past the wider gate
-(poly.7) and 0.075 um from the narrower gate's end cap (poly.4). The
+Every pfet is 0.84 um wide, so the row has no step. N1 is 0.63 um against
+0.55 um for MNA and MNB, so the stack steps up towards N1. The step lies
+0.25 um past N1's gate (poly.7) and 0.075 um from MNB's end cap (poly.4). The
 generator takes the sizes of the schematic at its top, and it stops with an
-error if the steps go the other way or if the Y pad has no room under CY.
+error if the stack steps the other way or if the Y pad has no room beside CY.
 
-CY sets the width. Its 1.0 um2 of gate, at most 0.665 um wide in the band,
-needs more than the 2.03 um of diffusion that five sites leave once each side
-keeps 0.135 um (diff/tap.3 against a mirrored copy), and the lower nfet band
-is taken by the stack. Two 0.5 by 1.0 um devices in a row would need 2.81 um,
-more than six sites leave, so CY is drawn as one 0.625 by 1.6 um device of
-the same gate area. The cell is 15.01 um2 against 7.51 um2 for twice
-sky130_fd_sc_hd__nand2_1, and that miss is listed in signoff/pending.
+The pfet row sets the width. N1 shares P1B's column, so the stack's step puts
+0.325 um between B and P1B, and the row needs at least 2.015 um of
+diffusion, more than the 1.97 um that five sites leave inside the edge
+keep-outs. P1 keeps the same gap from A, which keeps A and B under their pins.
+The cell is 15.01 um2 against 7.51 um2 for twice sky130_fd_sc_hd__nand2_1,
+and that miss is listed in signoff/pending.
 
 zi_mq_xor2_1
 ------------

@@ -25,7 +25,7 @@ test char_config-1.3 {10 to 90 percent of the half cosine is 0.59 of its duratio
 test char_config-1.4 {the library settings give each spec row's figure and bounds} -body {
     set rows [dict get [config::read_toml [file join $root signoff library.toml]] spec]
     list [llength $rows] [lsearch -inline -index 1 $rows chain_400]
-} -result {69 {name chain_400 figure chain.depth_400 min 2}}
+} -result {70 {name chain_400 figure chain.depth_400 min 2}}
 
 test char_config-1.5 {a spec bound that is no number fails} -body {
     config::read_toml [file join $cases bad_spec_bound.toml]

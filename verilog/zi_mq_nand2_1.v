@@ -16,13 +16,13 @@ module zi_mq_nand2_1 (A, B, Y, VPHI, VPHIB, VPWR, VGND);
       Y = !(A & B);
 
   specify
-    (VPHI => Y) = (1.259:1.671:4.295, 1.618:1.642:2.249);
-    (A => Y) = (0.7489:1.258:3.968, 0.9261:0.9261:1.592);
-    (B => Y) = (0.781:1.279:4.063, 0.9858:0.9858:1.729);
-    $setuphold(negedge VPHI, posedge A, 2.579:2.579:3.985, -1.422:-1.148:-1.148);
-    $setuphold(negedge VPHI, negedge A, 2.237:3.482:5.58, -2.24:-1.4:-0.9618);
-    $setuphold(negedge VPHI, posedge B, 2.644:2.644:4.126, -1.608:-1.27:-1.27);
-    $setuphold(negedge VPHI, negedge B, 2.264:3.492:5.594, -2.345:-1.447:-1.012);
+    (VPHI => Y) = (1.234:1.648:4.31, 1.444:1.466:1.729);
+    (A => Y) = (0.7409:1.25:3.987, 0.7275:0.7275:1.032);
+    (B => Y) = (0.7742:1.276:4.108, 0.7952:0.7952:1.152);
+    $setuphold(negedge VPHI, posedge A, 2.396:2.396:3.088, -1.099:-0.9706:-0.9706);
+    $setuphold(negedge VPHI, negedge A, 2.32:3.658:5.259, -2.198:-1.359:-0.9224);
+    $setuphold(negedge VPHI, posedge B, 2.465:2.465:3.215, -1.285:-1.111:-1.111);
+    $setuphold(negedge VPHI, negedge B, 2.347:3.669:5.335, -2.339:-1.421:-0.9829);
   endspecify
 endmodule
 `default_nettype wire

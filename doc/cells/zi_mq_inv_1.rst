@@ -338,6 +338,9 @@ all.
 The bench rows chain_200, chain_400, chain_200_max and chain_400_max hold
 every corner to these counts. In ``make corners`` on this change every one of
 the fifteen corners meets them, and tt -40 C, sf -40 C, sf 27 C, ss 27 C and ss 125 C match ss -40 C exactly.
+The same bench with ``-lead zi_mq_nand2_1`` starts the path with the NAND,
+driven on A or B with the other input high, and row chain_nand2_400 holds it
+to 2 cells at 400 MHz with 5 fF (zi_mq_nand2_1 datasheet).
 
 Timing
 ------

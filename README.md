@@ -32,7 +32,7 @@ Swing, full_sine, energy, vectors, liberty_energy and liberty_timing take the ce
 |---|---|
 | swing | held levels behind zi_mq_inv_1 drivers, 4 to 400 MHz, with 1 fF, 5 fF, max_capacitance, 20 fF or one zi_mq_inv_1 (itself loaded with 5 fF) on Y, inside the stated swing. The inputs walk through every change of input vector, those that leave Y unchanged included, so that each held value meets the data edges of every next vector |
 | full_sine | every Liberty grid point reaches the stated swing under a continuous sine before P1 and N1 close, from the slowest input state of each output edge |
-| chain | the MQSERL depth that settles in one E, the library's depth rule |
+| chain | the MQSERL depth that settles in one E, the library's depth rule. With `-lead zi_mq_nand2_1` (rows `_nand2`) the path starts with the NAND, driven on A or B with the other input high, and goes on in zi_mq_inv_1 stages |
 | energy | energy per data cycle against data rate and load beside the kit's cell of the same function, and the swing at each point. The two-input cells run the paper's strings, and their ratio at 200/50 MHz and 20 fF is held to the one of Table 1 |
 | vectors | the paper's strings behind zi_mq_inv_1 drivers at 200/50 and 400/100 MHz and max_capacitance, each bit against the function of the .char file |
 | liberty_energy | the Liberty energy of the 1.48 ns row within 10 percent of a full-sine run of every transition pair that the characteriser takes, each entry against the worst of its pairs (CI corners only) |
@@ -46,7 +46,7 @@ The stated swing of every MQSERL pin is 0.65 / 1.11 V. It was set as the swing b
 
 A bench runs by hand as, for example, `tclsh benches/swing.tcl -cell zi_mq_nand2_1 -corner ss_n40C_1v80`, with its runs under build/benches/swing/zi_mq_nand2_1/ss_n40C_1v80. `-workers N` sets the number of ngspice runs at once, which is otherwise one for each core.
 
-The chain bench sets the library's depth rule. A path of MQSERL cells that must settle in one E may hold at most 4 cells at a 200 MHz power clock and 2 at 400 MHz when each stage's output net holds 5 fF in all, the next cell's input included, and 2 and 1 when it holds max_capacitance in all (ss -40 C, datasheet of zi_mq_inv_1). The bench measured these counts on a chain fed by a rail-to-rail edge at a VPHI trough, with 5 fF, or max_capacitance, beside each next stage's input. zi_mq_xor2_1 counts as two cells, because it makes the complements of its inputs in a first stage of its own.
+The chain bench sets the library's depth rule. A path of MQSERL cells that must settle in one E may hold at most 4 cells at a 200 MHz power clock and 2 at 400 MHz when each stage's output net holds 5 fF in all, the next cell's input included, and 2 and 1 when it holds max_capacitance in all (ss -40 C, datasheet of zi_mq_inv_1). The bench measured these counts on a chain fed by a rail-to-rail edge at a VPHI trough, with 5 fF, or max_capacitance, beside each next stage's input. The row chain_nand2_400 holds a path led by zi_mq_nand2_1 to the same count of 2 at 400 MHz, on the same loads and edges. zi_mq_xor2_1 counts as two cells, because it makes the complements of its inputs in a first stage of its own.
 
 ## Tools
 
