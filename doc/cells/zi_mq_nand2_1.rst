@@ -315,16 +315,15 @@ Figures from the committed Liberty of this change at a VPHI and input slew of
 1.48 ns (the 200 MHz point), with A and B at 0.65 / 1.11 V, from ``make lib``.
 Each setup and hold is the worse of 1 fF and 14.5 fF (max_capacitance) on Y.
 For the setups that is 14.5 fF but for B falling at ss -40 C, which 1 fF sets
-by under 1 ps. With 1 fF the setup of A falling at tt 27 C is 2.10 ns against
+(5.34 ns, against 5.28 ns with 14.5 fF). With 1 fF the setup of A falling at tt 27 C is 2.10 ns against
 the 3.66 ns below (liberty_timing bench in ``signoff run signoff/zirad.toml``
 on this change).
 
 In ``signoff run signoff/zirad.toml`` on this change every arcs item of the
-NAND passes but seven setups, where sign-off tries the constraint with 1 fF on
-Y only and finds the table more pessimistic than the cell needs there (A and B
-rising at tt 27 C, A and B falling at ss -40 C, and A rising, A falling and B
-rising at tt 125 C). At tt 27 C the table gives 2.30 ns for A rising at a
-0.74 ns input slew, where the cell works with 1 fF at 1.61 ns.
+NAND passes but eleven setups, all but B falling at tt 125 C. Sign-off tries
+each setup with 1 fF on Y only and finds the table more pessimistic than the
+cell needs there. At tt 27 C, for example, the table gives 2.30 ns for A
+rising at a 0.74 ns input slew, where the cell works with 1 fF at 1.61 ns.
 
 .. list-table::
    :header-rows: 1
