@@ -87,7 +87,7 @@ test bench_chain-5.1 {the lead takes the data on its pin and the other input fro
         [regexp -inline -line {^x2 .*$} $text] [regexp -all -line {^cwire\d s\d 0 5e-15$} $text]
 } -result {{{x1 side_a s0 s1 vphi vphib vpwr vgnd zi_mq_nand2_1}} {{vside_a side_a 0 1.8}} {{x2 s1 s2 vphi vphib vpwr vgnd zi_mq_inv_1}} 2}
 
-test bench_chain-5.2 {a cell that the inverter's netlist lacks fails} -body {
+test bench_chain-5.2 {a driver netlist without zi_mq_inv_1 fails} -body {
     set context [lead_context]
     dict set context driver_netlist [dict get $context netlist]
     chain::deck $context 4e8 5e-15 2
